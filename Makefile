@@ -1,0 +1,65 @@
+# sc12t build
+
+PYTHON_BASE ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+TIME := /usr/bin/time -f "time: %C: %e s wall, %U s user, %S s system"
+
+CELLS := inv_1 tap_1 fill_1 fill_2
+GDS := $(CELLS:%=build/gds/%.gds)
+BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/sc12t_site.lef
+LAYOUT_SOURCES := tech/template.toml tech/lclayout_sky130.py cells/routes.toml \
+	$(wildcard sc12t/*.py sc12t/layout/*.py)
+
+.PHONY: all test venv cells lef unit signoff pending clean
+.DELETE_ON_ERROR:
+
+all: cells signoff
+
+test: unit cells signoff
+
+# Python environment
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Cell layouts, LEF and the route record
+cells: $(GDS) $(BUILT_LEF) doc/layout_routes.rst
+
+build/gds/%.gds: cells/%.py cells/%.cdl $(LAYOUT_SOURCES) | venv
+	@mkdir -p build/gds build/routes
+	$(TIME) $(PY) -m sc12t.layout.build $* --gds $@ --record build/routes/$*.json
+
+build/lef/%.lef: build/gds/%.gds cells/%.cdl | venv
+	@mkdir -p build/lef
+	$(PY) -m sc12t.lef --gds $< --cell $* --cdl cells/$*.cdl --out $@
+
+build/lef/sc12t_site.lef: tech/template.toml sc12t/lef.py | venv
+	@mkdir -p build/lef
+	$(PY) -m sc12t.lef --site --out $@
+
+doc/layout_routes.rst: $(GDS) | venv
+	$(PY) -m sc12t.layout.routes $(CELLS:%=build/routes/%.json) --out $@
+
+# Copy the rebuilt LEF over the committed views
+lef: $(BUILT_LEF)
+	cp $(BUILT_LEF) lef/
+
+# Unit tests
+unit: venv
+	$(TIME) $(PY) -m pytest tests -v
+
+# Sign-off
+signoff: cells
+	$(TIME) signoff run signoff/cells.toml
+	@$(MAKE) --no-print-directory pending
+
+pending:
+	@echo "signoff/pending:"
+	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,363 @@
+Row template
+============
+
+Every sc12t cell sits on one row, 4.08 um high (12 tracks of 0.34 um). A met1 rail is centred on
+each horizontal edge, VGND at the bottom and VPWR at the top. The n-well covers the upper part of
+the row and the implants have fixed horizontal edges, so that wells and implants of abutted cells
+merge. A cell is a whole number of 0.46 um sites wide and abuts every other cell in every flip.
+Rows are stacked with alternate rows flipped, so that two rows share a rail and their wells and
+implants merge across the shared edge.
+
+The numbers are kept in ``tech/template.toml``. Every generator, the LEF writer and the tests read
+them from that file, so you change a number there and nowhere else. ``sc12t.template.load`` reads
+the file and checks it (see Consistency checks). Lengths are in um, layers are (layer, datatype) of
+the kit, and y is measured from the VGND edge of an unflipped cell.
+
+The rule values below are quoted from the kit's KLayout DRC deck (release 2024.2.11_01.09), which
+mostly uses the rule names of the SkyWater SKY130 periphery rules. Where the deck has no check, the
+value is quoted from Magic's sky130A technology rules, which ``signoff`` runs as its second DRC. A
+rule marked "periphery rules only" is not checked in this form by either rule set, and the
+template keeps it by construction.
+
+Row and site
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - key
+     - value
+     - reason
+   * - ``row.tracks``
+     - 12
+     - Specification.
+   * - ``row.track_pitch``
+     - 0.34
+     - The met1 pitch of the sky130hd technology LEF, and the y pitch of its li1 and met1 tracks.
+   * - ``row.height``
+     - 4.08
+     - Exactly ``row.tracks`` x ``row.track_pitch``.
+   * - ``site.name``
+     - sc12t_site
+     - The library's own site. It does not abut the kit's unithd site (2.72 um high).
+   * - ``site.width``
+     - 0.46
+     - The x pitch of the li1 tracks of the sky130hd platform.
+   * - ``site.height``
+     - 4.08
+     - Equal to ``row.height``.
+   * - ``site.class``, ``site.symmetry``
+     - CORE, Y
+     - As the kit's unithd site. The cells declare SYMMETRY X Y, so OpenROAD may flip them in
+       alternate rows and mirror them.
+
+The site LEF, ``lef/sc12t_site.lef``, is written from these numbers by
+``python -m sc12t.lef --site --out lef/sc12t_site.lef``.
+
+Rails
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - key
+     - value
+     - reason
+   * - ``rails.met1_width``
+     - 0.48
+     - Specification, well above m1.1 (0.14). Centred on the edge, 0.24 of it lies inside the cell
+       and 0.24 in the neighbouring row.
+   * - ``rails.li1_width``
+     - 0.17
+     - li.1 (0.17), the least li1 width. The li1 rail lies under the met1 rail and carries the
+       mcons. One site of it (0.078 um2) is above li.6 (0.0561 um2).
+   * - ``rails.mcon_pitch``
+     - 0.46
+     - One mcon per site on each rail. Two mcons are 0.29 apart, above ct.2 (0.19).
+   * - ``rails.mcon_offset``
+     - 0.23
+     - Half a site, so that the mcons stay on the pin columns in a mirrored cell. The met1 rail
+       encloses each mcon by 0.155 across the rail, above m1.4 (0.03, reported by the deck as
+       791_m1.4) and m1.5 (0.06). The li1 rail covers the mcon, as ct.4 requires.
+
+Pin grid
+--------
+
+Signal pins are on li1, on the crossings of x = 0.23 + 0.46 i and y = 0.17 + 0.34 j. These are the
+li1 x tracks and the li1 and met1 y tracks of the sky130hd platform (its track definitions give
+li1 an x offset of 0.23 and pitch of 0.46, and li1 and met1 a y offset of 0.17 and pitch of 0.34),
+so the router reaches every pin on a track in either layer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - key
+     - value
+     - reason
+   * - ``pins.layer``
+     - li1
+     - Specification. Its label and pin purposes are ``layers.li1_label`` and ``layers.li1_pin``.
+   * - ``pins.x_offset``, ``pins.x_pitch``
+     - 0.23, 0.46
+     - The li1 x tracks. An offset of half the pitch keeps a mirrored cell's pins on the grid.
+   * - ``pins.y_offset``, ``pins.y_pitch``
+     - 0.17, 0.34
+     - The li1 and met1 y tracks. An offset of half the pitch keeps the pins of a flipped row on the
+       grid, because 4.08 is a whole number of pitches.
+   * - ``pins.first_row``, ``pins.last_row``
+     - 1, 10
+     - Rows 0 (y = 0.17) and 11 (y = 3.91) lie under the met1 rails. A 0.14 um met1 wire on row 1
+       (y = 0.51) or row 10 (y = 3.57) keeps 0.20 from the rail, above m1.2 (0.14).
+
+Wells
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - key
+     - value
+     - reason
+   * - ``nwell.bottom``
+     - 2.00
+     - 0.45 above ``devices.ndiff_top``, above difftap.9 (0.34, n+ diffusion to n-well), and 0.35
+       below ``devices.pdiff_bottom``, above difftap.8 (0.18, n-well enclosure of p+ diffusion) and
+       difftap.10 (0.18, the same for n-taps in the p band). Magic checks all three. The wells of two rows flipped about a VGND rail are 4.00 apart, above nwell.2a
+       (1.27).
+   * - ``nwell.top_overhang``
+     - 0.19
+     - The well ends at y = 4.27, so the wells of two rows that share a VPWR rail overlap by 0.38
+       and merge. The well is 2.27 high, above nwell.1 (0.84).
+   * - ``nwell.side_overhang``
+     - 0.19
+     - Abutted cells' wells overlap and merge. At a row end, p+ diffusion and n-taps keep at least
+       0.135 + 0.19 of well, above difftap.8 and difftap.10 (0.18).
+
+nwell.5 of the periphery rules (0.40) sets how far an n-well encloses deep n-well. No sc12t cell
+draws deep n-well, so it does not apply.
+
+Implants
+--------
+
+nsdm and psdm run across the whole cell width, so that the implants of abutted cells merge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - key
+     - value
+     - reason
+   * - ``implant.nsdm_bottom``
+     - -0.19
+     - nsdm overlaps that of the row flipped about the VGND rail by 0.38 and merges with it.
+   * - ``implant.nsdm_top``
+     - 1.80
+     - 0.25 above ``devices.ndiff_top``, above nsd.5a (0.125, implant enclosure of diffusion), and
+       0.55 below ``devices.pdiff_bottom``, above nsd.7 (0.13, implant to diffusion of the other
+       type). Both are periphery rules only. nsdm is 1.99 high, above nsdm.2 (0.38) of the deck.
+   * - ``implant.psdm_bottom``
+     - 2.20
+     - 0.15 below ``devices.pdiff_bottom``, above psd.5a (0.125), and 0.65 above
+       ``devices.ndiff_top``, above psd.7 (0.13), both periphery rules only. It is 0.115 above the
+       top of the poly contacts, above licon.9 (0.11, poly contact to psdm, periphery rules
+       only). This is the smallest margin of the template.
+   * - ``implant.psdm_top``
+     - 4.27
+     - psdm overlaps that of the row flipped about the VPWR rail by 0.38 and merges with it. psdm
+       is 2.07 high, above psdm.2 (0.38) of the deck.
+
+The 0.40 gap between nsdm and psdm holds the poly contacts and no diffusion. No rule limits a gap
+between implants of opposite type.
+
+Device regions
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - key
+     - value
+     - reason
+   * - ``devices.ndiff_bottom``, ``devices.ndiff_top``
+     - 0.35, 1.55
+     - The band of n-channel diffusion (1.20 high). The diffusions of two rows flipped about VGND
+       are 0.70 apart, above difftap.3 (0.27).
+   * - ``devices.pdiff_bottom``, ``devices.pdiff_top``
+     - 2.35, 3.73
+     - The band of p-channel diffusion (1.38 high). The diffusions of two rows flipped about VPWR
+       are 0.70 apart.
+   * - ``devices.poly_contact_y``
+     - 2.00
+     - The centre of every gate's poly contact, so the 0.17 um licon spans y = 1.915 to 2.085. It
+       is 0.365 from n diffusion and 0.265 from p diffusion, above licon.14 (0.19) and Magic's
+       0.235 for p diffusion (licon.9 plus psd.5a). The npc over it encloses the licon by
+       licon.15 (0.10) and so spans y = 1.815 to 2.185. That is 0.37 high, above npc.1 (0.27) of
+       the deck, and 0.265 and 0.165 from the gates, above npc.4 (0.09). licon.15 and npc.4 are
+       periphery rules only.
+
+Side edges
+----------
+
+Everything that does not run across the cell keeps half the spacing of its layer from the side
+edges, so two cells abut in any flip. The rails, wells and implants are excepted: they run across
+the edge and merge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - key
+     - value
+     - reason
+   * - ``edges.diff``
+     - 0.135
+     - Half of difftap.3 (0.27). It also covers nsd.5a and psd.5a (0.125) at a row end, where the
+       implants stop at the cell edge, and nsd.7 and psd.7 (0.13) beside tap_1, whose taps carry
+       the implant opposite to that of their band.
+   * - ``edges.poly``
+     - 0.105
+     - Half of poly.2 (0.21).
+   * - ``edges.li1``
+     - 0.085
+     - Half of li.3 (0.17).
+   * - ``edges.met1``
+     - 0.07
+     - Half of m1.2 (0.14).
+
+Taps
+----
+
+Logic cells carry no well or substrate taps. tap_1 contacts the n-well to VPWR and the substrate to
+VGND. LU.2 and LU.3 require every n diffusion and every p diffusion to lie less than 15 um from a
+contacted tap of the other type, and nwell.4 requires a contacted tap in every n-well. Magic checks
+all three.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - key
+     - value
+     - reason
+   * - ``tap.max_spacing``
+     - 14.0
+     - The block flow places tap_1 with OpenROAD's tapcell at this distance, the value of the
+       sky130hd platform, which keeps every diffusion within 14 um of a tap of its own row.
+   * - ``tap.cell``
+     - tap_1
+     - The LEF writer gives this cell CLASS CORE WELLTAP.
+
+Markers and layers
+------------------
+
+``layers.areaid_sc`` (81/4, areaid.standardc) covers the whole outline of every cell. Magic reads
+transistors under it as standard-cell devices, for which licon.11a allows 0.05 from a diffusion
+contact to the gate instead of 0.055. The KLayout deck reads the layer and checks no rule with it.
+``layers.boundary`` (235/4, prBoundary) is the cell outline: one rectangle from the origin, whose
+size is the LEF SIZE.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - key
+     - layer
+     - use
+   * - ``nwell``
+     - 64/20
+     - n-well
+   * - ``diff``, ``tap``
+     - 65/20, 65/44
+     - Diffusion, and well and substrate taps
+   * - ``poly``, ``licon``, ``npc``
+     - 66/20, 66/44, 95/20
+     - Gates, contacts to li1, and nitride opening over poly contacts
+   * - ``li1``, ``mcon``, ``met1``
+     - 67/20, 67/44, 68/20
+     - Local interconnect, its contacts to met1, and met1
+   * - ``nsdm``, ``psdm``
+     - 93/44, 94/20
+     - n+ and p+ implants
+   * - ``li1_label``, ``li1_pin``
+     - 67/5, 67/16
+     - Signal pin labels and pin shapes
+   * - ``met1_label``, ``met1_pin``
+     - 68/5, 68/16
+     - VPWR and VGND labels and pin shapes
+   * - ``nwell_label``, ``nwell_pin``
+     - 64/5, 64/16
+     - VPB label and pin shape
+   * - ``pwell_label``, ``pwell_pin``
+     - 64/59, 122/16
+     - VNB label and pin shape
+   * - ``areaid_sc``, ``boundary``
+     - 81/4, 235/4
+     - areaid.standardc and prBoundary
+
+Pins, labels and port order
+---------------------------
+
+Every cell's CDL lists its ports as inputs, then VGND VNB VPB VPWR, then outputs, for example
+``.SUBCKT inv_1 A VGND VNB VPB VPWR Y``. The supply names are the kit's, so OpenROAD's global
+connections of the sky130hd platform work unchanged. The LEF writer takes DIRECTION from this order
+and checks it against a ``*.PININFO`` line where there is one.
+
+A pin exists in the layout only through its label. The LEF writer stops with an error naming the
+cell and the pin when a listed pin has no label, when a label is on another layer or stands on no
+shape of the right kind, when a pin shape carries no label, and when a supply is missing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 24 38
+
+   * - pin
+     - label
+     - stands on
+     - LEF port
+   * - signal
+     - li1_label (67/5)
+     - li1_pin (67/16) over li1
+     - The whole li1 net under the pin shape, with the met1 it reaches through mcon
+   * - VGND, VPWR
+     - met1_label (68/5)
+     - met1_pin (68/16)
+     - The met1 rail, USE GROUND or POWER, SHAPE ABUTMENT
+   * - VPB
+     - nwell_label (64/5)
+     - nwell (64/20)
+     - LAYER nwell, the well under the label, USE POWER
+   * - VNB
+     - pwell_label (64/59)
+     - pwell_pin (122/16)
+     - LAYER pwell, the cell outside the n-well with the pin shape, USE GROUND
+
+All other li1 and met1 goes into OBS. You write a cell's LEF with
+``python -m sc12t.lef --gds build/gds/NAME.gds --cell NAME --cdl cells/NAME.cdl --out lef/NAME.lef``,
+or give the pins directly with ``--pins "A:input Y:output"`` in place of ``--cdl``. The first line
+of the file records the command without ``--out``, and coordinates are printed with three decimals
+in a fixed order, so a rebuilt LEF equals the committed one byte for byte.
+
+Consistency checks
+------------------
+
+``sc12t.template.load`` refuses the file, naming the file and the key, when a key is missing, a
+value has the wrong type or sign, or the TOML cannot be parsed. It also requires the numbers to
+agree, on a 1 nm grid:
+
+* ``row.height`` equals ``row.tracks`` x ``row.track_pitch``, and ``site.height`` equals
+  ``row.height``.
+* ``pins.x_pitch`` and ``rails.mcon_pitch`` equal ``site.width``, and ``pins.y_pitch`` equals
+  ``row.track_pitch``.
+* ``pins.x_offset``, ``pins.y_offset`` and ``rails.mcon_offset`` are half of their pitches.
+* The pin rows lie between the met1 rails, and ``pins.last_row`` is below ``row.tracks``.
+* The n diffusion, the poly contacts and the p diffusion are stacked in that order below
+  ``row.height``, ``nwell.bottom`` lies between the two diffusion bands, and nsdm ends at or below
+  the start of psdm.
+
+Kit rules are not checked by the reader. They are checked on the drawn cells by ``signoff``.

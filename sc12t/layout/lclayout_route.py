@@ -1,0 +1,218 @@
+# lclayout route for leaf cells
+
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import klayout.db as db
+
+from sc12t import template as row_template
+
+ROOT = Path(__file__).resolve().parents[2]
+TECH = ROOT / "tech" / "lclayout_sky130.py"
+PLACEMENTS = ROOT / "cells" / "placement"
+LCLAYOUT = Path(sys.executable).with_name("lclayout")
+PLACER = "flat"
+SIGNAL_ROUTER = "dijkstra"
+TIMEOUT = 600
+
+# Layers that finish_cell redraws
+REDRAWN = ("nwell", "nsdm", "psdm", "li1_label", "li1_pin", "met1_label", "met1_pin", "boundary")
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+
+
+class LclayoutError(RuntimeError):
+    pass
+
+
+def lclayout_netlist(name, directory):
+    """Write the cell's CDL in the form that lclayout reads and return its path."""
+    source = ROOT / "cells" / f"{name}.cdl"
+    if not source.exists():
+        raise LclayoutError(f"no schematic for {name} (cells/{name}.cdl)")
+
+    # Name the channel by the first letter of the model and give sizes in metres, since
+    # lclayout calls every device whose model does not start with n a PMOS
+    lines = []
+    for line in source.read_text().splitlines():
+        if line[:1].upper() == "M":
+            line = re.sub(r"\bsky130_fd_pr__nfet_\w+", "NMOS", line)
+            line = re.sub(r"\bsky130_fd_pr__pfet_\w+", "PMOS", line)
+            line = re.sub(r"\b([wl])=([0-9.]+)(?![0-9.a-z])", r"\1=\2u", line, flags=re.IGNORECASE)
+        lines.append(line)
+    netlist = Path(directory) / f"{name}.sp"
+    netlist.write_text("\n".join(lines) + "\n")
+    return netlist
+
+
+def check_netlist(name, netlist):
+    """The signal pins of the cell, after refusing what lclayout would misread."""
+    circuit_netlist = db.Netlist()
+    circuit_netlist.case_sensitive = True
+    circuit_netlist.read(str(netlist), db.NetlistSpiceReader())
+    circuit = circuit_netlist.circuit_by_name(name) or circuit_netlist.circuit_by_name(name.upper())
+    if circuit is None:
+        raise LclayoutError(f"{netlist.name} holds no subcircuit {name}")
+
+    # Refuse model names that lclayout would misread, since it takes the channel type from
+    # the first letter of the model name and calls every other device a PMOS
+    for device in circuit.each_device():
+        model = device.device_class().name
+        if model[:1].lower() not in ("n", "p"):
+            raise LclayoutError(
+                f"lclayout takes a MOSFET's channel type from the first letter of its model name,"
+                f" and {model.lower()} in {netlist.name} does not start with n or p"
+            )
+    return {pin.name() for pin in circuit.each_pin()} - set(SUPPLIES)
+
+
+def last_error(log_text):
+    errors = [line.split(":", 3)[-1].strip() for line in log_text.splitlines() if " ERROR:" in line]
+    warnings = [line.split(":", 3)[-1].strip() for line in log_text.splitlines() if " WARNING:" in line and "route" in line]
+    if errors and warnings:
+        return f"{errors[-1]} ({warnings[0]})"
+    if errors:
+        return errors[-1]
+    lines = [line.strip() for line in log_text.splitlines() if line.strip()]
+    return lines[-1] if lines else "no output"
+
+
+def run_lclayout(name, netlist, output_dir):
+    PLACEMENTS.mkdir(parents=True, exist_ok=True)
+    log = Path(output_dir) / f"{name}.log"
+    command = [
+        str(LCLAYOUT), "--cell", name, "--netlist", str(netlist), "--tech", str(TECH),
+        "--output-dir", str(output_dir), "--placer", PLACER, "--signal-router", SIGNAL_ROUTER,
+        "--placement-file", str(PLACEMENTS / f"{name}.json"), "--log", str(log),
+    ]
+
+    # Fix the hash seed so that the router visits nets and nodes in the same order every run
+    environment = dict(os.environ, PYTHONHASHSEED="0")
+    try:
+        result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise LclayoutError(f"lclayout did not finish {name} within {TIMEOUT} s") from None
+
+    log_text = (log.read_text() if log.exists() else "") + result.stderr
+    if result.returncode != 0:
+        if "LVS check failed" in log_text:
+            raise LclayoutError(f"lclayout's own LVS refused {name}")
+        raise LclayoutError(f"lclayout exited with {result.returncode} on {name}: {last_error(log_text)}")
+    gds = Path(output_dir) / f"{name}.gds"
+    if not gds.exists():
+        raise LclayoutError(f"lclayout exited with 0 on {name} but wrote no GDS")
+    return gds
+
+
+def label_points(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return {}
+    points = {}
+    for shape in cell.shapes(index).each(db.Shapes.STexts):
+        points[shape.text_string] = shape.text.trans.disp
+    return points
+
+
+def grid_pin(name, label, li1, template):
+    """A pin-grid crossing on the li1 shape under the label, the label's own point if it is one."""
+    pins = template["pins"]
+    dbu_per_um = 1000
+    half = row_template.nm(template["rails"]["li1_width"]) // 2
+    shape = li1.interacting(db.Region(db.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1)))
+    if shape.is_empty():
+        raise LclayoutError(f"pin {name}: lclayout's label lies on no li1 shape")
+
+    # Take crossings where a full li.1 square fits inside the shape
+    box = shape.bbox()
+    x0, x_pitch = row_template.nm(pins["x_offset"]), row_template.nm(pins["x_pitch"])
+    y0, y_pitch = row_template.nm(pins["y_offset"]), row_template.nm(pins["y_pitch"])
+    candidates = []
+    for column in range(max(0, (box.left - x0) // x_pitch), (box.right - x0) // x_pitch + 1):
+        for row in range(pins["first_row"], pins["last_row"] + 1):
+            x, y = x0 + column * x_pitch, y0 + row * y_pitch
+            square = db.Region(db.Box(x - half, y - half, x + half, y + half))
+            if (square - shape).is_empty():
+                candidates.append((abs(x - label.x) + abs(y - label.y), x, y))
+    if not candidates:
+        raise LclayoutError(
+            f"pin {name} is off the pin grid: its li1 shape {box.to_dtype(1 / dbu_per_um)} holds no"
+            f" crossing of x = {pins['x_offset']} + {pins['x_pitch']} i, y = {pins['y_offset']} + {pins['y_pitch']} j"
+        )
+    _, x, y = min(candidates)
+    return x / dbu_per_um, y / dbu_per_um
+
+
+def check_side_edges(layout, cell, width, template):
+    # Leave out the rails, which run to the side edges on purpose
+    height = row_template.nm(template["row"]["height"])
+    half_rail = row_template.nm(template["rails"]["met1_width"]) // 2
+    rails = db.Region(db.Box(0, -half_rail, width, half_rail)) + db.Region(db.Box(0, height - half_rail, width, height + half_rail))
+
+    # Keep half of each spacing rule from the side edges, so that every abutment is clean
+    for layer_name, margin in template["edges"].items():
+        index = layout.find_layer(*template["layers"][layer_name])
+        if index is None:
+            continue
+        box = (db.Region(cell.begin_shapes_rec(index)) - rails).bbox()
+        if box.empty():
+            continue
+        limit = row_template.nm(margin)
+        for side, distance in (("left", box.left), ("right", width - box.right)):
+            if distance < limit:
+                raise LclayoutError(
+                    f"{layer_name} lies {distance / 1000:.3f} um from the {side} side edge,"
+                    f" and the template keeps {margin} um (edges.{layer_name}) for abutment"
+                )
+
+
+def route(name, template=None, netlist=None, work_dir=None):
+    """Run lclayout on one cell and return (layout, cell, sites, pins) for finish_cell."""
+    template = template or row_template.load()
+
+    # Generate the layout
+    with tempfile.TemporaryDirectory(dir=work_dir) as output_dir:
+        netlist = Path(netlist) if netlist else lclayout_netlist(name, output_dir)
+        signal_pins = check_netlist(name, netlist)
+        gds = run_lclayout(name, netlist, output_dir)
+        layout = db.Layout()
+        layout.read(str(gds))
+    cell = layout.cell(name)
+    if cell is None:
+        raise LclayoutError(f"lclayout's GDS holds no cell {name}")
+    layers = template["layers"]
+
+    # Size the cell from its boundary
+    boundary = layout.find_layer(*layers["boundary"])
+    if boundary is None or cell.shapes(boundary).is_empty():
+        raise LclayoutError(f"lclayout drew no boundary for {name}")
+    outline = db.Region(cell.shapes(boundary)).bbox()
+    site_width = row_template.nm(template["site"]["width"])
+    if outline.left != 0 or outline.bottom != 0 or outline.height() != row_template.nm(template["row"]["height"]):
+        raise LclayoutError(f"lclayout's outline {outline.to_dtype(0.001)} is not one row from the origin")
+    if outline.width() % site_width:
+        raise LclayoutError(f"lclayout's cell width {outline.width() / 1000} um is no whole number of sites")
+    sites = outline.width() // site_width
+
+    # Move lclayout's pins onto the pin grid
+    labels = label_points(layout, cell, layers["li1_label"])
+    li1 = db.Region(cell.shapes(layout.find_layer(*layers["li1"])))
+    pins = {}
+    for pin_name, point in sorted(labels.items()):
+        if pin_name not in SUPPLIES:
+            pins[pin_name] = grid_pin(pin_name, point, li1, template)
+    missing = sorted(signal_pins - set(pins))
+    if missing:
+        raise LclayoutError(f"lclayout labelled no shape for pin {', '.join(missing)} of {name}")
+
+    # Drop what finish_cell redraws
+    for layer_name in REDRAWN:
+        index = layout.find_layer(*layers[layer_name])
+        if index is not None:
+            cell.clear(index)
+
+    check_side_edges(layout, cell, outline.width(), template)
+    return layout, cell, sites, pins

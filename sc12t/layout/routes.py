@@ -1,0 +1,85 @@
+# Layout route report
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+HEADER = """\
+Layout routes
+=============
+
+Every leaf cell is first given to LibreCell's lclayout with the technology file
+``tech/lclayout_sky130.py``. A cell that lclayout cannot place or route is drawn by its own gdstk
+generator (``cells/NAME.py``) instead. Both routes end in the same finishing code, which adds the
+rails, wells, implants, npc, areaid.standardc, prBoundary and pins of the row template.
+
+This page is written by ``make cells`` from the records of its last run and is committed. The
+reasons in the table are the messages that run saw.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 68
+
+   * - cell
+     - route
+     - width
+     - reason
+"""
+
+
+NOTES = """
+Why lclayout fails on inv_1
+---------------------------
+
+lclayout 0.0.18 draws the drain contact row of the nfet 0.255 um below and 0.23 um beside the
+gate's poly terminal, inside its own 0.275 um keep-out between contact and poly (poly.4 plus the
+licon.5a enclosure and half the gate length). It records that conflict only on the contact's side,
+so its router keeps raising the cost of the poly terminal, which cannot move, and stops after 1000
+iterations. A copy of the router with the conflict made two-sided, run outside the repository,
+routed the cell and passed its own LVS, but the result kept diffusion 0.105 um from the side edge
+where the template needs 0.135 um, and failed li.3 and licon.5c because lclayout draws only square
+contact enclosures. The contact position follows from lclayout's own transistor drawing and the
+kit rules, not from a value of the technology file, so the cell takes the gdstk route.
+
+lclayout takes a device's channel type from the first letter of its model name, so the build
+hands it a copy of the CDL with the kit's device names replaced by NMOS and PMOS.
+"""
+
+
+def rows(records):
+    for record in records:
+        reason = record["reason"]
+        yield (
+            f"   * - {record['cell']}\n"
+            f"     - {record['route']}\n"
+            f"     - {record['width_um']:.2f} um\n"
+            f"     - {reason}\n"
+        )
+
+
+def load(path):
+    try:
+        record = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise SystemExit(f"error: {path}: no such file") from None
+    except json.JSONDecodeError as error:
+        raise SystemExit(f"error: {path}: not a route record ({error})") from None
+    missing = {"cell", "route", "reason", "width_um"} - set(record)
+    if missing:
+        raise SystemExit(f"error: {path}: no {', '.join(sorted(missing))}")
+    return record
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the layout route page")
+    parser.add_argument("records", nargs="+")
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args(argv)
+    records = [load(path) for path in arguments.records]
+    Path(arguments.out).write_text(HEADER + "".join(rows(records)) + NOTES)
+    print(f"layout routes of {len(records)} cells written to {arguments.out}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

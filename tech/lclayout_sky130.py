@@ -1,0 +1,199 @@
+# lclayout technology for sc12t on SKY130
+
+import sys
+import tomllib
+from pathlib import Path
+
+from lclayout.layout.layers import *
+from lclayout.writer.gds_writer import GdsWriter
+
+# Read the row template
+# lclayout executes this file without setting __file__, so its path comes from the code object.
+template_path = Path(sys._getframe().f_code.co_filename).with_name("template.toml")
+with open(template_path, "rb") as template_file:
+    template = tomllib.load(template_file)
+
+db_unit = 1e-9
+
+
+def nm(um):
+    return round(um * 1000)
+
+
+# Kit rules in nm, named as in the SKY130 periphery rules
+rule = {
+    "difftap.1": 150,   # diffusion width
+    "difftap.2": 420,   # transistor width
+    "difftap.3": 270,   # diffusion spacing
+    "difftap.8": 180,   # nwell enclosure of pdiff
+    "difftap.9": 340,   # ndiff spacing to nwell
+    "nwell.2a": 1270,   # nwell spacing
+    "poly.1a": 150,     # poly width and gate length
+    "poly.2": 210,      # poly spacing
+    "poly.4": 75,       # poly spacing to diffusion
+    "poly.8": 130,      # poly extension past diffusion
+    "licon.1": 170,     # licon size
+    "licon.2": 170,     # licon spacing
+    "licon.5a": 40,     # diffusion enclosure of licon
+    "licon.7": 120,     # tap enclosure of licon
+    "licon.8a": 80,     # poly enclosure of licon in one direction
+    "licon.11": 55,     # diffusion licon spacing to gate
+    "licon.14": 190,    # poly licon spacing to diffusion
+    "li.1": 170,        # li1 width
+    "li.3": 170,        # li1 spacing
+    "li.5": 80,         # li1 enclosure of licon in one direction
+    "li.6": 56100,      # li1 area in nm2
+    "ct.1": 170,        # mcon size
+    "ct.2": 190,        # mcon spacing
+    "m1.1": 140,        # met1 width
+    "m1.2": 140,        # met1 spacing
+    "m1.5": 60,         # met1 enclosure of mcon in one direction
+    "m1.6": 83000,      # met1 area in nm2
+}
+
+# Output layers of the kit
+kit_layer = {name: tuple(number) for name, number in template["layers"].items()}
+
+output_map = {
+    l_ndiffusion: kit_layer["diff"],
+    l_pdiffusion: kit_layer["diff"],
+    l_nplus: kit_layer["nsdm"],
+    l_pplus: kit_layer["psdm"],
+    l_nwell: kit_layer["nwell"],
+    l_poly: kit_layer["poly"],
+    l_poly_contact: kit_layer["licon"],
+    l_ndiff_contact: kit_layer["licon"],
+    l_pdiff_contact: kit_layer["licon"],
+    l_metal1: kit_layer["li1"],
+    l_metal1_label: kit_layer["li1_label"],
+    l_metal1_pin: kit_layer["li1_pin"],
+    l_via1: kit_layer["mcon"],
+    l_metal2: kit_layer["met1"],
+    l_metal2_label: kit_layer["met1_label"],
+    l_metal2_pin: kit_layer["met1_pin"],
+    l_abutment_box: kit_layer["boundary"],
+}
+layermap = output_map
+
+output_writers = [
+    GdsWriter(db_unit=db_unit, output_map=output_map),
+]
+
+# Row template
+unit_cell_width = nm(template["site"]["width"])
+unit_cell_height = nm(template["row"]["height"])
+power_rail_width = nm(template["rails"]["li1_width"])
+power_layer = [l_metal1]
+pin_layer = l_metal1
+transistor_offset_y = nm(template["devices"]["ndiff_bottom"])
+
+# Routing grid
+# Gates sit on the site edges, halfway between pin columns, so the x grid has half the pin pitch.
+routing_grid_pitch_x = nm(template["pins"]["x_pitch"]) // 2
+routing_grid_pitch_y = nm(template["pins"]["y_pitch"])
+grid_offset_x = nm(template["pins"]["x_offset"])
+grid_offset_y = nm(template["pins"]["y_offset"])
+# Add y = 0 and the row height, the rail centres, where the supply nets find their terminals
+pin_rows = range(template["pins"]["first_row"], template["pins"]["last_row"] + 1)
+grid_ys = [0] + [grid_offset_y + row * routing_grid_pitch_y for row in pin_rows] + [unit_cell_height]
+
+# Devices
+transistor_channel_width_sizing = 1
+gate_length = rule["poly.1a"]
+gate_extension = rule["poly.8"]
+minimum_gate_width_nfet = rule["difftap.2"]
+minimum_gate_width_pfet = rule["difftap.2"]
+
+routing_layers = {
+    l_ndiffusion: "",
+    l_pdiffusion: "",
+    l_poly: "hv",
+    l_metal1: "hv",
+}
+
+wire_width = {
+    l_poly: rule["poly.1a"],
+    l_metal1: rule["li.1"],
+    l_metal2: rule["m1.1"],
+}
+wire_width_horizontal = dict(wire_width)
+
+minimum_width = dict(wire_width)
+minimum_pin_width = rule["li.1"]
+
+via_size = {
+    l_poly_contact: rule["licon.1"],
+    l_ndiff_contact: rule["licon.1"],
+    l_pdiff_contact: rule["licon.1"],
+    l_via1: rule["ct.1"],
+}
+
+min_spacing = {
+    (l_ndiffusion, l_ndiffusion): rule["difftap.3"],
+    (l_pdiffusion, l_pdiffusion): rule["difftap.3"],
+    (l_ndiffusion, l_pdiffusion): rule["difftap.3"],
+    (l_ndiffusion, l_nwell): rule["difftap.9"],
+    (l_nwell, l_nwell): rule["nwell.2a"],
+    (l_nwell, l_pwell): 0,
+    (l_poly, l_poly): rule["poly.2"],
+    (l_poly, l_ndiffusion): rule["poly.4"],
+    (l_poly, l_pdiffusion): rule["poly.4"],
+    (l_poly, l_ndiff_contact): rule["licon.11"],
+    (l_poly, l_pdiff_contact): rule["licon.11"],
+    (l_ndiffusion, l_poly_contact): rule["licon.14"],
+    (l_pdiffusion, l_poly_contact): rule["licon.14"],
+    (l_ndiff_contact, l_ndiff_contact): rule["licon.2"],
+    (l_pdiff_contact, l_pdiff_contact): rule["licon.2"],
+    (l_poly_contact, l_poly_contact): rule["licon.2"],
+    (l_metal1, l_metal1): rule["li.3"],
+    (l_via1, l_via1): rule["ct.2"],
+    (l_metal2, l_metal2): rule["m1.2"],
+}
+
+# lclayout draws every enclosure as a square ring, so the one-direction values are used on all sides.
+minimum_enclosure = {
+    (l_ndiffusion, l_ndiff_contact): rule["licon.5a"],
+    (l_pdiffusion, l_pdiff_contact): rule["licon.5a"],
+    (l_nplus, l_ndiff_contact): rule["licon.7"],
+    (l_pplus, l_pdiff_contact): rule["licon.7"],
+    (l_nwell, l_pdiffusion): rule["difftap.8"],
+    (l_poly, l_poly_contact): rule["licon.8a"],
+    (l_metal1, l_ndiff_contact): rule["li.5"],
+    (l_metal1, l_pdiff_contact): rule["li.5"],
+    (l_metal1, l_poly_contact): rule["li.5"],
+    (l_metal1, l_via1): 0,
+    (l_metal2, l_via1): rule["m1.5"],
+    # Logic cells carry no taps (tap_1 does), so the tap search area is shrunk to nothing.
+    (l_nwell, l_nplus): unit_cell_height,
+    (l_pwell, l_pplus): unit_cell_height,
+}
+
+# Notches are filled only on connectable layers. On the others lclayout 0.0.18 adds a
+# PolygonWithProperties to a Region, which KLayout 0.30 refuses, so their notches are left to DRC.
+minimum_notch = {
+    l_nwell: rule["nwell.2a"],
+}
+
+min_area = {
+    l_metal1: rule["li.6"],
+    l_metal2: rule["m1.6"],
+}
+
+connectable_layers = {l_nwell}
+
+# Router costs
+orientation_change_penalty = 100
+weights_horizontal = {l_poly: 2, l_metal1: 1, l_metal2: 1}
+weights_vertical = {l_poly: 2, l_metal1: 1, l_metal2: 2}
+via_weights = {
+    (l_metal1, l_ndiffusion): 500,
+    (l_metal1, l_pdiffusion): 500,
+    (l_metal1, l_nplus): 1,
+    (l_metal1, l_pplus): 1,
+    (l_metal1, l_poly): 500,
+    (l_metal1, l_metal2): 400,
+}
+multi_via = {
+    (l_metal1, l_poly): 1,
+    (l_metal1, l_metal2): 1,
+}

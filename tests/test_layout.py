@@ -1,0 +1,255 @@
+# Layout build and finishing tests
+
+import json
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from sc12t import template as row_template
+from sc12t.layout import build, finish, gdsgen, lclayout_route, routes
+
+
+@pytest.fixture(scope="module")
+def template():
+    return row_template.load()
+
+
+@pytest.fixture(scope="module")
+def inverter(template):
+    layout, record = build.build("inv_1", template)
+    return layout, layout.cell("inv_1"), record
+
+
+def region(layout, cell, template, name):
+    index = layout.find_layer(*template["layers"][name])
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+
+
+def um(value):
+    return round(value * 1000)
+
+
+def bare_cell(template, pin_x, pin_y):
+    """A one-site cell with a single li1 strip under a pin point."""
+    drawing = gdsgen.Drawing("pin_case", template)
+    drawing.li_strip(0.23, 0.5, 3.5)
+    layout, cell = drawing.to_klayout()
+    return layout, cell, {"A": (pin_x, pin_y)}
+
+
+# Pin grid
+def test_pin_on_grid_is_accepted(template):
+    layout, cell, pins = bare_cell(template, 0.23, 1.87)
+    finish.finish_cell(layout, cell, 1, pins, template)
+    print("pin at (0.23, 1.87) accepted")
+
+
+@pytest.mark.parametrize("x, y", [(0.231, 1.87), (0.23, 1.871), (0.229, 1.87)])
+def test_pin_just_off_grid_fails(template, x, y):
+    layout, cell, pins = bare_cell(template, x, y)
+    with pytest.raises(ValueError, match="off the pin grid"):
+        finish.finish_cell(layout, cell, 1, pins, template)
+
+
+@pytest.mark.parametrize("track", [0, 11])
+def test_pin_on_rail_track_fails(template, track):
+    y = template["pins"]["y_offset"] + track * template["pins"]["y_pitch"]
+    layout, cell, pins = bare_cell(template, 0.23, y)
+    with pytest.raises(ValueError, match="off the pin grid"):
+        finish.finish_cell(layout, cell, 1, pins, template)
+
+
+def test_pin_outside_cell_fails(template):
+    layout, cell, pins = bare_cell(template, 0.69, 1.87)
+    with pytest.raises(ValueError, match="off the pin grid"):
+        finish.finish_cell(layout, cell, 1, pins, template)
+
+
+def test_pin_without_li1_fails(template):
+    layout, cell, pins = bare_cell(template, 0.23, 3.57)
+    with pytest.raises(ValueError, match="not on li1 wiring"):
+        finish.finish_cell(layout, cell, 1, pins, template)
+
+
+# Finished inverter
+def test_npc_encloses_every_poly_licon(inverter, template):
+    layout, cell, _ = inverter
+    poly_licons = region(layout, cell, template, "licon").overlapping(region(layout, cell, template, "poly"))
+    npc = region(layout, cell, template, "npc")
+    assert poly_licons.count() >= 1
+    uncovered = poly_licons.sized(um(gdsgen.NPC_LICON)) - npc
+    print(f"{poly_licons.count()} poly licons, npc over each by {gdsgen.NPC_LICON} um")
+    assert uncovered.is_empty()
+
+
+def test_poly_licons_keep_clear_of_psdm(inverter, template):
+    layout, cell, _ = inverter
+    poly_licons = region(layout, cell, template, "licon").overlapping(region(layout, cell, template, "poly"))
+    psdm = region(layout, cell, template, "psdm")
+    assert poly_licons.count() >= 1
+    too_near = poly_licons.sized(um(gdsgen.POLY_LICON_PSDM) - 1) & psdm
+    print(f"poly licons {gdsgen.POLY_LICON_PSDM} um or more from psdm")
+    assert too_near.is_empty()
+
+
+def test_npc_stays_off_diffusion_licons(inverter, template):
+    layout, cell, _ = inverter
+    diff_licons = region(layout, cell, template, "licon").overlapping(region(layout, cell, template, "diff"))
+    assert diff_licons.count() >= 2
+    assert (diff_licons & region(layout, cell, template, "npc")).is_empty()
+
+
+def test_implants_enclose_their_diffusion(inverter, template):
+    layout, cell, _ = inverter
+    diff = region(layout, cell, template, "diff")
+    nwell = region(layout, cell, template, "nwell")
+    enclosure = um(gdsgen.IMPLANT_ENCLOSURE)
+    for implant, devices in (("nsdm", diff.outside(nwell)), ("psdm", diff.inside(nwell))):
+        assert devices.count() == 1
+        assert (devices.sized(enclosure) - region(layout, cell, template, implant)).is_empty(), implant
+    assert (region(layout, cell, template, "nsdm") & region(layout, cell, template, "psdm")).is_empty()
+
+
+def test_rails_pins_and_outline(inverter, template):
+    layout, cell, record = inverter
+    width = um(record["width_um"])
+    half = um(template["rails"]["met1_width"]) // 2
+    height = um(template["row"]["height"])
+    met1 = region(layout, cell, template, "met1").merged()
+    assert (db.Region(db.Box(0, -half, width, half)) - met1).is_empty()
+    assert (db.Region(db.Box(0, height - half, width, height + half)) - met1).is_empty()
+    assert region(layout, cell, template, "boundary").bbox() == db.Box(0, 0, width, height)
+    labels = {shape.text_string for shape in cell.shapes(layout.find_layer(*template["layers"]["li1_label"])).each()}
+    assert labels == {"A", "Y"}
+
+
+def test_tap_implants(template):
+    layout, record = build.build("tap_1", template)
+    cell = layout.cell("tap_1")
+    taps = region(layout, cell, template, "tap")
+    nwell = region(layout, cell, template, "nwell")
+    enclosure = um(gdsgen.IMPLANT_ENCLOSURE)
+    substrate, well = taps.outside(nwell), taps.inside(nwell)
+    assert substrate.count() == 1 and well.count() == 1
+    assert (substrate.sized(enclosure) - region(layout, cell, template, "psdm")).is_empty()
+    assert (well.sized(enclosure) - region(layout, cell, template, "nsdm")).is_empty()
+
+    # The rail bands keep the implant of every other cell
+    band = um(-template["implant"]["nsdm_bottom"])
+    assert (db.Region(db.Box(0, -band, um(0.46), band)) & region(layout, cell, template, "psdm")).is_empty()
+    print(f"tap_1: {record['route']} route, implants swapped over both taps")
+
+
+# Route choice
+def test_cells_without_transistors_take_gdstk(template):
+    for name in ("tap_1", "fill_1", "fill_2"):
+        _, record = build.build(name, template)
+        assert record["route"] == "gdstk"
+        assert "no transistors" in record["reason"]
+
+
+def test_lclayout_failure_falls_back_to_gdstk(template, monkeypatch):
+    def refuse(name, template):
+        raise lclayout_route.LclayoutError("no route for the test")
+
+    monkeypatch.setattr(lclayout_route, "route", refuse)
+    _, record = build.build("inv_1", template)
+    assert record["route"] == "gdstk"
+    assert record["reason"] == "no route for the test"
+
+
+def test_missing_schematic_names_the_file(template, tmp_path, monkeypatch):
+    monkeypatch.setattr(build, "CELLS", tmp_path)
+    with pytest.raises(build.BuildError, match=r"nand9_1\.cdl: no such file"):
+        build.build("nand9_1", template)
+
+
+def test_garbled_schematic_names_the_file(template, tmp_path, monkeypatch):
+    (tmp_path / "inv_1.cdl").write_text(".SUBCKT inv_1 A VGND VNB VPB VPWR Y\nM1 Y A\n")
+    monkeypatch.setattr(build, "CELLS", tmp_path)
+    with pytest.raises(build.BuildError, match=r"inv_1\.cdl"):
+        build.build("inv_1", template)
+
+
+def test_missing_generator_names_the_file(template, tmp_path, monkeypatch):
+    (tmp_path / "fill_4.cdl").write_text(".SUBCKT fill_4 VGND VNB VPB VPWR\n.ENDS fill_4\n")
+    monkeypatch.setattr(build, "CELLS", tmp_path)
+    with pytest.raises(build.BuildError, match=r"fill_4\.py: no such file"):
+        build.build("fill_4", template)
+
+
+def test_garbled_generator_names_the_file(template, tmp_path, monkeypatch):
+    (tmp_path / "fill_4.cdl").write_text(".SUBCKT fill_4 VGND VNB VPB VPWR\n.ENDS fill_4\n")
+    (tmp_path / "fill_4.py").write_text("def build(template)\n")
+    monkeypatch.setattr(build, "CELLS", tmp_path)
+    with pytest.raises(build.BuildError, match=r"fill_4\.py"):
+        build.build("fill_4", template)
+
+
+# lclayout netlist and pins
+def test_lclayout_netlist_names_channels_and_units(tmp_path):
+    text = lclayout_route.lclayout_netlist("inv_1", tmp_path).read_text()
+    assert "NMOS w=0.65u l=0.15u" in text
+    assert "PMOS w=1.38u l=0.15u" in text
+    assert "sky130_fd_pr" not in text
+
+
+@pytest.mark.parametrize("label_x, expected", [(0.30, 0.23), (0.62, 0.69)])
+def test_lclayout_pin_takes_nearest_crossing(template, label_x, expected):
+    li1 = db.Region(db.Box(um(0.10), um(1.70), um(0.82), um(2.04)))
+    x, y = lclayout_route.grid_pin("A", db.Point(um(label_x), um(1.90)), li1, template)
+    assert (x, y) == (expected, 1.87)
+
+
+def test_lclayout_pin_without_crossing_fails(template):
+    li1 = db.Region(db.Box(um(0.30), um(1.70), um(0.60), um(2.04)))
+    with pytest.raises(lclayout_route.LclayoutError, match="off the pin grid"):
+        lclayout_route.grid_pin("A", db.Point(um(0.40), um(1.90)), li1, template)
+
+
+@pytest.mark.parametrize("left, fails", [(0.135, False), (0.134, True)])
+def test_lclayout_side_edge_margin(template, left, fails):
+    layout = db.Layout()
+    cell = layout.create_cell("edge_case")
+    cell.shapes(layout.layer(*template["layers"]["diff"])).insert(db.Box(um(left), um(0.5), um(0.785), um(1.0)))
+    if fails:
+        with pytest.raises(lclayout_route.LclayoutError, match="diff lies 0.134 um from the left side edge"):
+            lclayout_route.check_side_edges(layout, cell, um(0.92), template)
+    else:
+        lclayout_route.check_side_edges(layout, cell, um(0.92), template)
+
+
+# Route page
+def record_file(path, **fields):
+    record = {"cell": "inv_1", "route": "gdstk", "reason": "test", "width_um": 1.38}
+    record.update(fields)
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_route_page_lists_each_cell(tmp_path):
+    first = record_file(tmp_path / "a.json")
+    second = record_file(tmp_path / "b.json", cell="fill_1", width_um=0.46)
+    routes.main([str(first), str(second), "--out", str(tmp_path / "routes.rst")])
+    text = (tmp_path / "routes.rst").read_text()
+    assert "   * - inv_1\n     - gdstk\n     - 1.38 um\n     - test" in text
+    assert "   * - fill_1" in text
+
+
+def test_route_page_missing_record_fails(tmp_path):
+    with pytest.raises(SystemExit, match="no such file"):
+        routes.main([str(tmp_path / "none.json"), "--out", str(tmp_path / "routes.rst")])
+
+
+def test_route_page_garbled_record_fails(tmp_path):
+    (tmp_path / "bad.json").write_text("{cell: inv_1")
+    with pytest.raises(SystemExit, match="not a route record"):
+        routes.main([str(tmp_path / "bad.json"), "--out", str(tmp_path / "routes.rst")])
+
+
+def test_route_page_record_without_reason_fails(tmp_path):
+    path = tmp_path / "short.json"
+    path.write_text(json.dumps({"cell": "inv_1", "route": "gdstk", "width_um": 1.38}))
+    with pytest.raises(SystemExit, match="no reason"):
+        routes.main([str(path), "--out", str(tmp_path / "routes.rst")])

@@ -1,0 +1,116 @@
+# Row template reader tests
+
+import re
+
+import pytest
+
+from sc12t import template as row_template
+
+SOURCE = row_template.DEFAULT_PATH.read_text()
+
+
+def edited(section, key, value=None):
+    """The committed template with KEY of [SECTION] set to VALUE, or removed when VALUE is None."""
+    start = SOURCE.index(f"[{section}]\n")
+    end = SOURCE.find("\n[", start + 1)
+    end = len(SOURCE) if end < 0 else end
+    body, count = re.subn(rf"^{key} = .*\n", "" if value is None else f"{key} = {value}\n",
+                          SOURCE[start:end], count=1, flags=re.M)
+    assert count == 1, f"{section}.{key} is not in the committed template"
+    return SOURCE[:start] + body + SOURCE[end:]
+
+
+def written(tmp_path, text):
+    path = tmp_path / "template.toml"
+    path.write_text(text)
+    return path
+
+
+def failure(path):
+    with pytest.raises(row_template.TemplateError) as error:
+        row_template.load(path)
+    message = str(error.value)
+    assert str(path) in message
+    return message
+
+
+def test_committed_template_loads():
+    template = row_template.load()
+    assert template["row"]["tracks"] == 12
+    assert template["layers"]["li1_pin"] == (67, 16)
+    assert template["site"]["name"] == "sc12t_site"
+
+
+def test_missing_file_names_the_file(tmp_path):
+    message = failure(tmp_path / "absent.toml")
+    assert "no such file" in message
+
+
+@pytest.mark.parametrize("section, key", [("row", "track_pitch"), ("pins", "x_pitch"), ("layers", "boundary"), ("tap", "cell")])
+def test_missing_key_names_file_and_key(tmp_path, section, key):
+    message = failure(written(tmp_path, edited(section, key)))
+    assert f"{section}.{key} is missing" in message
+
+
+def test_missing_section_names_file_and_section(tmp_path):
+    message = failure(written(tmp_path, SOURCE.replace("[edges]", "[edge]")))
+    assert "[edges] is missing" in message
+
+
+@pytest.mark.parametrize("section, key, value, complaint", [
+    ("row", "height", '"4.08"', "must be a number"),
+    ("row", "tracks", "12.0", "must be an integer"),
+    ("row", "track_pitch", "-0.34", "must be positive"),
+    ("rails", "met1_width", "0", "must be positive"),
+    ("pins", "first_row", "true", "must be an integer"),
+    ("layers", "li1", "[67]", "must be two integers"),
+    ("layers", "met1", '[68, "20"]', "must be two integers"),
+    ("site", "name", '""', "must be a non-empty string"),
+    ("tap", "max_spacing", "nan", "must be a number"),
+], ids=["string for number", "float for count", "negative pitch", "zero width", "bool for index",
+        "layer with one integer", "layer with a string", "empty name", "nan"])
+def test_garbled_value_names_file_and_key(tmp_path, section, key, value, complaint):
+    message = failure(written(tmp_path, edited(section, key, value)))
+    assert f"{section}.{key} = " in message and complaint in message
+
+
+def test_syntax_error_names_file_line_and_key(tmp_path):
+    message = failure(written(tmp_path, edited("row", "height", "4.08.")))
+    assert "TOML syntax error at line" in message and "key 'height'" in message
+
+
+@pytest.mark.parametrize("section, key, value, complaint", [
+    ("row", "height", "4.081", "row.height = 4.081 is not row.tracks x row.track_pitch"),
+    ("row", "height", "4.079", "row.height = 4.079 is not row.tracks x row.track_pitch"),
+    ("site", "height", "4.081", "site.height = 4.081 differs from row.height"),
+    ("pins", "x_pitch", "0.461", "pins.x_pitch = 0.461 differs from site.width"),
+    ("site", "width", "0.459", "pins.x_pitch = 0.46 differs from site.width = 0.459"),
+    ("pins", "y_pitch", "0.341", "pins.y_pitch = 0.341 differs from row.track_pitch"),
+    ("pins", "x_offset", "0.231", "pins.x_offset = 0.231 is not half of pins.x_pitch"),
+    ("pins", "y_offset", "0.169", "pins.y_offset = 0.169 is not half of pins.y_pitch"),
+    ("rails", "mcon_pitch", "0.461", "rails.mcon_pitch = 0.461 differs from site.width"),
+    ("rails", "mcon_offset", "0.229", "rails.mcon_offset = 0.229 is not half of rails.mcon_pitch"),
+    ("pins", "first_row", "0", "pins.first_row = 0 puts a pin at y = 0.170, under the VGND rail"),
+    ("pins", "last_row", "11", "pins.last_row = 11 puts a pin at y = 3.910, under the VPWR rail"),
+    ("pins", "last_row", "12", "pins.last_row = 12 is not below row.tracks = 12"),
+    ("rails", "met1_width", "1.02", "pins.first_row = 1 puts a pin at y = 0.510, under the VGND rail"),
+    ("pins", "layer", '"li2"', "pins.layer = 'li2' has no layers.li2"),
+    ("devices", "poly_contact_y", "1.55", "devices.poly_contact_y = 1.55 is not above devices.ndiff_top"),
+    ("devices", "pdiff_top", "4.08", "row.height = 4.08 is not above devices.pdiff_top"),
+    ("nwell", "bottom", "1.55", "nwell.bottom = 1.55 is not between devices.ndiff_top and devices.pdiff_bottom"),
+    ("implant", "nsdm_top", "2.201", "implant.nsdm_top = 2.201 overlaps implant.psdm_bottom"),
+])
+def test_just_past_consistency_limit_fails(tmp_path, section, key, value, complaint):
+    message = failure(written(tmp_path, edited(section, key, value)))
+    assert complaint in message
+
+
+@pytest.mark.parametrize("section, key, value", [
+    ("rails", "met1_width", "1.018"),
+    ("nwell", "bottom", "1.551"),
+    ("implant", "nsdm_top", "2.2"),
+    ("devices", "pdiff_top", "4.079"),
+])
+def test_just_inside_consistency_limit_loads(tmp_path, section, key, value):
+    template = row_template.load(written(tmp_path, edited(section, key, value)))
+    assert template[section][key] == float(value)
