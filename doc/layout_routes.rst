@@ -44,8 +44,8 @@ so its router keeps raising the cost of the poly terminal, which cannot move, an
 iterations. A copy of the router with the conflict made two-sided, run outside the repository,
 routed the cell and passed its own LVS, but the result kept diffusion 0.105 um from the side edge
 where the template needs 0.135 um, and failed li.3 and licon.5c because lclayout draws only square
-contact enclosures. No value of the technology file removes these, so the cell takes the gdstk
-route.
+contact enclosures. The contact position follows from lclayout's own transistor drawing and the
+kit rules, not from a value of the technology file, so the cell takes the gdstk route.
 
 lclayout takes a device's channel type from the first letter of its model name, so the build
 hands it a copy of the CDL with the kit's device names replaced by NMOS and PMOS.

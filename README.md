@@ -44,8 +44,7 @@ prints it at the end of every run.
 |---|---|
 | `tech/template.toml` | every number of the row template, read by every generator |
 | `tech/lclayout_sky130.py` | the LibreCell lclayout technology file for SKY130 |
-| `cells/` | each cell's CDL schematic, its gdstk generator and the lclayout placement |
-| `cells/routes.toml` | the layout route of each cell and the reason |
+| `cells/` | each cell's CDL schematic, its gdstk generator and its lclayout placement |
 | `sc12t/` | the Python package: layout finishing, drawing helpers, LEF writer |
 | `lef/` | committed LEF views, compared with the rebuilt ones at sign-off |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
