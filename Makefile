@@ -22,8 +22,8 @@ test: unit cells signoff
 venv: $(VENV)/.done
 
 $(VENV)/.done: requirements.txt
-	$(PYTHON_BASE) -m venv $(VENV)
-	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	$(TIME) $(PYTHON_BASE) -m venv $(VENV)
+	$(TIME) $(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
 # Cell layouts, LEF and the route record

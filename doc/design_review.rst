@@ -5,16 +5,23 @@ This table holds every failing case that a review of the design has found. Each 
 case, its severity, the fix that the project adopted (or the reason for none) and the test or run
 that covers it. A row names its covering test only once that test runs in CI and catches the case.
 Until then it says "not built yet" and names the stage of the work that will build the test. The
-first issue builds only the row template and the cells inv_1, tap_1, fill_1 and fill_2, none of
+library so far holds only the row template and the cells inv_1, tap_1, fill_1 and fill_2, none of
 which covers a row, so every row below is still open.
 
-Severity is high where the failure would pass unreported or would stop the stage from working, and
-medium where it would be seen at once or cost only time or margin.
+Severity is high where the failure would pass unreported or would stop the stage from working,
+medium where it would be seen at once or cost only time or margin, and low where a requirement is
+worded wrongly for a corner case, so that a bench written to it would fail a correct design. A
+finding that turned out to be wrong keeps its row, with severity none and the reason in place of a
+fix.
 
 Rows R1 to R14 come from the review of the architecture made before any design work, with delays
 taken from the kit's sky130_fd_sc_hd Liberty in place of sc12t cells. Rows R15 to R20 come from a
-second review of the plan, made by reading it. Nothing was simulated for that review. Their fixes
-are written as requirements in the Razor adder stage specification.
+second review of the plan, made by reading it. Nothing was simulated for that review. Rows R21
+to R29 come from the review of the change that adopted R15 to R20, made on the kit's
+sky130_fd_sc_hd delays as stand-ins and one Icarus run, with nothing of sc12t simulated. Rows R30
+to R32 were found by reading the plan while the specification was written. The adopted fixes of
+rows R15 onwards are written as requirements in the Razor adder stage specification, and R31 and
+R32 are still without a fix.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +189,116 @@ are written as requirements in the Razor adder stage specification.
      - At the restore edge D differs from the shadow at all 26 registers, in both polarities over
        the cases. A new fault ties RESTORE low in one slice.
      - stage_restore, fault restore_spine_cut_slice3. Not built yet (tiled stage).
+   * - R21
+     - The review took the sweep's reference for an output shadow to be the sum of the operands
+       from the main edge just before the delayed edge. That is one edge late, so a correct shadow
+       would count as a failure and a sum that arrives early without its hold pad would pass.
+     - none
+     - None, because the specification names edge n-1, which in the review's own case (delayed
+       edge 5) gives the sum 2, so the early sum 4 is a shadow failure. The change text given to the
+       review said "the previous main edge", which can be read as edge n, and the specification now
+       says between which edges the input registers' Q is taken.
+     - supply_sweep shadow comparison, as for R15. Not built yet (supply sweep).
+   * - R22
+     - Flag failures were judged on ERR alone. When two slices are in error at the same edge, a
+       slice whose flag misses its late OR is hidden by the other slice's flag. A flag whose setup
+       is violated is captured cleanly in Icarus (R29). In both cases no flag failure is counted.
+     - high
+     - Each slice's flag is judged at the next main edge against the errors of its own registers,
+       and an X on a flag or on ERR is a flag failure. The flag's model turns setup and hold
+       violations into X, and every sweep step finds the flag's setup and hold for it.
+     - supply_sweep flag failures per slice. Not built yet (supply sweep).
+   * - R23
+     - Replay repeats the add that failed. If the operand before it is the same as before the
+       failure, the same slow path is excited and the shadow catches the datum again after ERR can
+       use it, so the stage can fail on every replay and never make progress.
+     - medium
+     - Each replayed operand is presented for two main edges, only the second sum is kept and ERR
+       for the first sum is ignored. The second sum has 2T less the setup, longer than any path
+       that the shadow accepts (T + t_d less the shadow setup).
+     - supply_sweep replays after every reported error and compares the kept sums with the RTL.
+       Not built yet (supply sweep).
+   * - R24
+     - With restores at two edges in a row, the flags at the second restore edge carry the first
+       restore's false errors. The rule forbade blocking the flags at a restore edge, so the first
+       restore would raise ERR.
+     - low
+     - The flags at a main edge are blocked when the edge before it was a restore edge, and only
+       then. stage_restore gains a case with two restores in a row.
+     - stage_restore, ERR low for both restore edges. Not built yet (tiled stage).
+   * - R25
+     - razor_window judged ERR after a restore by D at the restore edge, while the shadow takes D at
+       the delayed edge. When D moves between the two edges, a correct cell fails.
+     - low
+     - ERR after a restore is judged against D at the delayed edge, high when D differs from the
+       restored value and low when it equals it.
+     - razor_window restore cases with D moving between the edges. Not built yet (Razor register).
+   * - R26
+     - No clock failure could ever be recorded. A minimum low width of CLKD emitted as $width is
+       ignored by Icarus, a pulse narrower than a gate's delay vanishes in Icarus before any check,
+       and a sweep step need not characterise the width. Clock failures coming below shadow
+       failures would then pass without being tested.
+     - high
+     - A bench monitor measures CLKD's low pulse at the CLKD pin of every Razor register and counts
+       a missing pulse as a clock failure. Every sweep step characterises the width in the deck of
+       its Razor constraints, and a corner or step without it fails.
+     - supply_sweep and stage benches, clock failures. Not built yet (Razor register, supply
+       sweep).
+   * - R27
+     - The flag budget must hold at tt and 1.80 V at -40 and 125 C, but none of the three library
+       corners is there, so its timing run has no Liberty and fails. Two more full corners would
+       cost about 40 core-minutes in a budget that is already fully allocated.
+     - medium
+     - The cells on the flag paths of both stages are characterised at tt and 1.80 V at -40 and
+       125 C with 2 x 2 constraint tables, for this run only, within the characterisation step's
+       60 core-minutes.
+     - Flag budget timing run at -40, 27 and 125 C, characterisation time in the CI budget record.
+       Not built yet (Razor register, tiled stage).
+   * - R28
+     - stage_err_chain placed its late operand on the shadow's setup limit, where the model's X
+       check also sits, so 1 ps of rounding in the SDF decides whether ERR is X. The flag budget
+       run took the D to ERR arc as it stands, which leaves out the push-out of about 10% at the
+       setup limit.
+     - medium
+     - The late operand arrives 10 ps before the limit. The flag budget run adds the 10% push-out
+       of the setup criterion to the D to ERR delay.
+     - stage_err_chain, flag budget timing run. Not built yet (tiled stage).
+   * - R29
+     - Icarus Verilog 13.0 ignores the timing checks of a specify block and only warns "Timing
+       checks are not supported". A run of it here captured a datum 0.05 ns inside a 0.5 ns setup
+       cleanly and passed a 0.1 ns low pulse through a 0.5 ns $width. Models that rely on
+       $setuphold never make an X, so shadow and flag violations are never counted.
+     - high
+     - The models of razor_dfxtp_1, dfxtp_1 and dlxtp_1 compare event times in behavioural code
+       and drive X on a setup or hold violation. The bench sets their limits from the Liberty of
+       its corner or sweep step, since the SDF can't carry them, and fails if a model has none.
+     - An Icarus test of each model that violates its setup and hold and expects X. Not built yet
+       (sequential cells, Razor register).
+   * - R30
+     - At a restore edge the main flip-flop samples the shadow through the restore mux while CLKD
+       falls and the shadow reopens. Where CLKD falls at a register sooner after CLK than the
+       shadow's D to Q, the mux and the flip-flop's hold allow, the flip-flop takes the new D in
+       place of the restored value. No bench or check covers the skew between CLK and CLKD across
+       the stage. Found by reading while the spec was written; nothing was simulated.
+     - high
+     - A hold check from CLKD's falling edge through the shadow and the restore mux (RESTORE high)
+       to the main flip-flop's D against CLK, on the extracted stages at every corner.
+     - STA of both stages. Not built yet (Razor register, tiled stage).
+   * - R31
+     - Nothing states what the Razor register's model does when the main flip-flop's own setup or
+       hold is violated. A model that keeps the old Q counts such a capture as an ordinary late
+       datum, and one that drives X makes ERR X. Found by reading; nothing was simulated.
+     - medium
+     - Not fixed yet. The behaviour must be stated, and counted by the sweep, when the model of
+       razor_dfxtp_1 is written.
+     - razor_dfxtp_1 model test. Not built yet (Razor register).
+   * - R32
+     - The stage's setup row holds at tt and 1.80 V from -40 to 125 C and names STA beside the
+       ngspice critical-delay bench, but Liberty is characterised only at the three corners, so
+       STA has no tt view at -40 or 125 C. This is the datapath form of R27. Found by reading;
+       nothing was simulated.
+     - medium
+     - Not fixed yet. Either the datapath cells are characterised at tt and 1.80 V at -40 and
+       125 C within the characterisation budget, or the ngspice critical-delay bench alone holds
+       the row at those temperatures, with the reason written beside it.
+     - Critical-delay bench, STA. Not built yet (stage comparison).

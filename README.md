@@ -48,7 +48,7 @@ prints it at the end of every run.
 | `sc12t/` | the Python package: layout finishing, drawing helpers, LEF writer |
 | `lef/` | committed LEF views, compared with the rebuilt ones at sign-off |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | row template, layout routes, CI budget, design review |
+| `doc/` | row template, layout routes, CI budget, design review, and the specification of the Razor adder stage |
 | `tests/` | unit tests and their inputs |
 | `build/` | everything built (GDS, rebuilt LEF, sign-off reports); never committed |
 
