@@ -35,14 +35,14 @@ build/gds/%.gds: cells/%.py cells/%.cdl $(LAYOUT_SOURCES) | venv
 
 build/lef/%.lef: build/gds/%.gds cells/%.cdl | venv
 	@mkdir -p build/lef
-	$(PY) -m sc12t.lef --gds $< --cell $* --cdl cells/$*.cdl --out $@
+	$(TIME) $(PY) -m sc12t.lef --gds $< --cell $* --cdl cells/$*.cdl --out $@
 
 build/lef/sc12t_site.lef: tech/template.toml sc12t/lef.py | venv
 	@mkdir -p build/lef
-	$(PY) -m sc12t.lef --site --out $@
+	$(TIME) $(PY) -m sc12t.lef --site --out $@
 
 doc/layout_routes.rst: $(GDS) | venv
-	$(PY) -m sc12t.layout.routes $(CELLS:%=build/routes/%.json) --out $@
+	$(TIME) $(PY) -m sc12t.layout.routes $(CELLS:%=build/routes/%.json) --out $@
 
 # Copy the rebuilt LEF over the committed views
 lef: $(BUILT_LEF)
