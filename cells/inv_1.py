@@ -6,9 +6,8 @@ from sc12t.layout import gdsgen
 
 SITES = 3
 
-# The pfet_01v8 gives about half the current of an nfet_01v8 of the same width, so the pfet takes the
-# whole p band. With 0.65 um of nfet, ngspice at tt, 1.8 V and a fanout of four gave a 40 ps fall and
-# a 48 ps rise; a narrower nfet balances the edges better but slows the fall more than it speeds the rise.
+# A pfet_01v8 carries about half the current of an nfet_01v8 of the same width, so the pfet takes
+# the whole p band beside an nfet of 0.65 um to bring the rising edge near the falling one.
 NFET_WIDTH = 0.65
 PFET_WIDTH = 1.38
 

@@ -17,7 +17,7 @@ PLACEMENTS = ROOT / "cells" / "placement"
 LCLAYOUT = Path(sys.executable).with_name("lclayout")
 PLACER = "flat"
 SIGNAL_ROUTER = "dijkstra"
-TIMEOUT = 600
+ROUTE_ITERATIONS = 1000
 
 # Layers that finish_cell redraws
 REDRAWN = ("nwell", "nsdm", "psdm", "li1_label", "li1_pin", "met1_label", "met1_pin", "boundary")
@@ -86,15 +86,13 @@ def run_lclayout(name, netlist, output_dir):
     command = [
         str(LCLAYOUT), "--cell", name, "--netlist", str(netlist), "--tech", str(TECH),
         "--output-dir", str(output_dir), "--placer", PLACER, "--signal-router", SIGNAL_ROUTER,
+        "--route-max-iter", str(ROUTE_ITERATIONS),
         "--placement-file", str(PLACEMENTS / f"{name}.json"), "--log", str(log),
     ]
 
     # Fix the hash seed so that the router visits nets and nodes in the same order every run
     environment = dict(os.environ, PYTHONHASHSEED="0")
-    try:
-        result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise LclayoutError(f"lclayout did not finish {name} within {TIMEOUT} s") from None
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
 
     log_text = (log.read_text() if log.exists() else "") + result.stderr
     if result.returncode != 0:

@@ -43,7 +43,9 @@ contact enclosures. The contact position follows from lclayout's own transistor 
 kit rules, not from a value of the technology file, so the cell takes the gdstk route.
 
 lclayout takes a device's channel type from the first letter of its model name, so the build
-hands it a copy of the CDL with the kit's device names replaced by NMOS and PMOS.
+hands it a copy of the CDL with the kit's device names replaced by NMOS and PMOS. lclayout writes
+its placement to ``cells/placement/NAME.json`` before it routes, and reads it back on the next
+run, so a rebuild places the cell the same way.
 """
 
 
