@@ -8,7 +8,7 @@ TIME := /usr/bin/time -f "time: %C: %e s wall, %U s user, %S s system"
 CELLS := inv_1 tap_1 fill_1 fill_2
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/sc12t_site.lef
-LAYOUT_SOURCES := tech/template.toml tech/lclayout_sky130.py \
+LAYOUT_SOURCES := tech/template.toml tech/sky130_rules.toml tech/lclayout_sky130.py \
 	$(wildcard sc12t/*.py sc12t/layout/*.py)
 
 .PHONY: all test venv cells lef unit signoff pending clean

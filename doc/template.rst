@@ -17,7 +17,12 @@ The rule values below are quoted from the kit's KLayout DRC deck (release 2024.2
 mostly uses the rule names of the SkyWater SKY130 periphery rules. Where the deck has no check, the
 value is quoted from Magic's sky130A technology rules, which ``signoff`` runs as its second DRC. A
 rule marked "periphery rules only" is not checked in this form by either rule set, and the
-template keeps it by construction.
+template keeps it by construction. The unit tests check npc over poly contacts (licon.15), the
+spacing of poly contacts to psdm (licon.9) and the implant enclosure of diffusion (nsd.5a, psd.5a)
+on the built cells in their place.
+
+The kit rules that the generators draw to are kept once, in ``tech/sky130_rules.toml``, and read
+by both layout routes through ``sc12t.template.load_rules``.
 
 Row and site
 ------------

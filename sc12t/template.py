@@ -6,6 +6,7 @@ import tomllib
 from pathlib import Path
 
 DEFAULT_PATH = Path(__file__).resolve().parents[1] / "tech" / "template.toml"
+RULES_PATH = DEFAULT_PATH.with_name("sky130_rules.toml")
 
 # Value kinds: count is an integer above 0, index an integer from 0, length a number above 0,
 # margin a number from 0, coordinate any number, name a non-empty string, layer two integers
@@ -64,6 +65,36 @@ def load(path=DEFAULT_PATH):
     for problem in consistency_problems(template):
         raise TemplateError(f"{path}: {problem}")
     return template
+
+
+class Rules(dict):
+    """Kit rules by name; asking for a rule the file lacks names the file and the rule."""
+
+    def __init__(self, path, values):
+        super().__init__(values)
+        self.path = path
+
+    def __missing__(self, name):
+        raise TemplateError(f"{self.path}: rule {name} is missing")
+
+
+def load_rules(path=RULES_PATH):
+    """Read the kit rules, each a positive number in um (um2 for areas)."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise TemplateError(f"{path}: no such file") from None
+    except OSError as error:
+        raise TemplateError(f"{path}: cannot be read ({error.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise TemplateError(f"{path}: {syntax_message(text, str(error))}") from None
+    table = data.get("rules")
+    if not isinstance(table, dict) or not table:
+        raise TemplateError(f"{path}: [rules] is missing or empty")
+    return Rules(path, {name: checked(path, name, value, "length") for name, value in table.items()})
 
 
 def syntax_message(text, message):

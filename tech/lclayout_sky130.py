@@ -1,17 +1,14 @@
 # lclayout technology for sc12t on SKY130
 
-import sys
-import tomllib
-from pathlib import Path
-
 from lclayout.layout.layers import *
 from lclayout.writer.gds_writer import GdsWriter
 
-# Read the row template
-# lclayout executes this file without setting __file__, so its path comes from the code object.
-template_path = Path(sys._getframe().f_code.co_filename).with_name("template.toml")
-with open(template_path, "rb") as template_file:
-    template = tomllib.load(template_file)
+from sc12t import template as row_template
+
+# Read the row template and the kit rules
+# lclayout loads this file as a module of its own, so the build puts the repository on PYTHONPATH.
+template = row_template.load()
+kit_rules = row_template.load_rules()
 
 db_unit = 1e-9
 
@@ -20,36 +17,9 @@ def nm(um):
     return round(um * 1000)
 
 
-# Kit rules in nm, named as in the SKY130 periphery rules
-rule = {
-    "difftap.1": 150,   # diffusion width
-    "difftap.2": 420,   # transistor width
-    "difftap.3": 270,   # diffusion spacing
-    "difftap.8": 180,   # nwell enclosure of pdiff
-    "difftap.9": 340,   # ndiff spacing to nwell
-    "nwell.2a": 1270,   # nwell spacing
-    "poly.1a": 150,     # poly width and gate length
-    "poly.2": 210,      # poly spacing
-    "poly.4": 75,       # poly spacing to diffusion
-    "poly.8": 130,      # poly extension past diffusion
-    "licon.1": 170,     # licon size
-    "licon.2": 170,     # licon spacing
-    "licon.5a": 40,     # diffusion enclosure of licon
-    "licon.7": 120,     # tap enclosure of licon
-    "licon.8a": 80,     # poly enclosure of licon in one direction
-    "licon.11": 55,     # diffusion licon spacing to gate
-    "licon.14": 190,    # poly licon spacing to diffusion
-    "li.1": 170,        # li1 width
-    "li.3": 170,        # li1 spacing
-    "li.5": 80,         # li1 enclosure of licon in one direction
-    "li.6": 56100,      # li1 area in nm2
-    "ct.1": 170,        # mcon size
-    "ct.2": 190,        # mcon spacing
-    "m1.1": 140,        # met1 width
-    "m1.2": 140,        # met1 spacing
-    "m1.5": 60,         # met1 enclosure of mcon in one direction
-    "m1.6": 83000,      # met1 area in nm2
-}
+# Kit rules in nm, areas in nm2
+AREA_RULES = ("li.6", "m1.6")
+rule = {name: round(value * 1e6) if name in AREA_RULES else nm(value) for name, value in kit_rules.items()}
 
 # Output layers of the kit
 kit_layer = {name: tuple(number) for name, number in template["layers"].items()}

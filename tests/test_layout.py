@@ -253,3 +253,19 @@ def test_route_page_record_without_reason_fails(tmp_path):
     path.write_text(json.dumps({"cell": "inv_1", "route": "gdstk", "width_um": 1.38}))
     with pytest.raises(SystemExit, match="no reason"):
         routes.main([str(path), "--out", str(tmp_path / "routes.rst")])
+
+
+# Multi-finger device
+def test_two_finger_device_keeps_contact_and_poly_rules(template):
+    drawing = gdsgen.Drawing("fingers", template)
+    device = drawing.mos("n", 0.135, template["devices"]["ndiff_bottom"], 0.65, fingers=2)
+    layout, cell = drawing.to_klayout()
+    poly = region(layout, cell, template, "poly")
+    licon = region(layout, cell, template, "licon")
+    diff = region(layout, cell, template, "diff")
+    assert len(device.gates) == 2 and len(device.columns) == 3
+    assert poly.count() == 2 and licon.count() == 3 * len(device.contacts)
+    assert poly.space_check(um(gdsgen.RULES["poly.2"])).is_empty()
+    assert licon.separation_check(poly, um(gdsgen.LICON_GATE)).is_empty()
+    assert (licon.sized(um(gdsgen.DIFF_LICON)) - diff).is_empty()
+    print(f"two fingers: gates at {device.gates}, contact columns at {device.columns}")

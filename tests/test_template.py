@@ -114,3 +114,45 @@ def test_just_past_consistency_limit_fails(tmp_path, section, key, value, compla
 def test_just_inside_consistency_limit_loads(tmp_path, section, key, value):
     template = row_template.load(written(tmp_path, edited(section, key, value)))
     assert template[section][key] == float(value)
+
+
+# Kit rules
+def test_committed_rules_load():
+    rules = row_template.load_rules()
+    assert rules["licon.1"] == 0.17
+    print(f"{len(rules)} kit rules read")
+
+
+def test_missing_rules_file_names_the_file(tmp_path):
+    with pytest.raises(row_template.TemplateError, match=r"nokit_rules\.toml: no such file"):
+        row_template.load_rules(tmp_path / "nokit_rules.toml")
+
+
+def test_rules_syntax_error_names_the_file(tmp_path):
+    path = tmp_path / "rules.toml"
+    path.write_text('[rules]\n"li.1" = = 0.17\n')
+    with pytest.raises(row_template.TemplateError, match=r"rules\.toml: TOML syntax error at line 2"):
+        row_template.load_rules(path)
+
+
+@pytest.mark.parametrize("value", ["0", "-0.17", '"wide"', "nan"])
+def test_garbled_rule_names_file_and_rule(tmp_path, value):
+    path = tmp_path / "rules.toml"
+    path.write_text(f'[rules]\n"li.1" = {value}\n')
+    with pytest.raises(row_template.TemplateError, match=r"rules\.toml: li\.1 = "):
+        row_template.load_rules(path)
+
+
+def test_empty_rules_fail(tmp_path):
+    path = tmp_path / "rules.toml"
+    path.write_text("[other]\n")
+    with pytest.raises(row_template.TemplateError, match=r"\[rules\] is missing or empty"):
+        row_template.load_rules(path)
+
+
+def test_asking_for_a_missing_rule_names_file_and_rule(tmp_path):
+    path = tmp_path / "rules.toml"
+    path.write_text('[rules]\n"li.1" = 0.17\n')
+    rules = row_template.load_rules(path)
+    with pytest.raises(row_template.TemplateError, match=r"rules\.toml: rule li\.3 is missing"):
+        rules["li.3"]

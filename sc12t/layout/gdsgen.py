@@ -6,25 +6,28 @@ from dataclasses import dataclass
 import gdstk
 import klayout.db as db
 
-# Kit rules in um, from the SKY130 periphery rules
-GRID = 0.005
-LICON = 0.17               # licon.1
-LICON_SPACE = 0.17         # licon.2
-DIFF_LICON = 0.04          # licon.5a
-DIFF_LICON_END = 0.06      # licon.5c
-TAP_LICON_END = 0.12       # licon.7
-POLY_LICON = 0.05          # licon.8
-POLY_LICON_END = 0.08      # licon.8a
-NPC_LICON = 0.10           # licon.15
-POLY_LICON_PSDM = 0.11     # licon.9
-LICON_GATE = 0.055         # licon.11
-NPC_SPACE = 0.27           # npc.2
-GATE_LENGTH = 0.15         # poly.1a
-POLY_ENDCAP = 0.13         # poly.8
-LI_WIDTH = 0.17            # li.1
-LI_LICON_END = 0.08        # li.5
-MCON = 0.17                # ct.1
-IMPLANT_ENCLOSURE = 0.125  # nsd.5a, nsd.5b, psd.5a, psd.5b
+from sc12t import template as row_template
+
+# Kit rules in um
+RULES = row_template.load_rules()
+GRID = RULES["grid"]
+LICON = RULES["licon.1"]
+LICON_SPACE = RULES["licon.2"]
+DIFF_LICON = RULES["licon.5a"]
+DIFF_LICON_END = RULES["licon.5c"]
+TAP_LICON_END = RULES["licon.7"]
+POLY_LICON = RULES["licon.8"]
+POLY_LICON_END = RULES["licon.8a"]
+POLY_LICON_PSDM = RULES["licon.9"]
+LICON_GATE = RULES["licon.11"]
+NPC_LICON = RULES["licon.15"]
+NPC_SPACE = RULES["npc.2"]
+GATE_LENGTH = RULES["poly.1a"]
+POLY_ENDCAP = RULES["poly.8"]
+LI_WIDTH = RULES["li.1"]
+LI_LICON_END = RULES["li.5"]
+MCON = RULES["ct.1"]
+IMPLANT_ENCLOSURE = RULES["nsd.5a"]
 
 
 def snap(value):

@@ -91,7 +91,8 @@ def run_lclayout(name, netlist, output_dir):
     ]
 
     # Fix the hash seed so that the router visits nets and nodes in the same order every run
-    environment = dict(os.environ, PYTHONHASHSEED="0")
+    # Put the repository on the path for the technology file, which reads the template through sc12t
+    environment = dict(os.environ, PYTHONHASHSEED="0", PYTHONPATH=str(ROOT))
     result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
 
     log_text = (log.read_text() if log.exists() else "") + result.stderr

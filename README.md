@@ -43,6 +43,7 @@ prints it at the end of every run.
 | path | contents |
 |---|---|
 | `tech/template.toml` | every number of the row template, read by every generator |
+| `tech/sky130_rules.toml` | the kit rules that the generators draw to |
 | `tech/lclayout_sky130.py` | the LibreCell lclayout technology file for SKY130 |
 | `cells/` | each cell's CDL schematic, its gdstk generator and its lclayout placement |
 | `sc12t/` | the Python package: layout finishing, drawing helpers, LEF writer |
