@@ -43,16 +43,7 @@ class TemplateError(ValueError):
 def load(path=DEFAULT_PATH):
     """Read the row template and return it as a dict, layers as (layer, datatype) tuples."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise TemplateError(f"{path}: no such file") from None
-    except OSError as error:
-        raise TemplateError(f"{path}: cannot be read ({error.strerror})") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise TemplateError(f"{path}: {syntax_message(text, str(error))}") from None
+    data = read_toml(path)
 
     template = {}
     for section, keys in SCHEMA.items():
@@ -81,6 +72,14 @@ class Rules(dict):
 def load_rules(path=RULES_PATH):
     """Read the kit rules, each a positive number in um (um2 for areas)."""
     path = Path(path)
+    data = read_toml(path)
+    table = data.get("rules")
+    if not isinstance(table, dict) or not table:
+        raise TemplateError(f"{path}: [rules] is missing or empty")
+    return Rules(path, {name: checked(path, name, value, "length") for name, value in table.items()})
+
+
+def read_toml(path):
     try:
         text = path.read_text()
     except FileNotFoundError:
@@ -88,13 +87,9 @@ def load_rules(path=RULES_PATH):
     except OSError as error:
         raise TemplateError(f"{path}: cannot be read ({error.strerror})") from None
     try:
-        data = tomllib.loads(text)
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise TemplateError(f"{path}: {syntax_message(text, str(error))}") from None
-    table = data.get("rules")
-    if not isinstance(table, dict) or not table:
-        raise TemplateError(f"{path}: [rules] is missing or empty")
-    return Rules(path, {name: checked(path, name, value, "length") for name, value in table.items()})
 
 
 def syntax_message(text, message):
