@@ -19,7 +19,9 @@ def nm(um):
 
 # Kit rules in nm, areas in nm2
 AREA_RULES = ("li.6", "m1.6")
-rule = {name: round(value * 1e6) if name in AREA_RULES else nm(value) for name, value in kit_rules.items()}
+rule = row_template.Rules(kit_rules.path, {
+    name: round(value * 1e6) if name in AREA_RULES else nm(value) for name, value in kit_rules.items()
+})
 
 # Output layers of the kit
 kit_layer = {name: tuple(number) for name, number in template["layers"].items()}
