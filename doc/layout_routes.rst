@@ -18,9 +18,9 @@ reasons in the table are the messages that run saw.
      - width
      - reason
    * - inv_1
-     - gdstk
+     - lclayout
      - 1.38 um
-     - lclayout exited with 1 on inv_1: failed to create layout: Failed to create layout (Failed to route: reached maximum iterations (1000))
+     - lclayout placed and routed the cell
    * - tap_1
      - gdstk
      - 0.46 um

@@ -52,27 +52,36 @@ output_writers = [
 ]
 
 # Row template
+# lclayout draws a cell of (columns + 1) sites with its gates on the site edges. The build moves the
+# drawing half a site right into a cell one site wider, which puts the gates on the pin columns and
+# the diffusion 0.315 um from both side edges.
 unit_cell_width = nm(template["site"]["width"])
 unit_cell_height = nm(template["row"]["height"])
+drawing_shift_x = nm(template["pins"]["x_offset"])
 power_rail_width = nm(template["rails"]["li1_width"])
-power_layer = [l_metal1]
+met1_rail_width = nm(template["rails"]["met1_width"])
+power_layer = [l_metal1, l_metal2]
 pin_layer = l_metal1
 transistor_offset_y = nm(template["devices"]["ndiff_bottom"])
 
-# Routing grid
-# Gates sit on the site edges, halfway between pin columns, so the x grid has half the pin pitch.
+# Routing grid, in lclayout's coordinates before the move
 routing_grid_pitch_x = nm(template["pins"]["x_pitch"]) // 2
 routing_grid_pitch_y = nm(template["pins"]["y_pitch"])
-grid_offset_x = nm(template["pins"]["x_offset"])
+grid_offset_x = 0
 grid_offset_y = nm(template["pins"]["y_offset"])
 # Add y = 0 and the row height, the rail centres, where the supply nets find their terminals
 pin_rows = range(template["pins"]["first_row"], template["pins"]["last_row"] + 1)
-grid_ys = [0] + [grid_offset_y + row * routing_grid_pitch_y for row in pin_rows] + [unit_cell_height]
+pin_grid_ys = [grid_offset_y + row * routing_grid_pitch_y for row in pin_rows]
+pin_grid_x = (nm(template["pins"]["x_offset"]) - drawing_shift_x, nm(template["pins"]["x_pitch"]))
+grid_ys = [0] + pin_grid_ys + [unit_cell_height]
 
 # Devices
 transistor_channel_width_sizing = 1
 gate_length = rule["poly.1a"]
-gate_extension = rule["poly.8"]
+# lclayout puts the gate terminal at the end of the end cap. Past poly.4 and half the gate length
+# beyond the diffusion it leaves the keep-out of the contact row, which lclayout draws licon.5c
+# inside the diffusion edge.
+gate_extension = max(rule["poly.8"], rule["poly.4"] + rule["poly.1a"] // 2 + rule["grid"])
 minimum_gate_width_nfet = rule["difftap.2"]
 minimum_gate_width_pfet = rule["difftap.2"]
 
@@ -81,6 +90,7 @@ routing_layers = {
     l_pdiffusion: "",
     l_poly: "hv",
     l_metal1: "hv",
+    l_metal2: "hv",
 }
 
 wire_width = {
@@ -120,12 +130,15 @@ min_spacing = {
     (l_metal1, l_metal1): rule["li.3"],
     (l_via1, l_via1): rule["ct.2"],
     (l_metal2, l_metal2): rule["m1.2"],
+    # An mcon's met1 pad reaches m1.5 past it, and lclayout keeps vias clear of drawn met1 by this value
+    (l_via1, l_metal2): rule["m1.2"] + rule["m1.5"],
 }
 
 # lclayout draws every enclosure as a square ring, so the one-direction values are used on all sides.
+# The li1 over diffusion and poly contacts is drawn at its ends only (li1_end_vias).
 minimum_enclosure = {
-    (l_ndiffusion, l_ndiff_contact): rule["licon.5a"],
-    (l_pdiffusion, l_pdiff_contact): rule["licon.5a"],
+    (l_ndiffusion, l_ndiff_contact): rule["licon.5c"],
+    (l_pdiffusion, l_pdiff_contact): rule["licon.5c"],
     (l_nplus, l_ndiff_contact): rule["licon.7"],
     (l_pplus, l_pdiff_contact): rule["licon.7"],
     (l_nwell, l_pdiffusion): rule["difftap.8"],
@@ -152,6 +165,9 @@ min_area = {
 }
 
 connectable_layers = {l_nwell}
+
+# Contacts whose li1 is extended by li.5 above and below only
+li1_end_vias = (l_ndiff_contact, l_pdiff_contact, l_poly_contact)
 
 # Router costs
 orientation_change_penalty = 100

@@ -14,7 +14,6 @@ from sc12t import template as row_template
 ROOT = Path(__file__).resolve().parents[2]
 TECH = ROOT / "tech" / "lclayout_sky130.py"
 PLACEMENTS = ROOT / "cells" / "placement"
-LCLAYOUT = Path(sys.executable).with_name("lclayout")
 PLACER = "flat"
 SIGNAL_ROUTER = "dijkstra"
 ROUTE_ITERATIONS = 1000
@@ -84,14 +83,15 @@ def run_lclayout(name, netlist, output_dir):
     PLACEMENTS.mkdir(parents=True, exist_ok=True)
     log = Path(output_dir) / f"{name}.log"
     command = [
-        str(LCLAYOUT), "--cell", name, "--netlist", str(netlist), "--tech", str(TECH),
+        sys.executable, "-m", "sc12t.layout.lclayout_fixes", "--cell", name, "--netlist", str(netlist), "--tech", str(TECH),
         "--output-dir", str(output_dir), "--placer", PLACER, "--signal-router", SIGNAL_ROUTER,
         "--route-max-iter", str(ROUTE_ITERATIONS),
         "--placement-file", str(PLACEMENTS / f"{name}.json"), "--log", str(log),
     ]
 
     # Fix the hash seed so that the router visits nets and nodes in the same order every run
-    # Put the repository on the path for the technology file, which reads the template through sc12t
+    # Put the repository on the path for the workarounds and for the technology file, which reads
+    # the template through sc12t
     environment = dict(os.environ, PYTHONHASHSEED="0", PYTHONPATH=str(ROOT))
     result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
 
@@ -168,6 +168,22 @@ def check_side_edges(layout, cell, width, template):
                 )
 
 
+def drop_rail_contacts(layout, cell, width, template):
+    """Remove lclayout's mcons and met1 in the rail bands, which finish_cell draws on the site grid."""
+    height = row_template.nm(template["row"]["height"])
+    half_rail = row_template.nm(template["rails"]["met1_width"]) // 2
+    bands = [db.Box(-width, y - half_rail, 2 * width, y + half_rail) for y in (0, height)]
+    for layer_name in ("mcon", "met1"):
+        index = layout.find_layer(*template["layers"][layer_name])
+        if index is None:
+            continue
+        shapes = cell.shapes(index)
+        for band in bands:
+            inside = [shape for shape in shapes.each_overlapping(band) if shape.bbox().inside(band)]
+            for shape in inside:
+                shapes.erase(shape)
+
+
 def route(name, template=None, netlist=None, work_dir=None):
     """Run lclayout on one cell and return (layout, cell, sites, pins) for finish_cell."""
     template = template or row_template.load()
@@ -194,7 +210,12 @@ def route(name, template=None, netlist=None, work_dir=None):
         raise LclayoutError(f"lclayout's outline {outline.to_dtype(0.001)} is not one row from the origin")
     if outline.width() % site_width:
         raise LclayoutError(f"lclayout's cell width {outline.width() / 1000} um is no whole number of sites")
-    sites = outline.width() // site_width
+
+    # Move the drawing half a site right into a cell one site wider
+    shift = row_template.nm(template["pins"]["x_offset"])
+    cell.transform(db.Trans(shift, 0))
+    sites = outline.width() // site_width + 1
+    drop_rail_contacts(layout, cell, sites * site_width, template)
 
     # Move lclayout's pins onto the pin grid
     labels = label_points(layout, cell, layers["li1_label"])
@@ -213,5 +234,5 @@ def route(name, template=None, netlist=None, work_dir=None):
         if index is not None:
             cell.clear(index)
 
-    check_side_edges(layout, cell, outline.width(), template)
+    check_side_edges(layout, cell, sites * site_width, template)
     return layout, cell, sites, pins

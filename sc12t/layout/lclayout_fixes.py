@@ -1,0 +1,202 @@
+# lclayout 0.0.18 workarounds
+
+import math
+import sys
+from collections import defaultdict
+from itertools import combinations
+
+import klayout.db as db
+from lclayout import router as lclayout_router
+from lclayout import standalone
+from lclayout.data_types import Cell
+from lclayout.graphrouter.graphrouter import GraphRouter
+from lclayout.layout.layers import l_metal1, l_metal2, via_layers
+from lclayout.place import euler_placer
+
+# lclayout's own versions, kept for the wrappers below
+ORIGINAL = {
+    "router_init": lclayout_router.DefaultRouter.__init__,
+    "virtual_terminals": lclayout_router.create_virtual_terminal_nodes,
+    "draw_tree": lclayout_router._draw_routing_tree,
+    "cell_template": standalone.LcLayout._05_draw_cell_template,
+    "euler_place": euler_placer.EulerPlacer.place,
+}
+
+
+def is_virtual(node):
+    return isinstance(node[0], str) and node[0].startswith("virtual")
+
+
+# Conflicts on both sides
+def mutual_conflicts(graph, node_conflict, tech):
+    """The conflict map with every pair on both sides, and vias of one cut layer kept apart."""
+    # Record each conflict on both nodes, because lclayout records it only on the side of the
+    # node that is not on a routing layer, and PathFinder then raises the cost of the other node
+    # alone, which may be a gate terminal that its net can't leave.
+    conflicts = defaultdict(set)
+    for node, others in node_conflict.items():
+        for other in others:
+            conflicts[node].add(other)
+            conflicts[other].add(node)
+
+    # Keep vias that land on one mask layer apart by their size and spacing, which lclayout never
+    # checks because via layers are not routing layers
+    cuts = defaultdict(list)
+    for node in graph:
+        if not is_virtual(node) and node[0] in tech.via_size:
+            cuts[tech.output_map.get(node[0], node[0])].append(node)
+    for nodes in cuts.values():
+        for node in nodes:
+            conflicts[node].add(node)
+        for first, second in combinations(nodes, 2):
+            size = max(tech.via_size[first[0]], tech.via_size[second[0]])
+            spacing = max(tech.min_spacing.get((first[0], first[0]), 0), tech.min_spacing.get((second[0], second[0]), 0))
+            (x1, y1), (x2, y2) = first[1], second[1]
+            gap = math.hypot(max(0, abs(x1 - x2) - size), max(0, abs(y1 - y2) - size))
+            if gap < spacing:
+                conflicts[first].add(second)
+                conflicts[second].add(first)
+    return dict(conflicts)
+
+
+class MutualConflictRouter(GraphRouter):
+    """Hands the wrapped router a conflict map recorded on both sides."""
+
+    def __init__(self, inner, tech):
+        self.inner = inner
+        self.tech = tech
+
+    def route(self, graph, signals, reserved_nodes=None, node_conflict=None, equivalent_nodes=None,
+              is_virtual_node_fn=None):
+        conflicts = mutual_conflicts(graph, node_conflict or {}, self.tech)
+        return self.inner.route(graph, signals, reserved_nodes=reserved_nodes, node_conflict=conflicts,
+                                equivalent_nodes=equivalent_nodes, is_virtual_node_fn=is_virtual_node_fn)
+
+
+def router_init(self, graph_router, tech, debug_routing_graph=False):
+    ORIGINAL["router_init"](self, graph_router, tech, debug_routing_graph)
+    self.router = MutualConflictRouter(graph_router, tech)
+
+
+# Pins on the pin grid
+def on_pin_grid(point, tech):
+    x, y = point
+    offset, pitch = tech.pin_grid_x
+    return (x - offset) % pitch == 0 and y in tech.pin_grid_ys
+
+
+def keep_grid_pins(graph, virtual_nodes, tech):
+    """Cut every edge from a virtual pin node to a node off the pin grid."""
+    for net, nodes in virtual_nodes.items():
+        for node in nodes:
+            if node[0] != "virtual_pin":
+                continue
+            for neighbour in list(graph.neighbors(node)):
+                layer, point = neighbour
+                if layer != tech.pin_layer or not on_pin_grid(point, tech):
+                    graph.remove_edge(node, neighbour)
+            if graph.degree(node) == 0:
+                raise RuntimeError(f"pin {net}: no {tech.pin_layer} node of the routing graph lies on the pin grid")
+
+
+def virtual_terminals(graph, terminals_by_net, io_pins, tech):
+    # lclayout offers every li1 node as a pin, so the pins would land off the template's grid
+    nodes = ORIGINAL["virtual_terminals"](graph, terminals_by_net, io_pins, tech)
+    keep_grid_pins(graph, nodes, tech)
+    return nodes
+
+
+# li1 over contacts
+def draw_routing_tree(shapes, graph, signal_name, tree, tech, debug_routing_graph=False):
+    """lclayout's drawing with the li1 over each contact trimmed at the sides that no wire leaves."""
+    # lclayout draws every enclosure as a square ring, and the li1 ring of li.5 brings the pads of two
+    # neighbouring contacts within li.3 of each other. li.5 asks for the extension on one of two
+    # adjacent sides, so it is drawn above and below each contact, and at a side only where a li1
+    # wire leaves there, which keeps the wire's corner free of notches.
+    extensions = {via: tech.minimum_enclosure.get((l_metal1, via), 0) for via in tech.li1_end_vias}
+    enclosure = tech.minimum_enclosure
+    tech.minimum_enclosure = {key: (0 if key[0] == l_metal1 and key[1] in extensions else value)
+                              for key, value in enclosure.items()}
+    try:
+        ORIGINAL["draw_tree"](shapes, graph, signal_name, tree, tech, debug_routing_graph)
+    finally:
+        tech.minimum_enclosure = enclosure
+    if debug_routing_graph:
+        return
+    for node in tree.nodes:
+        if is_virtual(node) or node[0] not in extensions:
+            continue
+        layer, (x, y) = node
+        half, extension = tech.via_size[layer] // 2, extensions[layer]
+        wires = [other[1] for other in tree.neighbors((l_metal1, (x, y))) if not is_virtual(other) and other[0] == l_metal1]
+        left = extension if any(other_x < x for other_x, _ in wires) else 0
+        right = extension if any(other_x > x for other_x, _ in wires) else 0
+        pad = db.Box(x - half - left, y - half - extension, x + half + right, y + half + extension)
+        shapes[l_metal1].insert(pad).set_property("net", signal_name)
+
+
+# met1 rails at their real width
+def rail_boxes(tech, width):
+    half = tech.met1_rail_width // 2
+    return [db.Box(0, y - half, width, y + half) for y in (0, tech.unit_cell_height)]
+
+
+def draw_cell_template(self):
+    # lclayout draws every power rail power_rail_width wide, so its met1 rail is as narrow as the
+    # li1 one and the router leaves met1 and mcon pads too near the 0.48 um rail of the template
+    ORIGINAL["cell_template"](self)
+    if l_metal2 not in self.tech.power_layer:
+        return
+    for box, net in zip(rail_boxes(self.tech, self._cell_width), (self.GND_NET, self.SUPPLY_VOLTAGE_NET)):
+        self.shapes[l_metal2].insert(box).set_property("net", net)
+
+
+# Diffusion breaks two columns wide
+def widen_breaks(cell):
+    """The placement with two empty columns wherever one separates two diffusions of a row."""
+    # A break of one column leaves 0.17 um between the two 0.75 um diffusion boxes, and difftap.3
+    # needs 0.27 um. Adding a column moves every later device of both rows, so repeat until no
+    # row has such a break.
+    rows = [list(cell.lower), list(cell.upper)]
+    while True:
+        narrow = None
+        for row in rows:
+            used = [index for index, device in enumerate(row) if device is not None]
+            for left, right in zip(used, used[1:]):
+                if right - left == 2:
+                    narrow = right if narrow is None else min(narrow, right)
+        if narrow is None:
+            break
+        for row in rows:
+            row.insert(narrow, None)
+    width = max(len(rows[0]), len(rows[1]))
+    widened = Cell(width)
+    for index, device in enumerate(rows[0]):
+        widened.lower[index] = device
+    for index, device in enumerate(rows[1]):
+        widened.upper[index] = device
+    return widened
+
+
+def euler_place(self, transistors):
+    for cell in ORIGINAL["euler_place"](self, transistors):
+        yield widen_breaks(cell)
+
+
+def apply():
+    """Install the workarounds in the loaded lclayout modules."""
+    lclayout_router.DefaultRouter.__init__ = router_init
+    lclayout_router.create_virtual_terminal_nodes = virtual_terminals
+    lclayout_router._draw_routing_tree = draw_routing_tree
+    standalone.LcLayout._05_draw_cell_template = draw_cell_template
+    euler_placer.EulerPlacer.place = euler_place
+
+
+def main():
+    apply()
+    sys.argv[0] = "lclayout"
+    standalone.main()
+
+
+if __name__ == "__main__":
+    main()
