@@ -5,13 +5,18 @@ import sys
 from collections import defaultdict
 from itertools import combinations
 
+import logging
+
 import klayout.db as db
+import networkx as nx
 from lclayout import router as lclayout_router
 from lclayout import standalone
 from lclayout.data_types import Cell
 from lclayout.graphrouter.graphrouter import GraphRouter
 from lclayout.layout.layers import l_metal1, l_metal2, via_layers
 from lclayout.place import euler_placer
+
+logger = logging.getLogger(__name__)
 
 # lclayout's own versions, kept for the wrappers below
 ORIGINAL = {
@@ -39,24 +44,119 @@ def mutual_conflicts(graph, node_conflict, tech):
             conflicts[node].add(other)
             conflicts[other].add(node)
 
-    # Keep vias that land on one mask layer apart by their size and spacing, which lclayout never
-    # checks because via layers are not routing layers
-    cuts = defaultdict(list)
-    for node in graph:
-        if not is_virtual(node) and node[0] in tech.via_size:
-            cuts[tech.output_map.get(node[0], node[0])].append(node)
-    for nodes in cuts.values():
-        for node in nodes:
-            conflicts[node].add(node)
-        for first, second in combinations(nodes, 2):
-            size = max(tech.via_size[first[0]], tech.via_size[second[0]])
-            spacing = max(tech.min_spacing.get((first[0], first[0]), 0), tech.min_spacing.get((second[0], second[0]), 0))
-            (x1, y1), (x2, y2) = first[1], second[1]
-            gap = math.hypot(max(0, abs(x1 - x2) - size), max(0, abs(y1 - y2) - size))
-            if gap < spacing:
+    # Keep vias apart where their cuts or their pads on a shared layer would break a spacing rule,
+    # which lclayout never checks because via layers are not routing layers
+    vias = sorted((node for node in graph if not is_virtual(node) and node[0] in tech.via_size), key=lambda node: node[1])
+    reach = max(via_reach(tech, layer) for layer in tech.via_size) if vias else 0
+    for index, first in enumerate(vias):
+        conflicts[first].add(first)
+        for second in vias[index + 1:]:
+            if second[1][0] - first[1][0] >= reach:
+                break
+            if vias_clash(first, second, tech):
                 conflicts[first].add(second)
                 conflicts[second].add(first)
     return dict(conflicts)
+
+
+def via_metals(via):
+    return {layer for first, second, data in via_layers.edges(data=True) if data["layer"] == via for layer in (first, second)}
+
+
+def pad_size(tech, layer, via):
+    """Half the width and height of a via's pad on a layer, as drawn after the workarounds."""
+    half = tech.via_size[via] // 2
+    enclosure = tech.minimum_enclosure.get((layer, via), 0)
+    if layer == l_metal1 and via in tech.li1_end_vias:
+        return half, half + enclosure
+    return half + enclosure, half + enclosure
+
+
+def gap(first, second, first_half, second_half):
+    (x1, y1), (x2, y2) = first, second
+    dx = max(0, abs(x1 - x2) - first_half[0] - second_half[0])
+    dy = max(0, abs(y1 - y2) - first_half[1] - second_half[1])
+    return math.hypot(dx, dy)
+
+
+def via_reach(tech, via):
+    """A centre distance beyond which a via clashes with no other."""
+    widest = max([tech.via_size[via]] + [max(pad_size(tech, layer, via)) * 2 for layer in via_metals(via)])
+    spacing = max([value for key, value in tech.min_spacing.items() if key[0] == key[1]], default=0)
+    return 2 * widest + spacing
+
+
+def cuts_clash(first, second, tech):
+    """Whether two vias that land on one mask layer break its spacing rule."""
+    (first_via, first_point), (second_via, second_point) = first, second
+    if tech.output_map.get(first_via, first_via) != tech.output_map.get(second_via, second_via):
+        return False
+    spacing = max(tech.min_spacing.get((first_via, first_via), 0), tech.min_spacing.get((second_via, second_via), 0))
+    first_half = (tech.via_size[first_via] // 2,) * 2
+    second_half = (tech.via_size[second_via] // 2,) * 2
+    return gap(first_point, second_point, first_half, second_half) < spacing
+
+
+def vias_clash(first, second, tech):
+    """Whether two vias of different nets at these nodes would break a cut or pad spacing."""
+    (first_via, first_point), (second_via, second_point) = first, second
+    if cuts_clash(first, second, tech):
+        return True
+    # Diffusion is left out, since the contacts on both sides of a gate share it
+    for layer in via_metals(first_via) & via_metals(second_via):
+        if not tech.routing_layers.get(layer):
+            continue
+        spacing = tech.min_spacing.get((layer, layer))
+        if spacing is None:
+            continue
+        if gap(first_point, second_point, pad_size(tech, layer, first_via), pad_size(tech, layer, second_via)) < spacing:
+            return True
+    return False
+
+
+def self_clashes(tree, tech):
+    """Pairs of vias in one net's routing tree whose cuts break their spacing rule."""
+    vias = sorted((node[1] for node in tree if not is_virtual(node[1]) and node[1][0] in tech.via_size), key=lambda via: via[1])
+    pairs = []
+    for index, first in enumerate(vias):
+        for second in vias[index + 1:]:
+            if second[1][0] - first[1][0] >= via_reach(tech, first[0]):
+                break
+            if cuts_clash(first, second, tech):
+                pairs.append((first, second))
+    return pairs
+
+
+class SelfClashFreeRouter:
+    """Routes one net again, without one of its vias, while two of its own vias are too close."""
+
+    # PathFinder counts a conflict only between nets, so one net may place two mcons diagonally on
+    # neighbouring grid nodes, 0.175 um apart where ct.2 needs 0.19 um.
+    def __init__(self, inner, tech, attempts=8):
+        self.inner = inner
+        self.tech = tech
+        self.attempts = attempts
+
+    def route(self, graph, terminals, node_cost_fn, edge_cost_fn):
+        tree = self.inner.route(graph, terminals, node_cost_fn, edge_cost_fn)
+        trials = [(tree, frozenset())]
+        for _ in range(self.attempts):
+            if not trials:
+                break
+            candidate, banned = trials.pop(0)
+            clashes = self_clashes(candidate, self.tech)
+            if not clashes:
+                return candidate
+            # Try the net without either via of the first clashing pair
+            for via in reversed(clashes[0]):
+                logger.info(f"vias {clashes[0][0]} and {clashes[0][1]} of one net are too close, routing it without {via}")
+                trimmed = graph.copy()
+                trimmed.remove_nodes_from([node for node in graph if node[1] in banned | {via}])
+                try:
+                    trials.append((self.inner.route(trimmed, terminals, node_cost_fn, edge_cost_fn), banned | {via}))
+                except (nx.NetworkXException, KeyError, AssertionError):
+                    continue
+        return tree
 
 
 class MutualConflictRouter(GraphRouter):
@@ -65,6 +165,8 @@ class MutualConflictRouter(GraphRouter):
     def __init__(self, inner, tech):
         self.inner = inner
         self.tech = tech
+        pathfinder = inner.sub_graphrouter
+        pathfinder.detail_router = SelfClashFreeRouter(pathfinder.detail_router, tech)
 
     def route(self, graph, signals, reserved_nodes=None, node_conflict=None, equivalent_nodes=None,
               is_virtual_node_fn=None):

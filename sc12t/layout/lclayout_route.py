@@ -82,8 +82,10 @@ def last_error(log_text):
 def run_lclayout(name, netlist, output_dir):
     PLACEMENTS.mkdir(parents=True, exist_ok=True)
     log = Path(output_dir) / f"{name}.log"
+    # Python 3.11 hashes None by its address, and lclayout's HV router iterates sets that hold None,
+    # so the route would follow the address layout of each run; setarch -R fixes that layout
     command = [
-        sys.executable, "-m", "sc12t.layout.lclayout_fixes", "--cell", name, "--netlist", str(netlist), "--tech", str(TECH),
+        "setarch", "-R", sys.executable, "-m", "sc12t.layout.lclayout_fixes", "--cell", name, "--netlist", str(netlist), "--tech", str(TECH),
         "--output-dir", str(output_dir), "--placer", PLACER, "--signal-router", SIGNAL_ROUTER,
         "--route-max-iter", str(ROUTE_ITERATIONS),
         "--placement-file", str(PLACEMENTS / f"{name}.json"), "--log", str(log),
@@ -168,6 +170,26 @@ def check_side_edges(layout, cell, width, template):
                 )
 
 
+NOTCHED = {"poly": "poly.2", "li1": "li.3", "met1": "m1.2"}
+
+
+def fill_notches(layout, cell, template, rules):
+    """Fill every notch of a polygon narrower than its layer's spacing rule."""
+    # lclayout's own notch filling fails on these layers under KLayout 0.30, because standalone.py
+    # adds a PolygonWithProperties to a Region. A notch lies within one polygon, so filling it
+    # can't join two nets.
+    for layer_name, rule in NOTCHED.items():
+        index = layout.find_layer(*template["layers"][layer_name])
+        if index is None:
+            continue
+        region = db.Region(cell.shapes(index)).merged()
+        gaps = region.notch_check(row_template.nm(rules[rule]), False, db.Region.Projection).polygons()
+        if gaps.is_empty():
+            continue
+        cell.shapes(index).clear()
+        cell.shapes(index).insert((region + gaps).merged())
+
+
 def drop_rail_contacts(layout, cell, width, template):
     """Remove lclayout's mcons and met1 in the rail bands, which finish_cell draws on the site grid."""
     height = row_template.nm(template["row"]["height"])
@@ -216,6 +238,7 @@ def route(name, template=None, netlist=None, work_dir=None):
     cell.transform(db.Trans(shift, 0))
     sites = outline.width() // site_width + 1
     drop_rail_contacts(layout, cell, sites * site_width, template)
+    fill_notches(layout, cell, template, row_template.load_rules())
 
     # Move lclayout's pins onto the pin grid
     labels = label_points(layout, cell, layers["li1_label"])
@@ -228,11 +251,15 @@ def route(name, template=None, netlist=None, work_dir=None):
     if missing:
         raise LclayoutError(f"lclayout labelled no shape for pin {', '.join(missing)} of {name}")
 
-    # Drop what finish_cell redraws
+    # Drop what finish_cell redraws, and the net names that lclayout writes on drawing layers
     for layer_name in REDRAWN:
         index = layout.find_layer(*layers[layer_name])
         if index is not None:
             cell.clear(index)
+    for index in layout.layer_indexes():
+        texts = list(cell.shapes(index).each(db.Shapes.STexts))
+        for text in texts:
+            cell.shapes(index).erase(text)
 
     check_side_edges(layout, cell, sites * site_width, template)
     return layout, cell, sites, pins
