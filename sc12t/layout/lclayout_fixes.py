@@ -261,16 +261,23 @@ def widen_breaks(cell):
     # row has such a break.
     rows = [list(cell.lower), list(cell.upper)]
     while True:
-        narrow = None
+        breaks = []
         for row in rows:
             used = [index for index, device in enumerate(row) if device is not None]
-            for left, right in zip(used, used[1:]):
-                if right - left == 2:
-                    narrow = right if narrow is None else min(narrow, right)
-        if narrow is None:
+            breaks += [(left, right) for left, right in zip(used, used[1:]) if right - left == 2]
+        if not breaks:
             break
+
+        # Add the column on the side of the break where it parts no shared diffusion of the other row
+        left, right = min(breaks)
+        column = right
+        for candidate in (left + 1, right):
+            if not any(0 < candidate < len(row) and row[candidate - 1] is not None and row[candidate] is not None
+                       for row in rows):
+                column = candidate
+                break
         for row in rows:
-            row.insert(narrow, None)
+            row.insert(column, None)
     width = max(len(rows[0]), len(rows[1]))
     widened = Cell(width)
     for index, device in enumerate(rows[0]):
@@ -292,6 +299,15 @@ def apply():
     lclayout_router._draw_routing_tree = draw_routing_tree
     standalone.LcLayout._05_draw_cell_template = draw_cell_template
     euler_placer.EulerPlacer.place = euler_place
+
+
+def remove():
+    """Put lclayout's own versions back."""
+    lclayout_router.DefaultRouter.__init__ = ORIGINAL["router_init"]
+    lclayout_router.create_virtual_terminal_nodes = ORIGINAL["virtual_terminals"]
+    lclayout_router._draw_routing_tree = ORIGINAL["draw_tree"]
+    standalone.LcLayout._05_draw_cell_template = ORIGINAL["cell_template"]
+    euler_placer.EulerPlacer.place = ORIGINAL["euler_place"]
 
 
 def main():

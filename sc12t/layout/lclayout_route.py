@@ -27,11 +27,11 @@ class LclayoutError(RuntimeError):
     pass
 
 
-def lclayout_netlist(name, directory):
+def lclayout_netlist(name, directory, source=None):
     """Write the cell's CDL in the form that lclayout reads and return its path."""
-    source = ROOT / "cells" / f"{name}.cdl"
+    source = Path(source) if source else ROOT / "cells" / f"{name}.cdl"
     if not source.exists():
-        raise LclayoutError(f"no schematic for {name} (cells/{name}.cdl)")
+        raise LclayoutError(f"no schematic for {name} ({source})")
 
     # Name the channel by the first letter of the model and give sizes in metres, since
     # lclayout calls every device whose model does not start with n a PMOS
@@ -79,8 +79,8 @@ def last_error(log_text):
     return lines[-1] if lines else "no output"
 
 
-def run_lclayout(name, netlist, output_dir):
-    PLACEMENTS.mkdir(parents=True, exist_ok=True)
+def run_lclayout(name, netlist, output_dir, placement):
+    placement.parent.mkdir(parents=True, exist_ok=True)
     log = Path(output_dir) / f"{name}.log"
     # Python 3.11 hashes None by its address, and lclayout's HV router iterates sets that hold None,
     # so the route would follow the address layout of each run; setarch -R fixes that layout
@@ -88,7 +88,7 @@ def run_lclayout(name, netlist, output_dir):
         "setarch", "-R", sys.executable, "-m", "sc12t.layout.lclayout_fixes", "--cell", name, "--netlist", str(netlist), "--tech", str(TECH),
         "--output-dir", str(output_dir), "--placer", PLACER, "--signal-router", SIGNAL_ROUTER,
         "--route-max-iter", str(ROUTE_ITERATIONS),
-        "--placement-file", str(PLACEMENTS / f"{name}.json"), "--log", str(log),
+        "--placement-file", str(placement), "--log", str(log),
     ]
 
     # Fix the hash seed so that the router visits nets and nodes in the same order every run
@@ -206,15 +206,16 @@ def drop_rail_contacts(layout, cell, width, template):
                 shapes.erase(shape)
 
 
-def route(name, template=None, netlist=None, work_dir=None):
+def route(name, template=None, schematic=None, placement=None, work_dir=None):
     """Run lclayout on one cell and return (layout, cell, sites, pins) for finish_cell."""
     template = template or row_template.load()
+    placement = Path(placement) if placement else PLACEMENTS / f"{name}.json"
 
     # Generate the layout
     with tempfile.TemporaryDirectory(dir=work_dir) as output_dir:
-        netlist = Path(netlist) if netlist else lclayout_netlist(name, output_dir)
+        netlist = lclayout_netlist(name, output_dir, schematic)
         signal_pins = check_netlist(name, netlist)
-        gds = run_lclayout(name, netlist, output_dir)
+        gds = run_lclayout(name, netlist, output_dir, placement)
         layout = db.Layout()
         layout.read(str(gds))
     cell = layout.cell(name)

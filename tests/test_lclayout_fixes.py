@@ -1,0 +1,451 @@
+# lclayout workaround tests
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import networkx as nx
+import pytest
+from lclayout import router as lclayout_router
+from lclayout import standalone, tech_util
+from lclayout.data_types import Cell, ChannelType, Transistor
+from lclayout.graphrouter.hv_router import HVGraphRouter
+from lclayout.graphrouter.pathfinder import PathFinderGraphRouter
+from lclayout.graphrouter.signal_router import DijkstraRouter
+from lclayout.layout.layers import (l_metal1, l_metal2, l_ndiff_contact, l_ndiffusion, l_poly, l_poly_contact,
+                                    l_via1)
+from lclayout.place.euler_placer import EulerPlacer
+from lclayout.routing_graph import create_routing_graph_base_v2, remove_illegal_routing_edges
+
+from sc12t import template as row_template
+from sc12t.layout import lclayout_fixes, lclayout_route
+
+CASES = Path(__file__).parent / "cases"
+
+
+def um(value):
+    return round(value * 1000)
+
+
+def load_tech(**changes):
+    """A fresh copy of the project's lclayout technology, with some values changed."""
+    tech = tech_util.load_tech_file(str(lclayout_route.TECH))
+    for name, value in changes.items():
+        setattr(tech, name, value)
+    return tech
+
+
+@pytest.fixture
+def fixes():
+    lclayout_fixes.apply()
+    yield
+    lclayout_fixes.remove()
+
+
+def conflict_maps(tech, tmp_path, placement):
+    """Lay out inv_1 in this process and return the conflict map that lclayout's router built."""
+    captured = []
+    route = lclayout_fixes.MutualConflictRouter.route
+
+    def capture(self, graph, signals, reserved_nodes=None, node_conflict=None, equivalent_nodes=None,
+                is_virtual_node_fn=None):
+        captured.append({node: set(others) for node, others in node_conflict.items()})
+        return route(self, graph, signals, reserved_nodes, node_conflict, equivalent_nodes, is_virtual_node_fn)
+
+    lclayout_fixes.MutualConflictRouter.route = capture
+    try:
+        netlist = lclayout_route.lclayout_netlist("inv_1", tmp_path)
+        router = HVGraphRouter(PathFinderGraphRouter(DijkstraRouter(), max_iterations=50),
+                               orientation_change_penalty=tech.orientation_change_penalty)
+        layouter = standalone.LcLayout(tech=tech, layout=db.Layout(), placer=EulerPlacer(), router=router)
+        layouter.create_cell_layout("inv_1", str(netlist), str(placement))
+    finally:
+        lclayout_fixes.MutualConflictRouter.route = route
+    return captured[0], layouter
+
+
+def inverter_placement(tmp_path):
+    path = tmp_path / "inv_1.json"
+    path.write_text(Path(lclayout_route.PLACEMENTS / "inv_1.json").read_text())
+    return path
+
+
+# Gate end cap
+@pytest.mark.parametrize("extension, blocked", [(None, False), (130, True)])
+def test_gate_terminal_leaves_contact_keep_out(fixes, tmp_path, extension, blocked):
+    tech = load_tech() if extension is None else load_tech(gate_extension=extension)
+    conflicts, layouter = conflict_maps(tech, tmp_path, inverter_placement(tmp_path))
+
+    # Find the nfet's gate terminal and the contact nodes of its top row
+    nfet = next(layout for device, layout in layouter._transistor_layouts.items() if device.channel_type == ChannelType.NMOS)
+    (_, terminal), = nfet.terminal_nodes()[nfet.abstract_transistor.gate_net]
+    top_row = nfet._active_box.top - tech.via_size[l_ndiff_contact] // 2 - tech.minimum_enclosure[(l_ndiffusion, l_ndiff_contact)]
+    contacts = {node for node in conflicts if node[0] == l_ndiff_contact and node[1][1] == top_row}
+    assert contacts
+    hits = [node for node in contacts if (l_poly, terminal) in conflicts[node]]
+    print(f"gate extension {tech.gate_extension} nm: terminal at {terminal}, top contact row at y = {top_row},"
+          f" {len(hits)} contact nodes keep it out")
+    assert bool(hits) == blocked
+
+
+# Conflicts on both sides
+def test_lclayout_records_contact_conflicts_on_one_side(fixes, tmp_path):
+    conflicts, _ = conflict_maps(load_tech(), tmp_path, inverter_placement(tmp_path))
+    one_sided = [(node, other) for node, others in conflicts.items() for other in others
+                 if node[0] == l_poly_contact and node not in conflicts.get(other, ())]
+    print(f"lclayout's map: {len(one_sided)} poly contact conflicts recorded on the contact's side only")
+    assert one_sided
+
+    mutual = lclayout_fixes.mutual_conflicts(nx.Graph(), conflicts, load_tech())
+    assert all(node in mutual[other] for node, other in one_sided)
+
+
+def test_conflicts_are_mirrored():
+    graph = nx.Graph()
+    conflicts = lclayout_fixes.mutual_conflicts(graph, {("via", (0, 0)): {("poly", (0, 230))}}, load_tech())
+    assert conflicts[("poly", (0, 230))] == {("via", (0, 0))}
+    assert conflicts[("via", (0, 0))] == {("poly", (0, 230))}
+
+
+@pytest.mark.parametrize("first, second, clash", [
+    # Poly pads of poly.2 apart just clear, 5 nm nearer clash
+    ((l_poly_contact, (0, 0)), (l_poly_contact, (540, 0)), False),
+    ((l_poly_contact, (0, 0)), (l_poly_contact, (535, 0)), True),
+    ((l_poly_contact, (0, 0)), (l_poly_contact, (460, 0)), True),
+    # Contacts on both sides of a gate share the diffusion
+    ((l_ndiff_contact, (230, 855)), (l_ndiff_contact, (690, 855)), False),
+    # Diagonal mcons: their met1 pads need m1.2 between them
+    ((l_via1, (460, 1190)), (l_via1, (690, 850)), True),
+    ((l_via1, (460, 1190)), (l_via1, (690, 1190 - 425)), True),
+    ((l_via1, (460, 1190)), (l_via1, (690, 1190 - 430)), False),
+])
+def test_via_clash(first, second, clash):
+    tech = load_tech()
+    assert lclayout_fixes.vias_clash(first, second, tech) == clash
+    assert lclayout_fixes.vias_clash(second, first, tech) == clash
+    conflicts = lclayout_fixes.mutual_conflicts(nx.Graph([(first, second)]), {}, tech)
+    assert (second in conflicts[first]) == clash
+
+
+@pytest.mark.parametrize("dy, clash", [(340, True), (360, False)])
+def test_mcon_cuts_clash_by_ct2(dy, clash):
+    # Cuts 0.23 um apart across and dy up are sqrt(0.06^2 + (dy - 0.17)^2) apart against ct.2 = 0.19 um
+    first, second = (l_via1, (460, 1190)), (l_via1, (690, 1190 - dy))
+    tech = load_tech()
+    assert lclayout_fixes.cuts_clash(first, second, tech) == clash
+    assert lclayout_fixes.cuts_clash(second, first, tech) == clash
+
+
+# One net's own vias
+class ScriptedRouter:
+    """Returns the tree of the first script entry whose banned nodes are all missing from the graph."""
+
+    def __init__(self, script):
+        self.script = script
+        self.calls = 0
+
+    def route(self, graph, terminals, node_cost_fn, edge_cost_fn):
+        self.calls += 1
+        for banned, tree in self.script:
+            if all(node not in graph for node in banned):
+                if tree is None:
+                    raise nx.NetworkXNoPath("no path")
+                return tree
+        raise AssertionError("no script entry")
+
+
+def tree_of(*vias):
+    tree = nx.Graph()
+    for via in vias:
+        tree.add_node((None, via))
+    return tree
+
+
+NEAR = (l_via1, (460, 1190))
+FAR = (l_via1, (690, 850))
+ELSEWHERE = (l_via1, (2000, 1190))
+
+
+def graph_with(*vias):
+    return nx.Graph([((None, via), (None, ("metal1", via[1]))) for via in vias])
+
+
+def test_clashing_vias_of_one_net_are_routed_again():
+    inner = ScriptedRouter([({(None, FAR)}, tree_of(NEAR, ELSEWHERE)), (set(), tree_of(NEAR, FAR))])
+    router = lclayout_fixes.SelfClashFreeRouter(inner, load_tech())
+    tree = router.route(graph_with(NEAR, FAR, ELSEWHERE), [], None, None)
+    assert set(tree.nodes) == {(None, NEAR), (None, ELSEWHERE)}
+
+
+def test_other_via_is_dropped_when_the_first_ban_cuts_the_net():
+    inner = ScriptedRouter([({(None, FAR)}, None), ({(None, NEAR)}, tree_of(FAR, ELSEWHERE)),
+                            (set(), tree_of(NEAR, FAR))])
+    router = lclayout_fixes.SelfClashFreeRouter(inner, load_tech())
+    tree = router.route(graph_with(NEAR, FAR, ELSEWHERE), [], None, None)
+    assert set(tree.nodes) == {(None, FAR), (None, ELSEWHERE)}
+
+
+def test_clash_left_when_no_route_avoids_it():
+    inner = ScriptedRouter([({(None, FAR)}, None), ({(None, NEAR)}, None), (set(), tree_of(NEAR, FAR))])
+    router = lclayout_fixes.SelfClashFreeRouter(inner, load_tech())
+    tree = router.route(graph_with(NEAR, FAR), [], None, None)
+    assert lclayout_fixes.self_clashes(tree, load_tech())
+
+
+def test_search_stops_after_its_attempts():
+    # Every route clashes again somewhere new, so only the attempt count ends the search
+    counter = iter(range(1000))
+
+    class Endless:
+        calls = 0
+
+        def route(self, graph, terminals, node_cost_fn, edge_cost_fn):
+            Endless.calls += 1
+            x = 10000 * next(counter)
+            return tree_of((l_via1, (x, 0)), (l_via1, (x + 230, 340)))
+
+    router = lclayout_fixes.SelfClashFreeRouter(Endless(), load_tech(), attempts=3)
+    router.route(nx.Graph(), [], None, None)
+    assert Endless.calls == 1 + 2 * 3
+
+
+# Pins on the grid
+def pin_graph(tech, columns):
+    graph = nx.Graph()
+    for x in columns:
+        for y in (510, 850, 855):
+            graph.add_edge((l_metal1, (x, y)), (l_metal1, (x, y + 1)))
+    return graph
+
+
+def test_lclayout_offers_pins_off_the_grid():
+    tech = load_tech()
+    graph = pin_graph(tech, (0, 230, 460))
+    nodes = lclayout_fixes.ORIGINAL["virtual_terminals"](graph, [], ["A"], tech)
+    offered = [neighbour[1] for neighbour in graph.neighbors(nodes["A"][0])]
+    off_grid = [point for point in offered if not lclayout_fixes.on_pin_grid(point, tech)]
+    print(f"lclayout offers {len(offered)} li1 nodes as pin A, {len(off_grid)} of them off the grid")
+    assert off_grid
+
+    lclayout_fixes.keep_grid_pins(graph, nodes, tech)
+    kept = sorted(neighbour[1] for neighbour in graph.neighbors(nodes["A"][0]))
+    assert kept == [(0, 510), (0, 850), (460, 510), (460, 850)]
+
+
+def test_pin_with_no_grid_node_fails():
+    tech = load_tech()
+    graph = pin_graph(tech, (230,))
+    nodes = lclayout_fixes.ORIGINAL["virtual_terminals"](graph, [], ["A"], tech)
+    with pytest.raises(RuntimeError, match="pin A: no metal1 node"):
+        lclayout_fixes.keep_grid_pins(graph, nodes, tech)
+
+
+# li1 over contacts
+def drawn_li1(tech, tree, draw):
+    shapes = {layer: db.Shapes() for layer in tech.output_map}
+    graph = nx.Graph(tree)
+    for a, b in graph.edges:
+        graph[a][b]["weight"] = 1
+    draw(shapes, graph, "Y", tree, tech)
+    return db.Region(shapes[l_metal1]).merged()
+
+
+def contact_tree(x, wire_to=None):
+    tree = nx.Graph([((l_ndiffusion, (x, 855)), (l_ndiff_contact, (x, 855))),
+                     ((l_ndiff_contact, (x, 855)), (l_metal1, (x, 855)))])
+    if wire_to is not None:
+        tree.add_edge((l_metal1, (x, 855)), (l_metal1, (wire_to, 855)))
+    return tree
+
+
+def test_square_li1_rings_of_neighbouring_contacts_break_li3():
+    tech = load_tech()
+    rule = um(row_template.load_rules()["li.3"])
+    draw = lclayout_fixes.ORIGINAL["draw_tree"]
+    square = drawn_li1(tech, contact_tree(230), draw) + drawn_li1(tech, contact_tree(690), draw)
+    trimmed = drawn_li1(tech, contact_tree(230), lclayout_fixes.draw_routing_tree)
+    trimmed += drawn_li1(tech, contact_tree(690), lclayout_fixes.draw_routing_tree)
+    print(f"li1 pads 0.46 um apart: {square.space_check(rule).count()} li.3 faults with square rings,"
+          f" {trimmed.space_check(rule).count()} trimmed")
+    assert not square.space_check(rule).is_empty()
+    assert trimmed.space_check(rule).is_empty()
+
+
+def test_li1_pad_extends_towards_a_leaving_wire():
+    tech = load_tech()
+    li1 = drawn_li1(tech, contact_tree(230, wire_to=0), lclayout_fixes.draw_routing_tree)
+    assert li1.bbox() == db.Box(-85, 690, 315, 1020)
+    assert li1.notch_check(um(row_template.load_rules()["li.3"])).is_empty()
+    alone = drawn_li1(tech, contact_tree(230), lclayout_fixes.draw_routing_tree)
+    assert alone.bbox() == db.Box(145, 690, 315, 1020)
+
+
+# Rail clearance
+def via_edges_near_rail(tech, fixed):
+    """The mcon edges that survive lclayout's clearance pass in a two-site cell template."""
+    layouter = standalone.LcLayout(tech=tech, layout=db.Layout(), placer=EulerPlacer(),
+                                   router=HVGraphRouter(PathFinderGraphRouter(DijkstraRouter())))
+    layouter.cell_name, layouter.GND_NET, layouter.SUPPLY_VOLTAGE_NET = "rail_case", "VGND", "VPWR"
+    layouter._abstract_cell = Cell(1)
+    layouter._00_01_prepare_tech()
+    layouter._02_setup_layout()
+    (lclayout_fixes.draw_cell_template if fixed else lclayout_fixes.ORIGINAL["cell_template"])(layouter)
+
+    xs = list(range(tech.grid_offset_x, layouter._cell_width, tech.routing_grid_pitch_x))
+    graph = create_routing_graph_base_v2(xs, tech.grid_ys, tech)
+    remove_illegal_routing_edges(graph, layouter.shapes, tech)
+    return sorted({a[1][1] for a, b in graph.edges if {a[0], b[0]} == {l_metal1, l_metal2}})
+
+
+def test_mcon_pad_keeps_clear_of_the_rail():
+    rules = row_template.load_rules()
+    template = row_template.load()
+    rail_top = um(template["rails"]["met1_width"]) // 2
+    pad = um(rules["ct.1"]) // 2 + um(rules["m1.5"])
+    without = load_tech()
+    del without.min_spacing[(l_via1, l_metal2)]
+
+    # Find the lowest row with an mcon in each case
+    cases = {
+        "lclayout's rail and clearance": via_edges_near_rail(without, fixed=False),
+        "true rail only": via_edges_near_rail(without, fixed=True),
+        "pad clearance only": via_edges_near_rail(load_tech(), fixed=False),
+        "both workarounds": via_edges_near_rail(load_tech(), fixed=True),
+    }
+    gaps = {}
+    for case, rows in cases.items():
+        lowest = min(y for y in rows if y > 0)
+        gaps[case] = lowest - pad - rail_top
+        print(f"{case}: lowest mcon at y = {lowest}, its met1 pad {gaps[case] / 1000:.3f} um from the 0.48 um rail")
+    assert gaps["lclayout's rail and clearance"] < um(rules["m1.2"])
+    assert gaps["true rail only"] < um(rules["m1.2"])
+    assert gaps["pad clearance only"] < um(rules["m1.2"])
+    assert gaps["both workarounds"] >= um(rules["m1.2"])
+
+
+@pytest.fixture(scope="module")
+def comparator(tmp_path_factory):
+    placement = tmp_path_factory.mktemp("xor2_1") / "xor2_1.json"
+    placement.write_text((CASES / "xor2_1.placement.json").read_text())
+    return lclayout_route.route("xor2_1", schematic=CASES / "xor2_1.cdl", placement=placement)
+
+
+def test_xor2_keeps_met1_clear_of_the_rails(comparator):
+    layout, cell, sites, _ = comparator
+    template, rules = row_template.load(), row_template.load_rules()
+    met1 = db.Region(cell.shapes(layout.find_layer(*template["layers"]["met1"]))).merged()
+    half = um(template["rails"]["met1_width"]) // 2
+    width, height = sites * um(template["site"]["width"]), um(template["row"]["height"])
+    rails = db.Region(db.Box(0, -half, width, half)) + db.Region(db.Box(0, height - half, width, height + half))
+    wiring = met1 - rails.sized(1)
+    near = wiring.separation_check(rails, um(rules["m1.2"]))
+    print(f"xor2_1: {wiring.count()} met1 wires, {near.count()} within m1.2 of a rail")
+    assert wiring.count() > 0
+    assert near.is_empty()
+
+
+def test_xor2_keeps_mcons_apart(comparator):
+    layout, cell, _, _ = comparator
+    template, rules = row_template.load(), row_template.load_rules()
+    mcon = db.Region(cell.shapes(layout.find_layer(*template["layers"]["mcon"])))
+    assert mcon.space_check(um(rules["ct.2"])).is_empty()
+
+
+# Diffusion breaks
+def devices(*names):
+    return [None if name is None else Transistor(ChannelType.NMOS, name, name, name, name=name) for name in names]
+
+
+def placed(lower, upper):
+    cell = Cell(max(len(lower), len(upper)))
+    for index, device in enumerate(lower):
+        cell.lower[index] = device
+    for index, device in enumerate(upper):
+        cell.upper[index] = device
+    return cell
+
+
+def names(row):
+    return [None if device is None else device.name for device in row]
+
+
+def test_one_column_break_is_widened():
+    cell = lclayout_fixes.widen_breaks(placed(devices("a", None, "b"), devices("c", "d", None)))
+    assert names(cell.lower) == ["a", None, None, "b"]
+    assert names(cell.upper) == ["c", "d", None, None]
+
+
+def test_break_widened_on_the_side_that_parts_nothing():
+    cell = lclayout_fixes.widen_breaks(placed(devices("a", None, "b"), devices(None, "d", "e")))
+    assert names(cell.lower) == ["a", None, None, "b"]
+    assert names(cell.upper) == [None, None, "d", "e"]
+
+
+def test_widening_that_parts_the_other_row_is_repeated():
+    # Both sides of the lower break part a shared diffusion above, which then needs its own break
+    cell = lclayout_fixes.widen_breaks(placed(devices("a", None, "b"), devices("c", "d", "e")))
+    for row in (cell.lower, cell.upper):
+        used = [index for index, device in enumerate(row) if device is not None]
+        assert all(right - left != 2 for left, right in zip(used, used[1:]))
+    assert names(cell.lower) == ["a", None, None, None, "b"]
+    assert names(cell.upper) == ["c", "d", None, None, "e"]
+
+
+def test_two_column_break_and_shared_diffusion_are_kept():
+    cell = lclayout_fixes.widen_breaks(placed(devices("a", None, None, "b"), devices("c", "d", None, None)))
+    assert names(cell.lower) == ["a", None, None, "b"]
+    assert names(cell.upper) == ["c", "d", None, None]
+
+
+# Notches
+def notched(gap):
+    """A U of poly whose arms stand gap nm apart."""
+    return db.Region(db.Box(0, 0, 150 + gap + 150, 150)) + db.Region(db.Box(0, 0, 150, 600)) \
+        + db.Region(db.Box(150 + gap, 0, 300 + gap, 600))
+
+
+@pytest.mark.parametrize("gap, filled", [(205, True), (210, False)])
+def test_notch_narrower_than_poly2_is_filled(gap, filled):
+    template = row_template.load()
+    layout = db.Layout()
+    cell = layout.create_cell("notch_case")
+    index = layout.layer(*template["layers"]["poly"])
+    cell.shapes(index).insert(notched(gap))
+    lclayout_route.fill_notches(layout, cell, template, row_template.load_rules())
+    area = db.Region(cell.shapes(index)).merged().area()
+    assert (area == notched(gap).merged().bbox().area()) == filled
+
+
+def test_notch_fill_never_joins_two_polygons():
+    template = row_template.load()
+    layout = db.Layout()
+    cell = layout.create_cell("notch_case")
+    index = layout.layer(*template["layers"]["li1"])
+    cell.shapes(index).insert(db.Box(0, 0, 170, 600))
+    cell.shapes(index).insert(db.Box(270, 0, 440, 600))
+    lclayout_route.fill_notches(layout, cell, template, row_template.load_rules())
+    assert db.Region(cell.shapes(index)).merged().count() == 2
+
+
+# Route order
+HASH_OF_NONE = [sys.executable, "-c", "print(hash(None))"]
+
+
+def test_hash_of_none_follows_the_address_layout():
+    runs = {subprocess.run(HASH_OF_NONE, capture_output=True, text=True, check=True).stdout for _ in range(3)}
+    print(f"hash(None) in three runs: {sorted(runs)}")
+    assert len(runs) > 1
+
+
+def test_setarch_fixes_the_hash_of_none():
+    runs = {subprocess.run(["setarch", "-R"] + HASH_OF_NONE, capture_output=True, text=True, check=True).stdout
+            for _ in range(3)}
+    assert len(runs) == 1
+
+
+def test_stored_placement_matches_the_case():
+    data = json.loads((CASES / "xor2_1.placement.json").read_text())
+    assert data["cell_name"] == "xor2_1"
+    assert len(data["transistor_locations"]) == 10
