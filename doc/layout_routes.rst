@@ -1,53 +1,112 @@
 Layout routes
 =============
 
-Every leaf cell is first given to LibreCell's lclayout with the technology file
-``tech/lclayout_sky130.py``. A cell that lclayout cannot place or route is drawn by its own gdstk
-generator (``cells/NAME.py``) instead. Both routes end in the same finishing code, which adds the
-rails, wells, implants, npc, areaid.standardc, prBoundary and pins of the row template.
+Every leaf cell with transistors is first given to LibreCell's lclayout 0.0.18 with the technology
+file ``tech/lclayout_sky130.py`` and the project's workarounds (``sc12t/layout/lclayout_fixes.py``).
+A cell that lclayout cannot place or route is drawn by its own gdstk generator (``cells/NAME.py``)
+instead. Both routes end in the same finishing code, which adds the rails, wells, implants, npc,
+areaid.standardc, prBoundary and pins of the row template.
 
-This page is written by ``make cells`` from the records of its last run and is committed. The
-reasons in the table are the messages that run saw.
+This page is written by ``make cells`` from the records of its last run and is committed. The widths
+are those of every route that drew the cell in that run. Where a cell has a gdstk generator, it is
+drawn as well, so its width is known, even when lclayout's layout is the one used.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 10 10 68
+   :widths: 12 10 22 56
 
    * - cell
      - route
-     - width
+     - sites by route
      - reason
    * - inv_1
      - lclayout
-     - 1.38 um
-     - lclayout placed and routed the cell
+     - lclayout 3, gdstk 3
+     - lclayout placed and routed the cell in 1 routing iteration
    * - tap_1
      - gdstk
-     - 0.46 um
+     - gdstk 1
      - the cell has no transistors, so lclayout has nothing to place
    * - fill_1
      - gdstk
-     - 0.46 um
+     - gdstk 1
      - the cell has no transistors, so lclayout has nothing to place
    * - fill_2
      - gdstk
-     - 0.92 um
+     - gdstk 2
      - the cell has no transistors, so lclayout has nothing to place
 
-Why lclayout fails on inv_1
----------------------------
+lclayout on the sc12t template
+------------------------------
 
-lclayout 0.0.18 draws the drain contact row of the nfet 0.255 um below and 0.23 um beside the
-gate's poly terminal, inside its own 0.275 um keep-out between contact and poly (poly.4 plus the
-licon.5a enclosure and half the gate length). It records that conflict only on the contact's side,
-so its router keeps raising the cost of the poly terminal, which cannot move, and stops after 1000
-iterations. A copy of the router with the conflict made two-sided, run outside the repository,
-routed the cell and passed its own LVS, but the result kept diffusion 0.105 um from the side edge
-where the template needs 0.135 um, and failed li.3 and licon.5c because lclayout draws only square
-contact enclosures. The contact position follows from lclayout's own transistor drawing and the
-kit rules, not from a value of the technology file, so the cell takes the gdstk route.
+lclayout needs the following help to give clean SKY130 cells on this template. Each defect was
+found in lclayout's own code, and each workaround has a unit test in
+``tests/test_lclayout_fixes.py`` that shows the defect on a small case and its cure.
 
-lclayout takes a device's channel type from the first letter of its model name, so the build
-hands it a copy of the CDL with the kit's device names replaced by NMOS and PMOS. lclayout writes
-its placement to ``cells/placement/NAME.json`` before it routes, and reads it back on the next
-run, so a rebuild places the cell the same way.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 48
+
+   * - defect
+     - where in lclayout
+     - workaround
+   * - The gate terminal sits at the end of the poly end cap. At poly.8 it lies inside the
+       0.275 um keep-out of the contact row that lclayout draws licon.5c inside the diffusion.
+     - ``layout/transistor.py``
+     - ``gate_extension`` is poly.4 plus half the gate length plus one grid step (0.155 um), so
+       the terminal leaves the keep-out.
+   * - Conflicts are recorded only towards routing layers, so a contact's conflict with a poly or
+       li1 node sits on the contact's side alone, and vias never conflict with each other.
+       PathFinder then raises the cost of the other node, which may be a gate terminal that its
+       net can't leave, and two poly pads can end up 0.13 um apart.
+     - ``router.py``, ``DefaultRouter._06_route``
+     - Every conflict is recorded on both nodes, and vias whose cuts or pads on a shared routing
+       layer would break a spacing rule conflict with each other.
+   * - PathFinder counts conflicts only between nets, so one net can place two mcons on diagonal
+       grid nodes, 0.18 um apart against ct.2 (0.19 um).
+     - ``graphrouter/pathfinder.py``
+     - The net is routed again without one of the two vias, then without the other, for at most
+       eight tries.
+   * - Every li1 node is offered as a pin.
+     - ``routing_graph.py``, ``create_virtual_terminal_nodes``
+     - Pins are offered only on the crossings of the pin grid.
+   * - The diffusion is sized about each gate in a cell of (columns + 1) sites, so it ends 0.085
+       to 0.105 um from the side edges, and the gates sit on the site edges.
+     - ``standalone.py``, ``_05_draw_cell_template``, and ``layout/transistor.py``
+     - The build moves the drawing half a site right into a cell one site wider, which puts the
+       gates on the pin columns and the diffusion 0.315 um from both side edges.
+   * - Every enclosure is drawn as a square ring, so the li1 rings of li.5 over two neighbouring
+       contacts are 0.13 um apart (li.3), and licon.5a on all sides breaks licon.5c.
+     - ``router.py``, ``_draw_routing_tree``
+     - licon.5c is the diffusion enclosure on all sides. The li1 over a contact is extended by
+       li.5 above and below it, and at a side only where a li1 wire leaves there.
+   * - The Euler placer leaves one empty column at a diffusion break, and two 0.75 um diffusion
+       boxes one column apart are 0.17 um apart against difftap.3 (0.27 um).
+     - ``place/euler_placer.py``
+     - Each break is widened to two columns, on the side where the new column parts no shared
+       diffusion of the other row.
+   * - lclayout's met1 rail is ``power_rail_width`` (0.17 um) wide like the li1 one, and vias are
+       kept clear of drawn shapes by their size plus spacing, not their pad. An mcon's met1 pad
+       on the lowest pin row then ends 0.125 um from the 0.48 um rail, against m1.2 (0.14 um).
+     - ``standalone.py``, ``_05_draw_cell_template``, and ``routing_graph.py``,
+       ``remove_illegal_routing_edges``
+     - lclayout draws the met1 rail at its real 0.48 um, and the technology file keeps mcons
+       m1.2 plus m1.5 from drawn met1.
+   * - Notch filling fails on poly, li1 and met1, because ``standalone.py`` adds a
+       ``PolygonWithProperties`` to a ``Region``, which KLayout 0.30 refuses.
+     - ``standalone.py``, ``_09_post_process``
+     - The build fills notches narrower than poly.2, li.3 and m1.2 within one polygon.
+   * - Python 3.11 hashes None by its address, and the HV router iterates sets that hold None,
+       so the route of a cell such as the xor2_1 test case changed from run to run.
+     - ``graphrouter/hv_router.py``, ``_build_hv_routing_graph``
+     - lclayout runs under ``setarch -R``, with address randomisation off, and with a fixed hash
+       seed.
+
+The build also removes lclayout's rail contacts and the net names that it writes on drawing layers,
+because the finishing code draws the rail contacts on the site grid and labels only the pins.
+
+lclayout takes a device's channel type from the first letter of its model name, so the build hands
+it a copy of the CDL with the kit's device names replaced by NMOS and PMOS. lclayout writes its
+placement to ``cells/placement/NAME.json`` before it routes, and reads it back on the next run, so a
+rebuild places the cell the same way. A cell that falls back to gdstk keeps lclayout's last error
+message as its reason in the table above.

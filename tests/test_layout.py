@@ -124,6 +124,23 @@ def test_rails_pins_and_outline(inverter, template):
     assert labels == {"A", "Y"}
 
 
+def test_inverter_takes_the_lclayout_route(inverter, template):
+    layout, cell, record = inverter
+    width = um(record["width_um"])
+    diff = region(layout, cell, template, "diff").merged()
+    gates = region(layout, cell, template, "poly") & diff
+    print(f"inv_1: {record['reason']}, diffusion from {diff.bbox().left} to {diff.bbox().right} nm of {width} nm")
+    assert record["route"] == "lclayout"
+    assert record["sites_by_route"] == {"lclayout": 3, "gdstk": 3}
+
+    # Half a site moved and one site added put the diffusion 0.315 um in and the gate on a pin column
+    assert diff.bbox().left == um(0.315) and width - diff.bbox().right == um(0.315)
+    pins = template["pins"]
+    for gate in gates.each():
+        column = (gate.bbox().center().x - um(pins["x_offset"])) / um(pins["x_pitch"])
+        assert column == round(column)
+
+
 def test_tap_implants(template):
     layout, record = build.build("tap_1", template)
     cell = layout.cell("tap_1")
@@ -150,13 +167,14 @@ def test_cells_without_transistors_take_gdstk(template):
 
 
 def test_lclayout_failure_falls_back_to_gdstk(template, monkeypatch):
-    def refuse(name, template):
+    def refuse(name, template, record=None):
         raise lclayout_route.LclayoutError("no route for the test")
 
     monkeypatch.setattr(lclayout_route, "route", refuse)
     _, record = build.build("inv_1", template)
     assert record["route"] == "gdstk"
     assert record["reason"] == "no route for the test"
+    assert record["sites_by_route"] == {"gdstk": 3}
 
 
 def test_missing_schematic_names_the_file(template, tmp_path, monkeypatch):
@@ -222,7 +240,7 @@ def test_lclayout_side_edge_margin(template, left, fails):
 
 # Route page
 def record_file(path, **fields):
-    record = {"cell": "inv_1", "route": "gdstk", "reason": "test", "width_um": 1.38}
+    record = {"cell": "inv_1", "route": "gdstk", "reason": "test", "sites_by_route": {"lclayout": 3, "gdstk": 3}}
     record.update(fields)
     path.write_text(json.dumps(record))
     return path
@@ -230,11 +248,11 @@ def record_file(path, **fields):
 
 def test_route_page_lists_each_cell(tmp_path):
     first = record_file(tmp_path / "a.json")
-    second = record_file(tmp_path / "b.json", cell="fill_1", width_um=0.46)
+    second = record_file(tmp_path / "b.json", cell="fill_1", sites_by_route={"gdstk": 1})
     routes.main([str(first), str(second), "--out", str(tmp_path / "routes.rst")])
     text = (tmp_path / "routes.rst").read_text()
-    assert "   * - inv_1\n     - gdstk\n     - 1.38 um\n     - test" in text
-    assert "   * - fill_1" in text
+    assert "   * - inv_1\n     - gdstk\n     - lclayout 3, gdstk 3\n     - test" in text
+    assert "   * - fill_1\n     - gdstk\n     - gdstk 1\n" in text
 
 
 def test_route_page_missing_record_fails(tmp_path):

@@ -55,25 +55,31 @@ def gdstk_generator(name):
 
 def build(name, template):
     """Lay out one cell by lclayout, or by its gdstk generator where lclayout fails, and finish it."""
-    record = {"cell": name, "transistors": transistor_count(name)}
+    record = {"cell": name, "transistors": transistor_count(name), "sites_by_route": {}}
     generated = None
 
     # Try lclayout first on every cell with transistors
     if record["transistors"]:
         started = time.monotonic()
         try:
-            generated = lclayout_route.route(name, template)
+            generated = lclayout_route.route(name, template, record=record)
             record["route"] = "lclayout"
-            record["reason"] = "lclayout placed and routed the cell"
+            count = record["iterations"]
+            record["reason"] = f"lclayout placed and routed the cell in {count} routing iteration{'' if count == 1 else 's'}"
+            record["sites_by_route"]["lclayout"] = generated[2]
         except lclayout_route.LclayoutError as error:
             record["lclayout"] = str(error)
         record["lclayout_seconds"] = round(time.monotonic() - started, 1)
     else:
         record["lclayout"] = "the cell has no transistors, so lclayout has nothing to place"
 
-    # Fall back to the cell's gdstk generator
+    # Draw the gdstk fallback too where there is one, to record its width, and use it where lclayout failed
+    fallback = None
+    if generated is None or (CELLS / f"{name}.py").exists():
+        fallback = gdstk_generator(name)(template)
+        record["sites_by_route"]["gdstk"] = fallback[2]
     if generated is None:
-        generated = gdstk_generator(name)(template)
+        generated = fallback
         record["route"] = "gdstk"
         record["reason"] = record["lclayout"]
 

@@ -105,7 +105,10 @@ def run_lclayout(name, netlist, output_dir, placement):
     gds = Path(output_dir) / f"{name}.gds"
     if not gds.exists():
         raise LclayoutError(f"lclayout exited with 0 on {name} but wrote no GDS")
-    return gds
+    found = re.search(r"Global routing done in (\d+) iterations", log_text)
+    if not found:
+        raise LclayoutError(f"lclayout's log for {name} gives no routing iteration count")
+    return gds, int(found[1])
 
 
 def label_points(layout, cell, layer):
@@ -206,8 +209,10 @@ def drop_rail_contacts(layout, cell, width, template):
                 shapes.erase(shape)
 
 
-def route(name, template=None, schematic=None, placement=None, work_dir=None):
-    """Run lclayout on one cell and return (layout, cell, sites, pins) for finish_cell."""
+def route(name, template=None, schematic=None, placement=None, work_dir=None, record=None):
+    """Run lclayout on one cell and return (layout, cell, sites, pins) for finish_cell.
+
+    The routing iteration count goes into record when one is given."""
     template = template or row_template.load()
     placement = Path(placement) if placement else PLACEMENTS / f"{name}.json"
 
@@ -215,7 +220,9 @@ def route(name, template=None, schematic=None, placement=None, work_dir=None):
     with tempfile.TemporaryDirectory(dir=work_dir) as output_dir:
         netlist = lclayout_netlist(name, output_dir, schematic)
         signal_pins = check_netlist(name, netlist)
-        gds = run_lclayout(name, netlist, output_dir, placement)
+        gds, iterations = run_lclayout(name, netlist, output_dir, placement)
+        if record is not None:
+            record["iterations"] = iterations
         layout = db.Layout()
         layout.read(str(gds))
     cell = layout.cell(name)
