@@ -9,9 +9,9 @@ step and all its child processes, and a last line for the whole run.
 Measured cost
 -------------
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit f894bb0, on this
-8-core machine, with an empty home folder and ``CI=true``. The run took 56 s of wall time and
-67.7 s of CPU time (1.1 core-minutes) from start to end.
+The figures below come from one run of ``.ci/run`` on a clean clone of commit e2c2893, on this
+8-core machine, with an empty home folder and ``CI=true``. The run took 71 s of wall time and
+85.9 s of CPU time (1.4 core-minutes) from start to end.
 
 .. list-table::
    :header-rows: 1
@@ -28,24 +28,24 @@ The figures below come from one run of ``.ci/run`` on a clean clone of commit f8
      - not measured
      - part of set-up
    * - Python set-up (venv and pinned packages)
-     - 26.5
-     - 25.7
-     - 0.43
+     - 36.5
+     - 35.6
+     - 0.59
      - 5, with the unit tests
-   * - unit tests (92 tests)
-     - 10.1
-     - 11.6
-     - 0.19
+   * - unit tests (137 tests)
+     - 20.0
+     - 22.3
+     - 0.37
      - 5, with the set-up
-   * - cell layouts (4 cells, lclayout tried on inv_1)
-     - 10.4
-     - 13.8
-     - 0.23
+   * - cell layouts (4 cells, inv_1 by lclayout)
+     - 2.6
+     - 6.4
+     - 0.11
      - 10
    * - LEF views and the route page
-     - 1.0
-     - 1.0
-     - 0.02
+     - 1.5
+     - 1.5
+     - 0.03
      - 10, with the layouts
    * - characterisation
      - none yet
@@ -53,24 +53,29 @@ The figures below come from one run of ``.ci/run`` on a clean clone of commit f8
      - none yet
      - 60
    * - ``signoff run signoff/cells.toml`` (no faults yet)
-     - 5.1
-     - 12.8
-     - 0.21
+     - 7.1
+     - 17.0
+     - 0.28
      - 60
 
-The apt step installed nothing on this machine, because ``time`` and ``make`` were already there,
-so its 3 s are not a measure of a fresh machine. ``.ci/run`` prints its wall time from the shell's
-own clock.
+The apt step installed nothing on this machine, because its packages were already there, so its
+3 s are not a measure of a fresh machine. ``.ci/run`` prints its wall time from the shell's own
+clock.
 
 Where the time goes
 -------------------
 
-Of the 13.8 CPU seconds of the layouts, 11.0 go to inv_1, and its build record gives 9.3 s of
-wall time to lclayout, which fails to route after 1000 iterations before the gdstk generator
-draws the cell. The other three cells take about 1 s each, mostly in starting Python. Every cell
-with transistors pays this first attempt, so 11 more logic cells at the same cost would add about
-2 core-minutes. A larger cell may take lclayout longer to give up, because its router stops on a
-count of iterations (1000), not on time.
+The layouts take 6.4 CPU seconds, of which 3.1 go to inv_1. lclayout routes it in one iteration
+and its build record gives 1.3 s of wall time to lclayout, where the earlier route spent 9.3 s
+failing after 1000 iterations before the gdstk generator drew the cell. The other three cells take
+about 1 s each, mostly in starting Python.
+
+A larger cell costs lclayout more. The xor2_1 test case (10 transistors, 9 sites) is routed once in
+the unit tests, and its build took 12 to 20 s of wall time in five builds while the workarounds were
+written. It accounts for most of the unit tests' growth from 10 s to 20 s. The router stops on a
+count of iterations (1000), not on time, so a cell that lclayout can't route costs the whole count.
+The trials of lclayout on this template spent 8 to 21 minutes of one core on a latch or flip-flop
+that did not route, which is why CI must never repeat such an attempt.
 
 The sign-off of four cells spends most of its time in the two DRC engines and in the abutment
 array. The abutment check grows with the number of junctions (36 for four cells, at most 500 for

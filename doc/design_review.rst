@@ -5,8 +5,8 @@ This table holds every failing case that a review of the design has found. Each 
 case, its severity, the fix that the project adopted (or the reason for none) and the test or run
 that covers it. A row names its covering test only once that test runs in CI and catches the case.
 Until then it says "not built yet" and names the stage of the work that will build the test. The
-library so far holds only the row template and the cells inv_1, tap_1, fill_1 and fill_2, none of
-which covers a row, so every row below is still open.
+library so far holds only the row template and the cells inv_1, tap_1, fill_1 and fill_2. The
+lclayout route and its unit tests cover part of row C5, and every other row is still open.
 
 Severity is high where the failure would pass unreported or would stop the stage from working,
 medium where it would be seen at once or cost only time or margin, and low where a requirement is
@@ -21,7 +21,8 @@ to R29 come from the review of the change that adopted R15 to R20, made on the k
 sky130_fd_sc_hd delays as stand-ins and one Icarus run, with nothing of sc12t simulated. Rows R30
 to R32 were found by reading the plan while the specification was written. The adopted fixes of
 rows R15 onwards are written as requirements in the Razor adder stage specification, and R31 and
-R32 are still without a fix.
+R32 are still without a fix. Row C5 comes from the review of the second plan change, which worked
+cases by reading the plan and lclayout's code.
 
 .. list-table::
    :header-rows: 1
@@ -302,3 +303,16 @@ R32 are still without a fix.
        125 C within the characterisation budget, or the ngspice critical-delay bench alone holds
        the row at those temperatures, with the reason written beside it.
      - Critical-delay bench, STA. Not built yet (stage comparison).
+   * - C5
+     - The plan sent a cell whose finished lclayout layout is not clean to gdstk. That would take
+       xor2_1 off lclayout over a rail-clearance defect that the project can cure (an mcon's met1
+       pad 0.125 um from the 0.48 um rail), and deciding "clean" inside the build would be a rule
+       check of the project's own.
+     - medium
+     - The build takes gdstk only where lclayout exits without a layout, and records lclayout's
+       message as the reason. The rail-clearance defect is cured in lclayout itself: its met1 rail
+       is drawn at 0.48 um and mcons keep m1.2 plus m1.5 from drawn met1. A record that names the
+       part of lclayout at fault for each fallback is not built yet (route record).
+     - ``test_mcon_pad_keeps_clear_of_the_rail`` (defect and cure in lclayout's clearance pass) and
+       ``test_xor2_keeps_met1_clear_of_the_rails`` (the xor2_1 test case routed through lclayout)
+       in ``tests/test_lclayout_fixes.py``. The route page lists each cell's route and reason.

@@ -135,7 +135,7 @@ min_spacing = {
 }
 
 # lclayout draws every enclosure as a square ring, so the one-direction values are used on all sides.
-# The li1 over diffusion and poly contacts is drawn at its ends only (li1_end_vias).
+# The workarounds trim the li1 over the contacts of li1_end_vias to its ends and the sides a wire leaves.
 minimum_enclosure = {
     (l_ndiffusion, l_ndiff_contact): rule["licon.5c"],
     (l_pdiffusion, l_pdiff_contact): rule["licon.5c"],
@@ -166,7 +166,7 @@ min_area = {
 
 connectable_layers = {l_nwell}
 
-# Contacts whose li1 is extended by li.5 above and below only
+# Contacts whose li1 is extended by li.5 above and below, and at a side only where a wire leaves
 li1_end_vias = (l_ndiff_contact, l_pdiff_contact, l_poly_contact)
 
 # Router costs
