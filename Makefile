@@ -50,7 +50,7 @@ lef: $(BUILT_LEF)
 
 # Unit tests
 unit: venv
-	$(TIME) $(PY) -m pytest tests -v
+	$(TIME) $(PY) -m pytest tests -v --durations=6
 
 # Sign-off
 signoff: cells

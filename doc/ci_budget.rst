@@ -71,8 +71,9 @@ failing after 1000 iterations before the gdstk generator drew the cell. The othe
 about 1 s each, mostly in starting Python.
 
 A larger cell costs lclayout more. The xor2_1 test case (10 transistors, 9 sites) is routed once in
-the unit tests, and its build took 12 to 20 s of wall time in five builds while the workarounds were
-written. It accounts for most of the unit tests' growth from 10 s to 20 s. The router stops on a
+the unit tests. In a run of ``pytest tests --durations=6`` on commit 2c23373, routing it took 13.3 s
+of the unit tests' 18.2 s, which is most of their growth from 10 s. The unit tests print their six
+slowest steps in every CI run. The router stops on a
 count of iterations (1000), not on time, so a cell that lclayout can't route costs the whole count.
 The trials of lclayout on this template spent 8 to 21 minutes of one core on a latch or flip-flop
 that did not route, which is why CI must never repeat such an attempt.

@@ -1,11 +1,9 @@
 # lclayout 0.0.18 workarounds
 
+import logging
 import math
 import sys
 from collections import defaultdict
-from itertools import combinations
-
-import logging
 
 import klayout.db as db
 import networkx as nx
@@ -131,7 +129,7 @@ class SelfClashFreeRouter:
     """Routes one net again, without one of its vias, while two of its own vias are too close."""
 
     # PathFinder counts a conflict only between nets, so one net may place two mcons diagonally on
-    # neighbouring grid nodes, 0.175 um apart where ct.2 needs 0.19 um.
+    # neighbouring grid nodes, about 0.18 um apart where ct.2 needs 0.19 um.
     def __init__(self, inner, tech, attempts=8):
         self.inner = inner
         self.tech = tech
@@ -165,8 +163,11 @@ class MutualConflictRouter(GraphRouter):
     def __init__(self, inner, tech):
         self.inner = inner
         self.tech = tech
-        pathfinder = inner.sub_graphrouter
-        pathfinder.detail_router = SelfClashFreeRouter(pathfinder.detail_router, tech)
+
+        # Wrap PathFinder's single-net router once, though lclayout builds a router for each pass
+        pathfinder = getattr(inner, "sub_graphrouter", inner)
+        if not isinstance(pathfinder.detail_router, SelfClashFreeRouter):
+            pathfinder.detail_router = SelfClashFreeRouter(pathfinder.detail_router, tech)
 
     def route(self, graph, signals, reserved_nodes=None, node_conflict=None, equivalent_nodes=None,
               is_virtual_node_fn=None):

@@ -82,12 +82,14 @@ def last_error(log_text):
 def run_lclayout(name, netlist, output_dir, placement):
     placement.parent.mkdir(parents=True, exist_ok=True)
     log = Path(output_dir) / f"{name}.log"
-    # Python 3.11 hashes None by its address, and lclayout's HV router iterates sets that hold None,
-    # so the route would follow the address layout of each run; setarch -R fixes that layout
+
+    # Run lclayout with the workarounds and with address randomisation off. Python 3.11 hashes None
+    # by its address, and lclayout's HV router iterates sets that hold None, so the route would
+    # otherwise follow the address layout of each run.
     command = [
-        "setarch", "-R", sys.executable, "-m", "sc12t.layout.lclayout_fixes", "--cell", name, "--netlist", str(netlist), "--tech", str(TECH),
-        "--output-dir", str(output_dir), "--placer", PLACER, "--signal-router", SIGNAL_ROUTER,
-        "--route-max-iter", str(ROUTE_ITERATIONS),
+        "setarch", "-R", sys.executable, "-m", "sc12t.layout.lclayout_fixes",
+        "--cell", name, "--netlist", str(netlist), "--tech", str(TECH), "--output-dir", str(output_dir),
+        "--placer", PLACER, "--signal-router", SIGNAL_ROUTER, "--route-max-iter", str(ROUTE_ITERATIONS),
         "--placement-file", str(placement), "--log", str(log),
     ]
 
