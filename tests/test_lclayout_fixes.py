@@ -14,8 +14,8 @@ from lclayout.data_types import Cell, ChannelType, Transistor
 from lclayout.graphrouter.hv_router import HVGraphRouter
 from lclayout.graphrouter.pathfinder import PathFinderGraphRouter
 from lclayout.graphrouter.signal_router import DijkstraRouter
-from lclayout.layout.layers import (l_metal1, l_metal2, l_ndiff_contact, l_ndiffusion, l_poly, l_poly_contact,
-                                    l_via1)
+from lclayout.layout.layers import (l_metal1, l_metal2, l_ndiff_contact, l_ndiffusion, l_pdiff_contact, l_pdiffusion,
+                                    l_poly, l_poly_contact, l_via1)
 from lclayout.place.euler_placer import EulerPlacer
 from lclayout.routing_graph import create_routing_graph_base_v2, remove_illegal_routing_edges
 
@@ -88,6 +88,50 @@ def test_gate_terminal_leaves_contact_keep_out(fixes, tmp_path, extension, block
     print(f"gate extension {tech.gate_extension} nm: terminal at {terminal}, top contact row at y = {top_row},"
           f" {len(hits)} contact nodes keep it out")
     assert bool(hits) == blocked
+
+
+# Diffusion and its contacts
+def diffusion_and_contacts(layouter):
+    shapes = layouter.shapes
+    diff = db.Region(shapes[l_ndiffusion]).merged() + db.Region(shapes[l_pdiffusion]).merged()
+    contacts = db.Region(shapes[l_ndiff_contact]) + db.Region(shapes[l_pdiff_contact])
+    return diff, contacts
+
+
+def test_lclayout_draws_diffusion_near_the_side_edges(fixes, tmp_path):
+    _, layouter = conflict_maps(load_tech(), tmp_path, inverter_placement(tmp_path))
+    diff, _ = diffusion_and_contacts(layouter)
+    outline = db.Region(layouter.shapes["abutment_box"]).bbox()
+    margin = um(row_template.load()["edges"]["diff"])
+    left, right = diff.bbox().left - outline.left, outline.right - diff.bbox().right
+    print(f"lclayout's inv_1: diffusion {left} and {right} nm from the side edges, {margin} nm needed")
+    assert min(left, right) < margin
+
+    # Half a site moved and a site added cure it
+    shift = um(row_template.load()["pins"]["x_offset"])
+    assert min(left + shift, right + um(row_template.load()["site"]["width"]) - shift) >= margin
+
+
+@pytest.mark.parametrize("rule, clean", [("licon.5a", False), ("licon.5c", True)])
+def test_square_diffusion_enclosure_meets_licon5c(fixes, tmp_path, rule, clean):
+    # licon.5c asks for 0.06 um on two opposite sides, which a square ring of licon.5a never gives
+    tech = load_tech()
+    value = um(row_template.load_rules()[rule])
+    for key in ((l_ndiffusion, l_ndiff_contact), (l_pdiffusion, l_pdiff_contact)):
+        tech.minimum_enclosure[key] = value
+    _, layouter = conflict_maps(tech, tmp_path, inverter_placement(tmp_path))
+    diff, contacts = diffusion_and_contacts(layouter)
+    end = um(row_template.load_rules()["licon.5c"])
+    short = []
+    for contact in contacts.each():
+        box = contact.bbox()
+        inside = [shape.bbox() for shape in diff.each() if shape.bbox().contains(box.center())]
+        sides = [box.left - inside[0].left, inside[0].right - box.right, box.bottom - inside[0].bottom, inside[0].top - box.top]
+        if not (min(sides[0], sides[1]) >= end or min(sides[2], sides[3]) >= end):
+            short.append(box)
+    print(f"diffusion enclosure {value} nm: {len(short)} of {contacts.count()} contacts short of licon.5c")
+    assert contacts.count() > 0
+    assert (not short) == clean
 
 
 # Conflicts on both sides
