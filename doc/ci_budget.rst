@@ -66,7 +66,7 @@ Where the time goes
 -------------------
 
 The layouts take 6.4 CPU seconds, of which 3.1 go to inv_1. lclayout routes it in one iteration
-and its build record gives 1.3 s of wall time to lclayout, where the earlier route spent 9.3 s
+and its build record gives 1.2 s of wall time to lclayout, where the earlier route spent 9.3 s
 failing after 1000 iterations before the gdstk generator drew the cell. The other three cells take
 about 1 s each, mostly in starting Python.
 

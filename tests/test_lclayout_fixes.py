@@ -369,6 +369,8 @@ def test_mcon_pad_keeps_clear_of_the_rail():
     assert gaps["both workarounds"] >= um(rules["m1.2"])
 
 
+# The xor2_1 case keeps the placement that lclayout's Euler placer gave it with the break widening of
+# the workarounds, written by lclayout_route.route on its first run and stored beside the CDL
 @pytest.fixture(scope="module")
 def comparator(tmp_path_factory):
     placement = tmp_path_factory.mktemp("xor2_1") / "xor2_1.json"
