@@ -51,7 +51,9 @@ found in lclayout's own code, and each workaround has a unit test in
      - where in lclayout
      - workaround
    * - The gate terminal sits at the end of the poly end cap. At poly.8 it lies inside the
-       0.275 um keep-out of the contact row that lclayout draws licon.5c inside the diffusion.
+       keep-out of the contact row nearest to it, which reaches poly.4 plus half the gate length
+       past the diffusion edge. With one-sided conflicts the route then fails. With the conflicts
+       recorded on both sides, inv_1 still routes, but the contacts move away from that row.
      - ``layout/transistor.py``
      - ``gate_extension`` is poly.4 plus half the gate length plus one grid step (0.155 um), so
        the terminal leaves the keep-out.

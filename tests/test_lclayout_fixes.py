@@ -479,10 +479,14 @@ def test_notch_fill_never_joins_two_polygons():
 HASH_OF_NONE = [sys.executable, "-c", "print(hash(None))"]
 
 
-def test_hash_of_none_follows_the_address_layout():
-    runs = {subprocess.run(HASH_OF_NONE, capture_output=True, text=True, check=True).stdout for _ in range(3)}
-    print(f"hash(None) in three runs: {sorted(runs)}")
-    assert len(runs) > 1
+def test_hash_of_none_is_its_address():
+    # CPython 3.11 hashes None as its address rotated right by four bits, so the hash follows the
+    # address layout of each run where that layout is randomised
+    address = id(None)
+    rotated = ((address >> 4) | (address << 60)) & (2 ** 64 - 1)
+    signed = rotated - 2 ** 64 if rotated >= 2 ** 63 else rotated
+    print(f"hash(None) = {hash(None)}, address {address:#x}")
+    assert hash(None) == signed
 
 
 def test_setarch_fixes_the_hash_of_none():
@@ -495,3 +499,11 @@ def test_stored_placement_matches_the_case():
     data = json.loads((CASES / "xor2_1.placement.json").read_text())
     assert data["cell_name"] == "xor2_1"
     assert len(data["transistor_locations"]) == 10
+
+
+def test_workarounds_come_off_again():
+    lclayout_fixes.apply()
+    assert lclayout_router._draw_routing_tree is lclayout_fixes.draw_routing_tree
+    lclayout_fixes.remove()
+    for owner, attribute, original, _ in lclayout_fixes.patches():
+        assert getattr(owner, attribute) is lclayout_fixes.ORIGINAL[original]

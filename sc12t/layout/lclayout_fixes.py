@@ -293,22 +293,27 @@ def euler_place(self, transistors):
         yield widen_breaks(cell)
 
 
+def patches():
+    """Each patched place in lclayout, with the name of its own version and the workaround."""
+    return [
+        (lclayout_router.DefaultRouter, "__init__", "router_init", router_init),
+        (lclayout_router, "create_virtual_terminal_nodes", "virtual_terminals", virtual_terminals),
+        (lclayout_router, "_draw_routing_tree", "draw_tree", draw_routing_tree),
+        (standalone.LcLayout, "_05_draw_cell_template", "cell_template", draw_cell_template),
+        (euler_placer.EulerPlacer, "place", "euler_place", euler_place),
+    ]
+
+
 def apply():
     """Install the workarounds in the loaded lclayout modules."""
-    lclayout_router.DefaultRouter.__init__ = router_init
-    lclayout_router.create_virtual_terminal_nodes = virtual_terminals
-    lclayout_router._draw_routing_tree = draw_routing_tree
-    standalone.LcLayout._05_draw_cell_template = draw_cell_template
-    euler_placer.EulerPlacer.place = euler_place
+    for owner, attribute, _, workaround in patches():
+        setattr(owner, attribute, workaround)
 
 
 def remove():
     """Put lclayout's own versions back."""
-    lclayout_router.DefaultRouter.__init__ = ORIGINAL["router_init"]
-    lclayout_router.create_virtual_terminal_nodes = ORIGINAL["virtual_terminals"]
-    lclayout_router._draw_routing_tree = ORIGINAL["draw_tree"]
-    standalone.LcLayout._05_draw_cell_template = ORIGINAL["cell_template"]
-    euler_placer.EulerPlacer.place = ORIGINAL["euler_place"]
+    for owner, attribute, original, _ in patches():
+        setattr(owner, attribute, ORIGINAL[original])
 
 
 def main():
