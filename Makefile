@@ -11,8 +11,13 @@ BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/sc12t_site.lef
 LAYOUT_SOURCES := tech/template.toml tech/sky130_rules.toml tech/lclayout_sky130.py \
 	$(wildcard sc12t/*.py sc12t/layout/*.py)
 
-.PHONY: all test venv cells lef unit signoff pending clean
+# Cells that `make routes` tries again, and how many lclayout runs it starts at once
+ROUTE_CELLS ?= $(CELLS)
+JOBS ?= 2
+
+.PHONY: all test venv cells routes lef unit signoff pending clean
 .DELETE_ON_ERROR:
+.SECONDEXPANSION:
 
 all: cells signoff
 
@@ -26,12 +31,12 @@ $(VENV)/.done: requirements.txt
 	$(TIME) $(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# Cell layouts, LEF and the route record
+# Cell layouts and LEF, by the routes of the route record
 cells: $(GDS) $(BUILT_LEF) doc/layout_routes.rst
 
-build/gds/%.gds: cells/%.py cells/%.cdl $(LAYOUT_SOURCES) | venv
-	@mkdir -p build/gds build/routes
-	$(TIME) $(PY) -m sc12t.layout.build $* --gds $@ --record build/routes/$*.json
+build/gds/%.gds: cells/%.cdl cells/routes.toml $$(wildcard cells/$$*.py cells/placement/$$*.json) $(LAYOUT_SOURCES) | venv
+	@mkdir -p build/gds
+	$(TIME) $(PY) -m sc12t.layout.build $* --gds $@
 
 build/lef/%.lef: build/gds/%.gds cells/%.cdl | venv
 	@mkdir -p build/lef
@@ -41,8 +46,12 @@ build/lef/sc12t_site.lef: tech/template.toml sc12t/lef.py | venv
 	@mkdir -p build/lef
 	$(TIME) $(PY) -m sc12t.lef --site --out $@
 
-doc/layout_routes.rst: $(GDS) | venv
-	$(TIME) $(PY) -m sc12t.layout.routes $(CELLS:%=build/routes/%.json) --out $@
+doc/layout_routes.rst: cells/routes.toml sc12t/layout/routes.py $(GDS) | venv
+	$(TIME) $(PY) -m sc12t.layout.routes cells/routes.toml --out $@
+
+# Try the layout routes again and write the route record, outside CI
+routes: | venv
+	$(TIME) $(PY) -m sc12t.layout.record $(ROUTE_CELLS) --jobs $(JOBS)
 
 # Copy the rebuilt LEF over the committed views
 lef: $(BUILT_LEF)

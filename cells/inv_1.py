@@ -46,7 +46,10 @@ def build(template, nfet_width=NFET_WIDTH, pfet_width=PFET_WIDTH):
     contact_y = band["poly_contact_y"]
     pad = drawing.poly_contact(contact_x, contact_y)
     drawing.rect("poly", contact_x, contact_y - gdsgen.GATE_LENGTH / 2, gate, contact_y + gdsgen.GATE_LENGTH / 2)
-    drawing.rect("li1", min(pad[0], input_x - gdsgen.LI_WIDTH / 2), min(pad[1], pin_y - gdsgen.LI_WIDTH / 2), pad[2], pad[3])
+
+    # Run the input's li1 down over a second track, so that the pin covers two crossings
+    low_y = pin_y - grid["y_pitch"]
+    drawing.rect("li1", min(pad[0], input_x - gdsgen.LI_WIDTH / 2), min(pad[1], low_y - gdsgen.LI_WIDTH / 2), pad[2], pad[3])
 
     layout, cell = drawing.to_klayout()
     return layout, cell, SITES, {"A": (input_x, pin_y), "Y": (output_x, pin_y)}

@@ -311,8 +311,49 @@ cases by reading the plan and lclayout's code.
      - medium
      - The build takes gdstk only where lclayout exits without a layout, and records lclayout's
        message as the reason. The rail-clearance defect is cured in lclayout itself: its met1 rail
-       is drawn at 0.48 um and mcons keep m1.2 plus m1.5 from drawn met1. A record that names the
-       part of lclayout at fault for each fallback is not built yet (route record).
+       is drawn at 0.48 um and mcons keep m1.2 plus m1.5 from drawn met1. The route record keeps,
+       for each fallback, lclayout's message and the part of lclayout that first complained.
      - ``test_mcon_pad_keeps_clear_of_the_rail`` (defect and cure in lclayout's clearance pass) and
        ``test_xor2_keeps_met1_clear_of_the_rails`` (the xor2_1 test case routed through lclayout)
-       in ``tests/test_lclayout_fixes.py``. The route page lists each cell's route and reason.
+       in ``tests/test_lclayout_fixes.py``. ``test_failed_attempts_fall_back_with_the_fault``,
+       ``test_fault_names_the_first_warning_and_the_raise`` and
+       ``test_route_page_names_the_fault`` in ``tests/test_route_record.py``. No built cell falls
+       back yet, so no fault has been recorded from a real attempt.
+   * - C7
+     - Once the build follows the route record, a fallback outlives its reason. A setting that
+       would now route a cell changes nothing in CI, lclayout reloads a stored placement that
+       failed, and a CDL change makes the stored placement fail with a false reason.
+     - high
+     - Each entry of ``cells/routes.toml`` keeps a digest of every source its attempt read, and
+       ``make cells`` stops, naming ``make routes``, when one no longer matches. ``make routes``
+       routes lclayout's own placement beside the stored one and deletes a stored placement whose
+       devices or nets no longer match the CDL.
+     - ``test_stale_digest_stops_make_cells``, ``test_changed_source_is_stale``,
+       ``test_unfit_placement_is_dropped_before_routing`` and
+       ``test_own_placement_replaces_the_stored_one`` in ``tests/test_route_record.py``.
+   * - C9
+     - A slow route enters every CI run unnoticed. A flip-flop that converges at 500 iterations
+       costs about 10 core-minutes, the whole layout budget, on every landing.
+     - medium
+     - The record keeps each route's iteration count, and CI routes with that count plus 10 as
+       its limit. ``make routes`` prints each new count and the CPU of all recorded lclayout
+       routes against the 10 core-minute layout budget before it writes the record.
+     - ``test_ci_limit_is_recorded_count_plus_margin`` (inv_1 with a limit one short of its count,
+       and at it) and ``test_budget_line_flags_a_route_past_the_budget`` in
+       ``tests/test_route_record.py``.
+   * - P1
+     - A signal pin that covers one crossing of the pin grid gives the block router one way in. A
+       routed block of 300 inv_1 at 87.5% utilisation kept met1 spacing violations beside the A
+       pins after two router iterations, all on the one track that A offered. That block was
+       reported with the task that set the rule and was not run in this repository.
+     - high
+     - Every signal pin covers two crossings in the normal, flipped, mirrored and flipped and
+       mirrored row, each with its 0.17 um contact square inside the pin, and ``finish.py``
+       refuses a cell that breaks this on either route. The lclayout route runs a li1 stub from a
+       one-crossing pin to a free neighbouring crossing, and inv_1's gdstk generator draws its
+       input over two tracks.
+     - ``test_pin_needs_two_crossings_up_the_column``, ``test_pin_needs_two_crossings_along_the_row``,
+       ``test_pin_short_in_the_flipped_row_fails``, ``test_pin_short_in_the_mirrored_row_fails``,
+       the ``test_lclayout_pin_stub`` tests and ``test_committed_lef_pins_cover_two_crossings`` in
+       ``tests/test_layout.py``. A routed block that shows the violations gone is not built yet
+       (platform and routed block).

@@ -7,34 +7,80 @@ A cell that lclayout cannot place or route is drawn by its own gdstk generator (
 instead. Both routes end in the same finishing code, which adds the rails, wells, implants, npc,
 areaid.standardc, prBoundary and pins of the row template.
 
-This page is written by ``make cells`` from the records of its last run and is committed. The widths
-are those of every route that drew the cell in that run. Where a cell has a gdstk generator, it is
-drawn as well, so its width is known, even when lclayout's layout is the one used.
+The route record
+----------------
+
+The choice of route is kept in the route record, ``cells/routes.toml``. Only ``make routes`` writes
+it, and it is never run in CI. For each cell with transistors it routes lclayout's own placement and
+the stored one (``cells/placement/NAME.json``) on separate run folders, each with a limit of 1000
+iterations, and keeps the routed placement with the fewest sites, then the fewest iterations. A
+stored placement whose devices or nets no longer match the CDL is deleted first. Where neither
+placement routes, the cell takes the gdstk route, and the record keeps lclayout's message and the
+part of lclayout that first complained. ``make routes`` prints each new count beside the old one and
+the CPU of all lclayout routes against the layout budget before it writes the record. To try some
+cells again, give them as ``make routes ROUTE_CELLS="inv_1 xor2_1"``.
+
+Each entry keeps a digest of everything its attempt read: the CDL, the gdstk generator, the
+technology file, the template, the kit rules, the workarounds and finishing code, the lclayout
+version, the stored placement and the iteration limit. ``make cells`` follows the record and
+stops, naming ``make routes``, when an entry no longer matches its sources, so a fallback can't
+outlive its reason. It routes each lclayout cell with its stored placement and a limit of the
+recorded count plus 10 iterations, so a slower route stops CI instead of entering it, and a
+failed route is never repeated in CI.
+
+This page is written from the record by ``make cells``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 10 22 56
+   :widths: 12 10 16 10 52
 
    * - cell
      - route
      - sites by route
+     - routing iterations
      - reason
-   * - inv_1
-     - lclayout
-     - lclayout 3, gdstk 3
-     - lclayout placed and routed the cell in 1 routing iteration
-   * - tap_1
-     - gdstk
-     - gdstk 1
-     - the cell has no transistors, so lclayout has nothing to place
    * - fill_1
      - gdstk
      - gdstk 1
+     - none
      - the cell has no transistors, so lclayout has nothing to place
    * - fill_2
      - gdstk
      - gdstk 2
+     - none
      - the cell has no transistors, so lclayout has nothing to place
+   * - inv_1
+     - lclayout
+     - gdstk 3, lclayout 3
+     - 1
+     - lclayout placed and routed the cell in 1 routing iteration, from the stored placement
+   * - tap_1
+     - gdstk
+     - gdstk 1
+     - none
+     - the cell has no transistors, so lclayout has nothing to place
+
+Attempts
+--------
+
+The attempts of the last ``make routes`` of each cell with transistors, with their CPU time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 52 12
+
+   * - cell
+     - placement
+     - result
+     - CPU (s)
+   * - inv_1
+     - stored
+     - routed in 1 iterations, 3 sites
+     - 1.5
+   * - inv_1
+     - lclayout
+     - routed in 1 iterations, 3 sites
+     - 1.7
 
 lclayout on the sc12t template
 ------------------------------
@@ -108,7 +154,11 @@ The build also removes lclayout's rail contacts and the net names that it writes
 because the finishing code draws the rail contacts on the site grid and labels only the pins.
 
 lclayout takes a device's channel type from the first letter of its model name, so the build hands
-it a copy of the CDL with the kit's device names replaced by NMOS and PMOS. lclayout writes its
-placement to ``cells/placement/NAME.json`` before it routes, and reads it back on the next run, so a
-rebuild places the cell the same way. A cell that falls back to gdstk keeps lclayout's last error
-message as its reason in the table above.
+it a copy of the CDL with the kit's device names replaced by NMOS and PMOS. lclayout reads a
+placement file where one exists and writes its own placement there where none does, so the build
+hands it a copy of the stored placement on a run folder and ``cells/placement`` is only written by
+``make routes``.
+
+lclayout's router asks only that a pin reach one crossing of the pin grid. The build runs a li1 stub
+from such a pin to the first neighbouring crossing, up, down, left or right, that keeps li.3 from
+the other nets, so that every pin covers two crossings as the row template asks.

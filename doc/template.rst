@@ -95,6 +95,14 @@ li1 x tracks and the li1 and met1 y tracks of the sky130hd platform (its track d
 li1 an x offset of 0.23 and pitch of 0.46, and li1 and met1 a y offset of 0.17 and pitch of 0.34),
 so the router reaches every pin on a track in either layer.
 
+Every signal pin must cover at least two crossings, each with its 0.17 um mcon square (ct.1)
+inside the pin, in every orientation of the cell (normal, flipped, mirrored, and flipped and
+mirrored). The pin is the whole li1 net under the pin label, as the LEF view gives it. A pin with
+one crossing leaves the block router a single way in (design review, row P1). The finishing code refuses a cell whose pin falls short,
+on either layout route. Because the grid maps onto itself in a flipped and a mirrored cell, a pin
+that covers two crossings in the normal row covers two in every row, and the check of the other
+orientations only guards against a change of the grid.
+
 .. list-table::
    :header-rows: 1
    :widths: 22 10 68

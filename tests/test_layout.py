@@ -1,13 +1,15 @@
 # Layout build and finishing tests
 
-import json
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from sc12t import template as row_template
-from sc12t.layout import build, finish, gdsgen, lclayout_route, routes
+from sc12t.layout import build, finish, gdsgen, lclayout_route
+from sc12t.layout import record as routes_record
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
@@ -72,6 +74,134 @@ def test_pin_without_li1_fails(template):
         finish.finish_cell(layout, cell, 1, pins, template)
 
 
+# Two crossings for every pin
+def pin_strip(template, x0, y0, x1, y1, sites=3):
+    # Stay on the 5 nm manufacturing grid, which the drawing snaps to
+    drawing = gdsgen.Drawing("pin_case", template)
+    drawing.rect("li1", x0, y0, x1, y1)
+    layout, cell = drawing.to_klayout()
+    return layout, cell, sites
+
+
+@pytest.mark.parametrize("top, passes", [(2.29, False), (2.295, True)])
+def test_pin_needs_two_crossings_up_the_column(template, top, passes):
+    layout, cell, sites = pin_strip(template, 0.145, 1.785, 0.315, top)
+    if passes:
+        finish.finish_cell(layout, cell, sites, {"A": (0.23, 1.87)}, template)
+    else:
+        with pytest.raises(ValueError, match=r"pin A covers 1 crossing of the pin grid in the normal row \(N\)"):
+            finish.finish_cell(layout, cell, sites, {"A": (0.23, 1.87)}, template)
+
+
+@pytest.mark.parametrize("right, passes", [(0.77, False), (0.775, True)])
+def test_pin_needs_two_crossings_along_the_row(template, right, passes):
+    layout, cell, sites = pin_strip(template, 0.145, 1.785, right, 1.955)
+    if passes:
+        finish.finish_cell(layout, cell, sites, {"A": (0.23, 1.87)}, template)
+    else:
+        with pytest.raises(ValueError, match=r"pin A covers 1 crossing"):
+            finish.finish_cell(layout, cell, sites, {"A": (0.23, 1.87)}, template)
+
+
+def shifted(template, key, value):
+    copy = {section: dict(table) for section, table in template.items()}
+    copy["pins"][key] = value
+    return copy
+
+
+def test_pin_short_in_the_flipped_row_fails(template):
+    # A y grid that is not symmetric about the row's middle maps two crossings onto one
+    grid = shifted(template, "y_offset", 0.20)
+    shape = db.Region(db.Box(um(0.145), um(1.815), um(0.315), um(2.325)))
+    assert len(finish.pin_crossings(shape, grid, um(1.38))) == 2
+    with pytest.raises(ValueError, match=r"covers 1 crossing of the pin grid in the flipped row \(FS\)"):
+        finish.check_pin_crossings("pin_case", "A", shape, grid, um(1.38))
+
+
+def test_pin_short_in_the_mirrored_row_fails(template):
+    grid = shifted(template, "x_offset", 0.10)
+    shape = db.Region(db.Box(um(0.475), um(1.785), um(1.105), um(1.955)))
+    assert len(finish.pin_crossings(shape, grid, um(1.38))) == 2
+    with pytest.raises(ValueError, match=r"covers 1 crossing of the pin grid in the mirrored row \(FN\)"):
+        finish.check_pin_crossings("pin_case", "A", shape, grid, um(1.38))
+
+
+def test_pin_crossings_in_every_orientation(template):
+    shape = db.Region(db.Box(um(0.145), um(1.785), um(0.315), um(2.295)))
+    found = {orientation: finish.pin_crossings(shape, template, um(1.38), orientation) for orientation, _ in finish.ORIENTATIONS}
+    print(found)
+    assert found["N"] == [(230, 1870), (230, 2210)]
+    assert found["FS"] == [(230, 1870), (230, 2210)]
+    assert found["FN"] == [(1150, 1870), (1150, 2210)]
+    assert found["S"] == [(1150, 1870), (1150, 2210)]
+
+
+def lef_pins(path):
+    """li1 shapes of the signal pins of a LEF macro."""
+    pins, name, layer = {}, None, None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            name, layer = words[1], None
+        elif words[:1] == ["END"] and len(words) == 2 and words[1] == name:
+            name = None
+        elif words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"] and name and layer == "li1":
+            x0, y0, x1, y1 = (um(float(word)) for word in words[1:5])
+            pins.setdefault(name, db.Region()).insert(db.Box(x0, y0, x1, y1))
+    return pins
+
+
+def test_committed_lef_pins_cover_two_crossings(template):
+    for path in sorted((ROOT / "lef").glob("*.lef")):
+        size = [line.split() for line in path.read_text().splitlines() if line.strip().startswith("SIZE")]
+        if not size:
+            continue
+        width = um(float(size[0][1]))
+        for pin, shape in lef_pins(path).items():
+            finish.check_pin_crossings(path.stem, pin, shape, template, width)
+            print(f"{path.stem} {pin}: {len(finish.pin_crossings(shape, template, width))} crossings")
+
+
+# lclayout pin stubs
+def stub_case(template, *others):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("stub_case")
+    li1 = cell.shapes(layout.layer(*template["layers"]["li1"]))
+    li1.insert(db.Box(um(0.605), um(1.785), um(0.775), um(1.955)))
+    for box in others:
+        li1.insert(db.Box(*(um(value) for value in box)))
+    return layout, cell
+
+
+ABOVE = (0.605, 2.464, 0.775, 2.634)
+BELOW = (0.605, 1.106, 0.775, 1.276)
+LEFT = (0.145, 1.445, 0.315, 2.295)
+
+
+@pytest.mark.parametrize("others, stub", [
+    ((), (605, 1785, 775, 2295)),
+    ((ABOVE,), (605, 1445, 775, 1955)),
+    ((ABOVE, BELOW), (145, 1785, 775, 1955)),
+    ((ABOVE, BELOW, LEFT), (605, 1785, 1235, 1955)),
+])
+def test_lclayout_pin_stub_takes_the_first_free_crossing(template, others, stub):
+    layout, cell = stub_case(template, *others)
+    lclayout_route.widen_pins(layout, cell, {"A": (0.69, 1.87)}, um(1.38), template, row_template.load_rules())
+    shape = finish.pin_shape(db.Region(cell.shapes(layout.find_layer(*template["layers"]["li1"]))), 0.69, 1.87)
+    print(f"stub beside {len(others)} other nets: {shape.bbox()}")
+    assert shape.bbox() == db.Box(*stub)
+
+
+def test_lclayout_pin_without_free_crossing_fails(template):
+    right = (1.065, 1.445, 1.235, 2.295)
+    layout, cell = stub_case(template, ABOVE, BELOW, LEFT, right)
+    with pytest.raises(lclayout_route.LclayoutError, match="no li1 stub to a neighbouring crossing keeps li.3"):
+        lclayout_route.widen_pins(layout, cell, {"A": (0.69, 1.87)}, um(1.38), template, row_template.load_rules())
+
+
 # Finished inverter
 def test_npc_encloses_every_poly_licon(inverter, template):
     layout, cell, _ = inverter
@@ -131,7 +261,7 @@ def test_inverter_takes_the_lclayout_route(inverter, template):
     gates = region(layout, cell, template, "poly") & diff
     print(f"inv_1: {record['reason']}, diffusion from {diff.bbox().left} to {diff.bbox().right} nm of {width} nm")
     assert record["route"] == "lclayout"
-    assert record["sites_by_route"] == {"lclayout": 3, "gdstk": 3}
+    assert routes_record.load()["inv_1"]["sites_by_route"] == {"lclayout": 3, "gdstk": 3}
 
     # Half a site moved and one site added put the diffusion 0.315 um in and the gate on a pin column
     assert diff.bbox().left == um(0.315) and width - diff.bbox().right == um(0.315)
@@ -166,45 +296,6 @@ def test_cells_without_transistors_take_gdstk(template):
         assert "no transistors" in record["reason"]
 
 
-def test_lclayout_failure_falls_back_to_gdstk(template, monkeypatch):
-    def refuse(name, template, record=None):
-        raise lclayout_route.LclayoutError("no route for the test")
-
-    monkeypatch.setattr(lclayout_route, "route", refuse)
-    _, record = build.build("inv_1", template)
-    assert record["route"] == "gdstk"
-    assert record["reason"] == "no route for the test"
-    assert record["sites_by_route"] == {"gdstk": 3}
-
-
-def test_missing_schematic_names_the_file(template, tmp_path, monkeypatch):
-    monkeypatch.setattr(build, "CELLS", tmp_path)
-    with pytest.raises(build.BuildError, match=r"nand9_1\.cdl: no such file"):
-        build.build("nand9_1", template)
-
-
-def test_garbled_schematic_names_the_file(template, tmp_path, monkeypatch):
-    (tmp_path / "inv_1.cdl").write_text(".SUBCKT inv_1 A VGND VNB VPB VPWR Y\nM1 Y A\n")
-    monkeypatch.setattr(build, "CELLS", tmp_path)
-    with pytest.raises(build.BuildError, match=r"inv_1\.cdl"):
-        build.build("inv_1", template)
-
-
-def test_missing_generator_names_the_file(template, tmp_path, monkeypatch):
-    (tmp_path / "fill_4.cdl").write_text(".SUBCKT fill_4 VGND VNB VPB VPWR\n.ENDS fill_4\n")
-    monkeypatch.setattr(build, "CELLS", tmp_path)
-    with pytest.raises(build.BuildError, match=r"fill_4\.py: no such file"):
-        build.build("fill_4", template)
-
-
-def test_garbled_generator_names_the_file(template, tmp_path, monkeypatch):
-    (tmp_path / "fill_4.cdl").write_text(".SUBCKT fill_4 VGND VNB VPB VPWR\n.ENDS fill_4\n")
-    (tmp_path / "fill_4.py").write_text("def build(template)\n")
-    monkeypatch.setattr(build, "CELLS", tmp_path)
-    with pytest.raises(build.BuildError, match=r"fill_4\.py"):
-        build.build("fill_4", template)
-
-
 # lclayout netlist and pins
 def test_lclayout_netlist_names_channels_and_units(tmp_path):
     text = lclayout_route.lclayout_netlist("inv_1", tmp_path).read_text()
@@ -236,41 +327,6 @@ def test_lclayout_side_edge_margin(template, left, fails):
             lclayout_route.check_side_edges(layout, cell, um(0.92), template)
     else:
         lclayout_route.check_side_edges(layout, cell, um(0.92), template)
-
-
-# Route page
-def record_file(path, **fields):
-    record = {"cell": "inv_1", "route": "gdstk", "reason": "test", "sites_by_route": {"lclayout": 3, "gdstk": 3}}
-    record.update(fields)
-    path.write_text(json.dumps(record))
-    return path
-
-
-def test_route_page_lists_each_cell(tmp_path):
-    first = record_file(tmp_path / "a.json")
-    second = record_file(tmp_path / "b.json", cell="fill_1", sites_by_route={"gdstk": 1})
-    routes.main([str(first), str(second), "--out", str(tmp_path / "routes.rst")])
-    text = (tmp_path / "routes.rst").read_text()
-    assert "   * - inv_1\n     - gdstk\n     - lclayout 3, gdstk 3\n     - test" in text
-    assert "   * - fill_1\n     - gdstk\n     - gdstk 1\n" in text
-
-
-def test_route_page_missing_record_fails(tmp_path):
-    with pytest.raises(SystemExit, match="no such file"):
-        routes.main([str(tmp_path / "none.json"), "--out", str(tmp_path / "routes.rst")])
-
-
-def test_route_page_garbled_record_fails(tmp_path):
-    (tmp_path / "bad.json").write_text("{cell: inv_1")
-    with pytest.raises(SystemExit, match="not a route record"):
-        routes.main([str(tmp_path / "bad.json"), "--out", str(tmp_path / "routes.rst")])
-
-
-def test_route_page_record_without_reason_fails(tmp_path):
-    path = tmp_path / "short.json"
-    path.write_text(json.dumps({"cell": "inv_1", "route": "gdstk", "width_um": 1.38}))
-    with pytest.raises(SystemExit, match="no reason"):
-        routes.main([str(path), "--out", str(tmp_path / "routes.rst")])
 
 
 # Multi-finger device

@@ -2,44 +2,24 @@
 
 import argparse
 import importlib.util
-import json
+import shutil
 import sys
-import time
+import tempfile
 from pathlib import Path
 
-import klayout.db as db
-
 from sc12t import template as row_template
-from sc12t.layout import lclayout_route
+from sc12t.layout import lclayout_route, record
 from sc12t.layout.finish import finish_cell
 
 ROOT = Path(__file__).resolve().parents[2]
-CELLS = ROOT / "cells"
 
 
 class BuildError(RuntimeError):
     pass
 
 
-def transistor_count(name):
-    """The MOS devices in the cell's schematic."""
-    source = CELLS / f"{name}.cdl"
-    if not source.exists():
-        raise BuildError(f"{source}: no such file")
-    netlist = db.Netlist()
-    netlist.case_sensitive = True
-    try:
-        netlist.read(str(source), db.NetlistSpiceReader())
-    except RuntimeError as error:
-        raise BuildError(f"{source}: cannot be read ({error})") from None
-    circuit = netlist.circuit_by_name(name)
-    if circuit is None:
-        raise BuildError(f"{source}: no subcircuit {name}")
-    return sum(1 for _ in circuit.each_device())
-
-
-def gdstk_generator(name):
-    source = CELLS / f"{name}.py"
+def gdstk_generator(name, root=ROOT):
+    source = root / "cells" / f"{name}.py"
     if not source.exists():
         raise BuildError(f"{source}: no such file, and {name} has no other layout route")
     spec = importlib.util.spec_from_file_location(f"sc12t_cell_{name}", source)
@@ -53,64 +33,68 @@ def gdstk_generator(name):
     return module.build
 
 
-def build(name, template):
-    """Lay out one cell by lclayout, or by its gdstk generator where lclayout fails, and finish it."""
-    record = {"cell": name, "transistors": transistor_count(name), "sites_by_route": {}}
-    generated = None
+def build(name, template, root=ROOT):
+    """Lay out one cell by the route that the route record gives, and finish it."""
+    try:
+        entry = record.entry(name, root)
+    except record.RecordError as error:
+        raise BuildError(str(error)) from None
+    run = {"cell": name, "route": entry["route"], "reason": entry["message"]}
 
-    # Try lclayout first on every cell with transistors
-    if record["transistors"]:
-        started = time.monotonic()
-        try:
-            generated = lclayout_route.route(name, template, record=record)
-            record["route"] = "lclayout"
-            count = record["iterations"]
-            record["reason"] = f"lclayout placed and routed the cell in {count} routing iteration{'' if count == 1 else 's'}"
-            record["sites_by_route"]["lclayout"] = generated[2]
-        except lclayout_route.LclayoutError as error:
-            record["lclayout"] = str(error)
-        record["lclayout_seconds"] = round(time.monotonic() - started, 1)
+    # Route lclayout cells with the recorded count plus the margin as the limit
+    if entry["route"] == "lclayout":
+        limit = entry["iterations"] + record.MARGIN
+        with tempfile.TemporaryDirectory(dir=work_folder(root)) as work:
+            placement = Path(work) / "placement.json"
+            shutil.copy(root / "cells" / "placement" / f"{name}.json", placement)
+            try:
+                generated = lclayout_route.route(name, template, placement=placement, work_dir=work, record=run, iterations=limit)
+            except lclayout_route.LclayoutError as error:
+                raise BuildError(
+                    f"lclayout did not route {name} within {limit} iterations, its recorded count of"
+                    f" {entry['iterations']} plus a margin of {record.MARGIN} ({error}); run"
+                    f" `{record.TARGET} ROUTE_CELLS={name}` to try its layout again"
+                ) from None
     else:
-        record["lclayout"] = "the cell has no transistors, so lclayout has nothing to place"
-
-    # Draw the gdstk fallback too where there is one, to record its width, and use it where lclayout failed
-    fallback = None
-    if generated is None or (CELLS / f"{name}.py").exists():
-        fallback = gdstk_generator(name)(template)
-        record["sites_by_route"]["gdstk"] = fallback[2]
-    if generated is None:
-        generated = fallback
-        record["route"] = "gdstk"
-        record["reason"] = record["lclayout"]
+        generated = gdstk_generator(name, root)(template)
 
     layout, cell, sites, pins = generated
     if cell.name != name:
         raise BuildError(f"{name}: the layout's top cell is {cell.name}")
+    if sites != entry["sites"]:
+        raise BuildError(
+            f"{name}: the {entry['route']} route drew {sites} sites where the route record gives {entry['sites']};"
+            f" run `{record.TARGET} ROUTE_CELLS={name}` to record it again"
+        )
     finish_cell(layout, cell, sites, pins, template)
-    record["sites"] = sites
-    record["width_um"] = round(sites * template["site"]["width"], 3)
-    record["pins"] = sorted(pins)
-    return layout, record
+    run["sites"] = sites
+    run["width_um"] = round(sites * template["site"]["width"], 3)
+    run["pins"] = sorted(pins)
+    return layout, run
+
+
+def work_folder(root):
+    folder = root / "build" / "routes"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Lay out one sc12t cell")
     parser.add_argument("cell")
     parser.add_argument("--gds", required=True)
-    parser.add_argument("--record", required=True)
     arguments = parser.parse_args(argv)
 
     try:
         template = row_template.load()
-        layout, record = build(arguments.cell, template)
+        layout, run = build(arguments.cell, template)
     except (BuildError, row_template.TemplateError) as error:
         sys.exit(f"error: {error}")
 
     Path(arguments.gds).parent.mkdir(parents=True, exist_ok=True)
     layout.write(arguments.gds)
-    Path(arguments.record).parent.mkdir(parents=True, exist_ok=True)
-    Path(arguments.record).write_text(json.dumps(record, indent=2) + "\n")
-    print(f"{arguments.cell}: {record['route']} route, {record['sites']} sites, written to {arguments.gds}")
+    count = f", {run['iterations']} routing iterations in {run['seconds']} s of CPU" if "iterations" in run else ""
+    print(f"{arguments.cell}: {run['route']} route{count}, {run['sites']} sites, written to {arguments.gds}")
 
 
 if __name__ == "__main__":

@@ -4,6 +4,58 @@ import klayout.db as db
 
 from sc12t.layout.gdsgen import IMPLANT_ENCLOSURE, LI_WIDTH, MCON, NPC_LICON, NPC_SPACE
 
+# Cell orientations in a row, as DEF names them, and the words used for them in messages
+ORIENTATIONS = (("N", "normal"), ("FS", "flipped"), ("FN", "mirrored"), ("S", "flipped and mirrored"))
+PIN_CROSSINGS = 2
+
+
+def placed(orientation, width, height):
+    """The transformation that places a cell of width x height nm in a row in the given orientation."""
+    return {
+        "N": db.Trans(),
+        "FS": db.Trans(db.Trans.M0, db.Vector(0, height)),
+        "FN": db.Trans(db.Trans.M90, db.Vector(width, 0)),
+        "S": db.Trans(db.Trans.R180, db.Vector(width, height)),
+    }[orientation]
+
+
+def pin_crossings(shape, template, width, orientation="N"):
+    """The pin-grid crossings, in nm of the placed cell, whose contact square lies inside shape."""
+    grid, unit = template["pins"], 1000
+    height = round(template["row"]["height"] * unit)
+    moved = shape.transformed(placed(orientation, width, height)).merged()
+    half = round(MCON * unit) // 2
+    x0, x_pitch = round(grid["x_offset"] * unit), round(grid["x_pitch"] * unit)
+    y0, y_pitch = round(grid["y_offset"] * unit), round(grid["y_pitch"] * unit)
+    found = []
+    bounds = moved.bbox()
+    for column in range(max(0, (bounds.left - x0) // x_pitch), (bounds.right - x0) // x_pitch + 1):
+        for row in range(grid["first_row"], grid["last_row"] + 1):
+            x, y = x0 + column * x_pitch, y0 + row * y_pitch
+            if x + half > width:
+                continue
+            if (db.Region(db.Box(x - half, y - half, x + half, y + half)) - moved).is_empty():
+                found.append((x, y))
+    return found
+
+
+def pin_shape(li1, x, y, unit=1000):
+    """The li1 polygon under a pin point, which the LEF view gives as the pin."""
+    point = db.Box(round(x * unit) - 1, round(y * unit) - 1, round(x * unit) + 1, round(y * unit) + 1)
+    return li1.merged().interacting(db.Region(point))
+
+
+def check_pin_crossings(name, pin, shape, template, width):
+    """Refuse a pin that covers fewer than two crossings in any orientation of the cell."""
+    for orientation, words in ORIENTATIONS:
+        count = len(pin_crossings(shape, template, width, orientation))
+        if count < PIN_CROSSINGS:
+            raise ValueError(
+                f"{name}: pin {pin} covers {count} crossing{'' if count == 1 else 's'} of the pin grid in the"
+                f" {words} row ({orientation}), and every signal pin must cover {PIN_CROSSINGS}, each with its"
+                f" {MCON} um contact square inside the pin"
+            )
+
 
 def finish_cell(layout, cell, sites, pins, template):
     """Add the row's layers to a cell that holds its devices and wiring; pins maps each signal pin to its grid point."""
@@ -40,6 +92,7 @@ def finish_cell(layout, cell, sites, pins, template):
         square = box(x - LI_WIDTH / 2, y - LI_WIDTH / 2, x + LI_WIDTH / 2, y + LI_WIDTH / 2)
         if not (db.Region(square) - li1).is_empty():
             raise ValueError(f"{cell.name}: pin {pin} at ({x}, {y}) is not on li1 wiring")
+        check_pin_crossings(cell.name, pin, pin_shape(li1, x, y), template, round(width / unit))
         squares[pin] = square
 
     # Draw rails with mcon on the pin columns

@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from sc12t import template as row_template
+from sc12t.layout import finish
 
 ROOT = Path(__file__).resolve().parents[2]
 TECH = ROOT / "tech" / "lclayout_sky130.py"
@@ -24,7 +25,10 @@ SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
 
 class LclayoutError(RuntimeError):
-    pass
+    def __init__(self, message, fault=None, seconds=None):
+        super().__init__(message)
+        self.fault = fault
+        self.seconds = seconds
 
 
 def lclayout_netlist(name, directory, source=None):
@@ -68,6 +72,10 @@ def check_netlist(name, netlist):
     return {pin.name() for pin in circuit.each_pin()} - set(SUPPLIES)
 
 
+LOG_LINE = re.compile(r"^\S+ \S+\s+(\w+)\s+(WARNING|ERROR): (.*)$")
+FRAME = re.compile(r'File ".*/lclayout/([\w/]+\.py)", line \d+, in (\w+)')
+
+
 def last_error(log_text):
     errors = [line.split(":", 3)[-1].strip() for line in log_text.splitlines() if " ERROR:" in line]
     warnings = [line.split(":", 3)[-1].strip() for line in log_text.splitlines() if " WARNING:" in line and "route" in line]
@@ -79,7 +87,27 @@ def last_error(log_text):
     return lines[-1] if lines else "no output"
 
 
-def run_lclayout(name, netlist, output_dir, placement):
+def fault(log_text):
+    """The part of lclayout that first complained, and where its exception was raised."""
+    import lclayout
+
+    package = Path(lclayout.__file__).parent
+    parts = []
+    for line in log_text.splitlines():
+        found = LOG_LINE.match(line.strip())
+        if found:
+            module, level, message = found.groups()
+            files = sorted(str(path.relative_to(package)) for path in package.rglob(f"{module}.py"))
+            parts.append(f"{' or '.join(files) or module} (first {level.lower()}: {message.strip()})")
+            break
+    frames = FRAME.findall(log_text)
+    if frames:
+        parts.append(f"raised in {frames[-1][0]}, {frames[-1][1]}")
+    return ", ".join(parts) or "lclayout gave no warning, error or traceback"
+
+
+def run_lclayout(name, netlist, output_dir, placement, iterations=ROUTE_ITERATIONS):
+    """Run lclayout once; return its GDS, the routing iteration count and the CPU seconds it took."""
     placement.parent.mkdir(parents=True, exist_ok=True)
     log = Path(output_dir) / f"{name}.log"
 
@@ -89,7 +117,7 @@ def run_lclayout(name, netlist, output_dir, placement):
     command = [
         "setarch", "-R", sys.executable, "-m", "sc12t.layout.lclayout_fixes",
         "--cell", name, "--netlist", str(netlist), "--tech", str(TECH), "--output-dir", str(output_dir),
-        "--placer", PLACER, "--signal-router", SIGNAL_ROUTER, "--route-max-iter", str(ROUTE_ITERATIONS),
+        "--placer", PLACER, "--signal-router", SIGNAL_ROUTER, "--route-max-iter", str(iterations),
         "--placement-file", str(placement), "--log", str(log),
     ]
 
@@ -97,20 +125,27 @@ def run_lclayout(name, netlist, output_dir, placement):
     # Put the repository on the path for the workarounds and for the technology file, which reads
     # the template through sc12t
     environment = dict(os.environ, PYTHONHASHSEED="0", PYTHONPATH=str(ROOT))
-    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    output = Path(output_dir) / f"{name}.stderr"
+    with open(output, "w") as stderr:
+        process = subprocess.Popen(command, cwd=ROOT, env=environment, stdout=subprocess.DEVNULL, stderr=stderr)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = round(usage.ru_utime + usage.ru_stime, 1)
 
-    log_text = (log.read_text() if log.exists() else "") + result.stderr
-    if result.returncode != 0:
+    log_text = (log.read_text() if log.exists() else "") + output.read_text()
+    if process.returncode != 0:
         if "LVS check failed" in log_text:
-            raise LclayoutError(f"lclayout's own LVS refused {name}")
-        raise LclayoutError(f"lclayout exited with {result.returncode} on {name}: {last_error(log_text)}")
+            message = f"lclayout's own LVS refused {name}"
+        else:
+            message = f"lclayout exited with {process.returncode} on {name}: {last_error(log_text)}"
+        raise LclayoutError(message, fault=fault(log_text), seconds=seconds)
     gds = Path(output_dir) / f"{name}.gds"
     if not gds.exists():
-        raise LclayoutError(f"lclayout exited with 0 on {name} but wrote no GDS")
+        raise LclayoutError(f"lclayout exited with 0 on {name} but wrote no GDS", seconds=seconds)
     found = re.search(r"Global routing done in (\d+) iterations", log_text)
     if not found:
-        raise LclayoutError(f"lclayout's log for {name} gives no routing iteration count")
-    return gds, int(found[1])
+        raise LclayoutError(f"lclayout's log for {name} gives no routing iteration count", seconds=seconds)
+    return gds, int(found[1]), seconds
 
 
 def label_points(layout, cell, layer):
@@ -211,10 +246,47 @@ def drop_rail_contacts(layout, cell, width, template):
                 shapes.erase(shape)
 
 
-def route(name, template=None, schematic=None, placement=None, work_dir=None, record=None):
+def widen_pins(layout, cell, pins, width, template, rules):
+    """Run a li1 stub from a pin that covers one crossing to the first free neighbouring crossing."""
+    index = layout.find_layer(*template["layers"]["li1"])
+    grid, nm = template["pins"], row_template.nm
+    half, space, margin = nm(rules["li.1"]) // 2, nm(rules["li.3"]), nm(template["edges"]["li1"])
+    x_pitch, y_pitch = nm(grid["x_pitch"]), nm(grid["y_pitch"])
+    rows = range(nm(grid["y_offset"]) + grid["first_row"] * y_pitch, nm(grid["y_offset"]) + grid["last_row"] * y_pitch + 1)
+    li1 = db.Region(cell.shapes(index)).merged()
+    for name, (x, y) in sorted(pins.items()):
+        shape = finish.pin_shape(li1, x, y)
+        covered = finish.pin_crossings(shape, template, width)
+        if len(covered) >= finish.PIN_CROSSINGS:
+            continue
+
+        # Try up, down, left and right of each crossing, keeping li.3 from other nets and the side margin
+        others = li1.not_interacting(shape)
+        stub = None
+        for cx, cy in covered:
+            for dx, dy in ((0, y_pitch), (0, -y_pitch), (-x_pitch, 0), (x_pitch, 0)):
+                nx, ny = cx + dx, cy + dy
+                box = db.Box(min(cx, nx) - half, min(cy, ny) - half, max(cx, nx) + half, max(cy, ny) + half)
+                inside = ny in rows and box.left >= margin and box.right <= width - margin
+                if inside and (db.Region(box).sized(space) & others).is_empty():
+                    stub = box
+                    break
+            if stub:
+                break
+        if stub is None:
+            raise LclayoutError(
+                f"pin {name} covers {len(covered)} crossing of the pin grid, and no li1 stub to a neighbouring"
+                f" crossing keeps li.3 ({rules['li.3']} um) from the other nets"
+            )
+        cell.shapes(index).insert(stub)
+        li1 = (li1 + db.Region(stub)).merged()
+
+
+def route(name, template=None, schematic=None, placement=None, work_dir=None, record=None, iterations=ROUTE_ITERATIONS):
     """Run lclayout on one cell and return (layout, cell, sites, pins) for finish_cell.
 
-    The routing iteration count goes into record when one is given."""
+    lclayout reads the placement file where it exists and writes its own placement there where it
+    doesn't. The routing iteration count and the CPU seconds go into record when one is given."""
     template = template or row_template.load()
     placement = Path(placement) if placement else PLACEMENTS / f"{name}.json"
 
@@ -222,9 +294,9 @@ def route(name, template=None, schematic=None, placement=None, work_dir=None, re
     with tempfile.TemporaryDirectory(dir=work_dir) as output_dir:
         netlist = lclayout_netlist(name, output_dir, schematic)
         signal_pins = check_netlist(name, netlist)
-        gds, iterations = run_lclayout(name, netlist, output_dir, placement)
+        gds, count, seconds = run_lclayout(name, netlist, output_dir, placement, iterations)
         if record is not None:
-            record["iterations"] = iterations
+            record["iterations"], record["seconds"] = count, seconds
         layout = db.Layout()
         layout.read(str(gds))
     cell = layout.cell(name)
@@ -248,7 +320,8 @@ def route(name, template=None, schematic=None, placement=None, work_dir=None, re
     cell.transform(db.Trans(shift, 0))
     sites = outline.width() // site_width + 1
     drop_rail_contacts(layout, cell, sites * site_width, template)
-    fill_notches(layout, cell, template, row_template.load_rules())
+    rules = row_template.load_rules()
+    fill_notches(layout, cell, template, rules)
 
     # Move lclayout's pins onto the pin grid
     labels = label_points(layout, cell, layers["li1_label"])
@@ -260,6 +333,10 @@ def route(name, template=None, schematic=None, placement=None, work_dir=None, re
     missing = sorted(signal_pins - set(pins))
     if missing:
         raise LclayoutError(f"lclayout labelled no shape for pin {', '.join(missing)} of {name}")
+
+    # Give every pin a second crossing, which lclayout's router does not ask for
+    widen_pins(layout, cell, pins, sites * site_width, template, rules)
+    fill_notches(layout, cell, template, rules)
 
     # Drop what finish_cell redraws, and the net names that lclayout writes on drawing layers
     for layer_name in REDRAWN:

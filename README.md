@@ -26,6 +26,14 @@ You need a machine with the SKY130 PDK in `$PDK_ROOT` and the open-source flow t
 `make cells` builds only the layouts and LEF views, `make unit` runs only the unit tests, and
 `make lef` copies the rebuilt LEF views over the committed ones after you change a layout.
 
+`make cells` draws each cell by the route that the route record, `cells/routes.toml`, gives it
+(lclayout or gdstk), and stops with a message naming `make routes` when anything that a cell's
+route attempt read has changed since. `make routes` runs lclayout again on every cell, or on those
+given as `ROUTE_CELLS="inv_1 xor2_1"`, and rewrites the record and the stored placements. It is
+never run in CI, because a failed lclayout route of a flip-flop costs up to 21 minutes of one core.
+Run it after you change a CDL, the technology file, the template, the kit rules or the layout
+code, then commit the record with your change.
+
 ## Sign-off
 
 The installed `signoff` command is a required tool. It is the project's sign-off and judges what
@@ -47,7 +55,7 @@ prints it at the end of every run.
 | `tech/template.toml` | every number of the row template, read by every generator |
 | `tech/sky130_rules.toml` | the kit rules that the generators draw to |
 | `tech/lclayout_sky130.py` | the LibreCell lclayout technology file for SKY130 |
-| `cells/` | each cell's CDL schematic, its gdstk generator and its lclayout placement |
+| `cells/` | each cell's CDL schematic, its gdstk generator, its lclayout placement and the route record |
 | `sc12t/layout/` | the lclayout route and its workarounds, the gdstk drawing helpers and the row finishing |
 | `sc12t/` | the Python package: layout finishing, drawing helpers, LEF writer |
 | `lef/` | committed LEF views, compared with the rebuilt ones at sign-off |
