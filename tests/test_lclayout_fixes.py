@@ -445,6 +445,169 @@ def test_two_column_break_and_shared_diffusion_are_kept():
     assert names(cell.upper) == ["c", "d", None, None]
 
 
+# Width steps
+WIDE, NARROW = 640, 420
+
+
+def nfet(name, source, drain, width):
+    return Transistor(ChannelType.NMOS, source, name, drain, channel_width=width, name=name)
+
+
+def step_row(order):
+    """Two nfets of one net side by side, the wider one on the given side."""
+    wide, narrow = nfet("wide", "VGND", "mid", WIDE), nfet("narrow", "mid", "Y", NARROW)
+    return [wide, narrow] if order == "wide left" else [narrow.flipped(), wide.flipped()]
+
+
+def drawn_row(lower, draw, upper=()):
+    """Diffusion and poly of a placement as lclayout draws its devices, with nothing routed."""
+    layouter = standalone.LcLayout(tech=load_tech(), layout=db.Layout(), placer=EulerPlacer(),
+                                   router=HVGraphRouter(PathFinderGraphRouter(DijkstraRouter())))
+    layouter.cell_name = "step_case"
+    layouter._abstract_cell = placed(lower, upper)
+    layouter._00_01_prepare_tech()
+    layouter._02_setup_layout()
+    draw(layouter)
+
+    def region(layer):
+        merged = db.Region()
+        for shape in layouter.shapes[layer].each():
+            merged.insert(shape.polygon)
+        return merged.merged()
+
+    return region(l_ndiffusion), region(l_poly)
+
+
+def step_faults(diff, poly):
+    """The poly.7 and poly.4 faults as the kit's KLayout deck finds them."""
+    gate = diff & poly
+    rules = row_template.load_rules()
+    source_drain = diff.enclosing_check(gate, um(rules["poly.7"]), False, db.Metrics.Projection)
+    field_poly = (poly - gate).separation_check(diff, um(rules["poly.4"]), False, db.Metrics.Projection)
+    return (source_drain.polygons().with_area(1, None, False).count(),
+            field_poly.polygons().with_area(1, None, False).count())
+
+
+def step_distances(diff, poly):
+    """Diffusion past the wider gate and space from the step to the narrower gate's poly, in nm."""
+    gates = sorted((diff & poly).each(), key=lambda gate: gate.bbox().left)
+    wide, narrow = sorted((gate.bbox() for gate in gates), key=lambda box: box.height(), reverse=True)
+    bounds = diff.bbox()
+    step, = [edge.p1.x for edge in diff.edges().each() if edge.dx() == 0 and bounds.left < edge.p1.x < bounds.right]
+    end_cap = next(shape.bbox() for shape in poly.each() if shape.bbox().overlaps(narrow))
+    if wide.left < narrow.left:
+        return step - wide.right, end_cap.left - step
+    return wide.left - step, step - end_cap.right
+
+
+@pytest.mark.parametrize("order", ["wide left", "wide right"])
+def test_lclayout_draws_a_width_step_in_one_column(order):
+    diff, poly = drawn_row(step_row(order), lclayout_fixes.ORIGINAL["draw_transistors"])
+    past_wider, to_narrower = step_distances(diff, poly)
+    rules = row_template.load_rules()
+    print(f"lclayout's step, {order}: {past_wider} nm past the wider gate, {to_narrower} nm from the step"
+          f" to the narrower gate's poly, {um(rules['poly.4'])} nm needed")
+    assert past_wider >= um(rules["poly.7"])
+    assert to_narrower < um(rules["poly.4"])
+    assert step_faults(diff, poly)[1] > 0
+
+
+def test_empty_column_breaks_the_diffusion():
+    # One empty column between two devices of one net leaves two diffusions, not one
+    wide, narrow = step_row("wide left")
+    diff, _ = drawn_row([wide, None, narrow], lclayout_fixes.ORIGINAL["draw_transistors"])
+    boxes = sorted(shape.bbox() for shape in diff.each())
+    print(f"lclayout's empty column: {len(boxes)} diffusions {boxes[1].left - boxes[0].right} nm apart")
+    assert len(boxes) == 2
+    assert boxes[1].left - boxes[0].right < um(row_template.load_rules()["difftap.3"])
+
+
+@pytest.mark.parametrize("order", ["wide left", "wide right"])
+def test_width_step_is_parted_and_bridged(order):
+    cell = lclayout_fixes.part_width_steps(placed(step_row(order), []))
+    assert names(cell.lower)[1] is None and len(cell.lower) == 3
+
+    diff, poly = drawn_row(cell.lower, lclayout_fixes.draw_transistors)
+    past_wider, to_narrower = step_distances(diff, poly)
+    rules = row_template.load_rules()
+    print(f"parted step, {order}: one diffusion, {past_wider} nm past the wider gate,"
+          f" {to_narrower} nm from the step to the narrower gate's poly")
+    assert diff.count() == 1
+    assert past_wider >= um(rules["poly.7"])
+    assert to_narrower >= um(rules["poly.4"])
+    assert step_faults(diff, poly) == (0, 0)
+
+
+def test_parting_column_bridges_the_other_row():
+    wide, narrow = step_row("wide left")
+    upper = [Transistor(ChannelType.PMOS, "Y", "B", "VPWR", channel_width=1000, name="pb"),
+             Transistor(ChannelType.PMOS, "VPWR", "A", "Y", channel_width=1000, name="pa")]
+    cell = lclayout_fixes.part_width_steps(placed([wide, narrow], upper))
+    assert names(cell.upper) == ["pb", None, "pa"]
+    assert lclayout_fixes.bridged_gaps(cell) == [(wide, narrow), (upper[0], upper[1])]
+
+
+def test_gap_between_two_nets_is_not_bridged():
+    wide, narrow = step_row("wide left")
+    other = nfet("other", "X", "Y", NARROW)
+    assert lclayout_fixes.bridged_gaps(placed([wide, None, other], [])) == []
+
+
+def test_steps_of_both_rows_share_a_column():
+    wide, narrow = step_row("wide left")
+    upper = [Transistor(ChannelType.PMOS, "VPWR", "A", "Y", channel_width=1000, name="pa"),
+             Transistor(ChannelType.PMOS, "Y", "B", "VPWR", channel_width=650, name="pb")]
+    cell = lclayout_fixes.part_width_steps(placed([wide, narrow], upper))
+    assert names(cell.lower) == ["wide", None, "narrow"]
+    assert names(cell.upper) == ["pa", None, "pb"]
+
+
+def test_parted_placement_parts_nothing_again():
+    cell = lclayout_fixes.part_width_steps(placed(step_row("wide right") + [None, nfet("far", "Z", "Y", WIDE)], []))
+    again = lclayout_fixes.part_width_steps(cell)
+    assert names(again.lower) == names(cell.lower) == ["narrow", None, "wide", None, "far"]
+
+
+def test_equal_widths_keep_their_placement(tmp_path):
+    # The xor2_1 case has one width in each row, so its stored placement stays as it is
+    data = json.loads((CASES / "xor2_1.placement.json").read_text())
+    netlist = lclayout_route.lclayout_netlist("xor2_1", tmp_path, CASES / "xor2_1.cdl")
+    layouter = standalone.LcLayout(tech=load_tech(), layout=db.Layout(), placer=EulerPlacer(),
+                                   router=HVGraphRouter(PathFinderGraphRouter(DijkstraRouter())))
+    layouter._01_load_netlist(str(netlist), "xor2_1")
+    placement = tmp_path / "xor2_1.json"
+    placement.write_text(json.dumps(data))
+    layouter.load_placement(str(placement))
+    cell = lclayout_fixes.next_placement(layouter)
+    locations = {device.name: [x, y] for device, (x, y) in cell.get_transistor_locations()}
+    assert locations == data["transistor_locations"]
+
+
+@pytest.fixture(scope="module")
+def stepped_nand(tmp_path_factory):
+    placement = tmp_path_factory.mktemp("nand2_step") / "nand2_step.json"
+    return lclayout_route.route("nand2_step", schematic=CASES / "nand2_step.cdl", placement=placement), placement
+
+
+def test_nand2_step_routes_with_its_step_parted(stepped_nand):
+    (layout, cell, sites, _), placement = stepped_nand
+    template = row_template.load()
+    locations = json.loads(placement.read_text())["transistor_locations"]
+    lower = sorted((x, name) for name, (x, y) in locations.items() if y == 0)
+    print(f"nand2_step: {sites} sites, nfets at {lower}")
+    assert [x for x, _ in lower] == [0, 2]
+
+    # Check the drawn step in the routed cell
+    def region(name):
+        return db.Region(cell.begin_shapes_rec(layout.find_layer(*template["layers"][name]))).merged()
+
+    diff, poly = region("diff"), region("poly")
+    rules = row_template.load_rules()
+    assert diff.count() == 2
+    assert diff.space_check(um(rules["difftap.3"])).is_empty()
+    assert step_faults(diff, poly) == (0, 0)
+
+
 # Notches
 def notched(gap):
     """A U of poly whose arms stand gap nm apart."""

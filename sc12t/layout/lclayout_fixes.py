@@ -23,6 +23,8 @@ ORIGINAL = {
     "draw_tree": lclayout_router._draw_routing_tree,
     "cell_template": standalone.LcLayout._05_draw_cell_template,
     "euler_place": euler_placer.EulerPlacer.place,
+    "next_placement": standalone.LcLayout._03_2_next_placement,
+    "draw_transistors": standalone.LcLayout._04_draw_transistors,
 }
 
 
@@ -293,6 +295,65 @@ def euler_place(self, transistors):
         yield widen_breaks(cell)
 
 
+# Width steps two columns wide
+def is_width_step(left, right):
+    """Whether two neighbouring devices of a row share diffusion and differ in width."""
+    return left is not None and right is not None and round(left.channel_width) != round(right.channel_width)
+
+
+def part_width_steps(cell):
+    """The placement with an empty column between neighbours of a row that differ in width."""
+    # lclayout draws every device's diffusion 0.75 um wide about its gate, so beside a narrower
+    # neighbour one column away the wider diffusion ends 0.01 um from the narrower gate's end cap,
+    # against poly.4. No step fits in one column, because poly.7 and poly.4 need 0.475 um between
+    # the gates. The column goes into both rows, and bridged_gaps fills it with diffusion wherever
+    # it parts two devices of one net.
+    rows = [list(cell.lower), list(cell.upper)]
+    while True:
+        steps = [index for row in rows for index in range(1, len(row)) if is_width_step(row[index - 1], row[index])]
+        if not steps:
+            break
+        column = min(steps)
+        for row in rows:
+            row.insert(column, None)
+    return euler_placer._assemble_cell(*rows)
+
+
+def next_placement(self):
+    # Part the steps here rather than in the placer, so that a placement read from a file keeps
+    # the rule too. lclayout stores the parted placement, which parts nothing when read again.
+    self._abstract_cell = part_width_steps(ORIGINAL["next_placement"](self))
+    return self._abstract_cell
+
+
+def bridged_gaps(cell):
+    """Pairs of devices of a row with one empty column between them whose facing terminals share a net."""
+    pairs = []
+    for row in (cell.lower, cell.upper):
+        for index in range(len(row) - 2):
+            left, gap, right = row[index:index + 3]
+            if left is not None and gap is None and right is not None and left.drain_net == right.source_net:
+                pairs.append((left, right))
+    return pairs
+
+
+def bridge(left, right):
+    """The diffusion across the gap between two device layouts, as wide as the narrower device."""
+    first, second = left._active_box, right._active_box
+    return db.Box(first.right, max(first.bottom, second.bottom), second.left, min(first.top, second.top))
+
+
+def draw_transistors(self):
+    # An empty column leaves the two 0.75 um diffusions 0.17 um apart, a break against difftap.3.
+    # Across a gap between two devices of one net the diffusion is drawn through at the narrower
+    # width instead, which keeps the net in one diffusion and needs no route.
+    ORIGINAL["draw_transistors"](self)
+    for left, right in bridged_gaps(self._abstract_cell):
+        layouts = self._transistor_layouts
+        box = bridge(layouts[left], layouts[right])
+        self.shapes[layouts[left].l_diffusion].insert(box).set_property("net", left.drain_net)
+
+
 def patches():
     """Each patched place in lclayout, with the name of its own version and the workaround."""
     return [
@@ -301,6 +362,8 @@ def patches():
         (lclayout_router, "_draw_routing_tree", "draw_tree", draw_routing_tree),
         (standalone.LcLayout, "_05_draw_cell_template", "cell_template", draw_cell_template),
         (euler_placer.EulerPlacer, "place", "euler_place", euler_place),
+        (standalone.LcLayout, "_03_2_next_placement", "next_placement", next_placement),
+        (standalone.LcLayout, "_04_draw_transistors", "draw_transistors", draw_transistors),
     ]
 
 
