@@ -319,6 +319,24 @@ cases by reading the plan and lclayout's code.
        ``test_fault_names_the_first_warning_and_the_raise`` and
        ``test_route_page_names_the_fault`` in ``tests/test_route_record.py``. No built cell falls
        back yet, so no fault has been recorded from a real attempt.
+   * - C6
+     - A width step between neighbouring gates breaks poly.7 or poly.4. A 0.42 um keeper beside a
+       0.64 um pfet on the next pin column needs 0.075 + 0.25 + 0.075 + 0.075 = 0.475 um between
+       gate centres, more than the 0.46 um column. This failed poly.4 in lclayout's mux2_1 and kept
+       its latch and flip-flop from routing.
+     - high
+     - poly.7 is in the kit rules. The gdstk route draws shared diffusion with
+       ``Drawing.strip``, which refuses neighbouring gates of different widths fewer than two
+       columns apart and names poly.7 and poly.4. The lclayout route puts an empty column between
+       such neighbours and fills it with diffusion at the narrower width. In a scratch copy, a
+       two-column gdstk step and the nand2_step test case passed signoff's drc, and the same case
+       drawn by lclayout without the patch failed poly.4 in Magic. signoff's KLayout deck has no
+       poly.4 or poly.7 check, so Magic alone judges these rules.
+     - ``test_step_one_column_apart_is_refused`` and
+       ``test_step_two_columns_apart_keeps_poly7_and_poly4`` (0.42 beside 0.64 um, both orders,
+       n and p) in ``tests/test_width_step.py``. ``test_lclayout_draws_a_width_step_in_one_column``,
+       ``test_width_step_is_parted_and_bridged`` and ``test_nand2_step_routes_with_its_step_parted``
+       in ``tests/test_lclayout_fixes.py``. No library cell has a width step yet.
    * - C7
      - Once the build follows the route record, a fallback outlives its reason. A setting that
        would now route a cell changes nothing in CI, lclayout reloads a stored placement that

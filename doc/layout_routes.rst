@@ -76,11 +76,11 @@ The attempts of the last ``make routes`` of each cell with transistors, with the
    * - inv_1
      - stored
      - routed in 1 iterations, 3 sites
-     - 1.5
+     - 1.9
    * - inv_1
      - lclayout
      - routed in 1 iterations, 3 sites
-     - 1.7
+     - 1.8
 
 lclayout on the sc12t template
 ------------------------------
@@ -140,6 +140,17 @@ found in lclayout's own code, and each workaround has a unit test in
        ``remove_illegal_routing_edges``
      - lclayout draws the met1 rail at its real 0.48 um, and the technology file keeps mcons
        m1.2 plus m1.5 from drawn met1.
+   * - Every device's diffusion is drawn 0.75 um wide about its gate. Beside a narrower
+       neighbour one column away, the wider diffusion ends 0.01 um from the narrower gate's end
+       cap, against poly.4, and no width step fits in one column, because poly.7 and poly.4
+       need 0.475 um between the gates. An empty column between two devices of one net leaves
+       their diffusions 0.17 um apart, against difftap.3.
+     - ``layout/transistor.py``, ``DefaultTransistorLayout.__init__``, and
+       ``place/euler_placer.py``
+     - An empty column is put into both rows between neighbours of different widths, in a
+       placement read from a file too. A one-column gap between two devices of one net is filled
+       with diffusion at the narrower width. The step then lies 0.30 um past the wider gate and
+       0.47 um from the narrower gate's poly, at the cost of one site for each step.
    * - Notch filling fails on poly, li1 and met1, because ``standalone.py`` adds a
        ``PolygonWithProperties`` to a ``Region``, which KLayout 0.30 refuses.
      - ``standalone.py``, ``_09_post_process``
@@ -158,6 +169,10 @@ it a copy of the CDL with the kit's device names replaced by NMOS and PMOS. lcla
 placement file where one exists and writes its own placement there where none does, so the build
 hands it a copy of the stored placement on a run folder and ``cells/placement`` is only written by
 ``make routes``.
+
+A gdstk generator draws diffusion shared by several gates with ``Drawing.strip``, which puts the
+gates on pin columns and refuses neighbouring gates of different widths fewer than two columns
+apart, naming poly.7 and poly.4.
 
 lclayout's router asks only that a pin reach one crossing of the pin grid. The build runs a li1 stub
 from such a pin to the first neighbouring crossing, up, down, left or right, that keeps li.3 from
