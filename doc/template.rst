@@ -117,6 +117,59 @@ so the router reaches every pin on a track in either layer.
      - Rows 0 (y = 0.17) and 11 (y = 3.91) lie under the met1 rails. A 0.14 um met1 wire on row 1
        (y = 0.51) or row 10 (y = 3.57) keeps 0.20 from the rail, above m1.2 (0.14).
 
+Wiring tracks
+-------------
+
+The Razor register is tiled from finished leaf cells placed side by side and wired on met1 along
+tracks that no leaf cell uses, so that a change inside a leaf cell can never short the tile's
+wiring. lclayout routes met1 wherever it finds room, so without such tracks a technology change
+made for one cell could move another cell's met1 onto a track of the tile and fail the tile's LVS
+with no schematic changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - key
+     - value
+     - reason
+   * - ``wiring.kept_rows``
+     - 5, 6
+     - Pin rows 5 (y = 1.87) and 6 (y = 2.21). Row j lies on row 11 - j in a flipped row, so the
+       two rows change places and the tracks keep their heights in both orientations.
+
+A leaf cell keeps all of its met1, wires and mcon pads alike, at least 0.21 from the centre line
+of each kept track. A 0.14 wire on the track (m1.1) then keeps m1.2 (0.14) from it, because
+0.07 + 0.14 = 0.21. The bands of rows 5 and 6 overlap, so leaf met1 stays out of y = 1.66 to 2.42.
+The rails are far outside it. The band holds only while the tile's wire and the leaf's met1 are
+both narrower than 3 um, because m1.3ab asks for 0.28 beside wider met1.
+
+The band costs a leaf cell more than the two rows. A met1 wire on row 4 or 7 keeps 0.27 from the
+nearer track and is allowed. An mcon there is not when its met1 pad carries m1.5 (0.06) on all four
+sides, as lclayout draws it, because the pad then reaches 0.145 from the mcon's centre and ends
+0.195 from the track, 0.015 inside the band. lclayout therefore places no mcon on rows 4 to 7. A
+gdstk cell can place one on row 4 or 7 if the pad carries m1.5 on the left and right and m1.4
+(0.03) above and below, which ends it 0.225 from the track.
+
+Rows 5 and 6 are used in place of rows 4 and 7, whose bands would take away mcons on rows 3 to 8
+and met1 wires on rows 4 and 7. The met1 left between those bands could reach an mcon only from
+y = 1.885 to 2.195, where lclayout's routing grid has no row, so lclayout could not use it. Rows 5
+and 6 take away a subset of that (mcons on rows 4 to 7, wires on rows 5 and 6), so every lclayout
+route that rows 4 and 7 allow is also allowed by rows 5 and 6. A gdstk cell loses that middle
+strip, which it could have used with mcons off the pin rows. Either choice splits a leaf cell's
+met1 into a lower and an upper half, which lclayout can join only through li1 or poly.
+
+The tile's own wiring is constrained by the two tracks lying 0.34 apart. Its mcons on rows 5 and
+6 must not share a column, because their cuts would be 0.17 apart, below ct.2 (0.19). An mcon pad
+on one track keeps m1.2 from a wire on the other only if it carries m1.4 (0.03) towards it, which
+leaves 0.155, where a pad with m1.5 on all sides leaves 0.125.
+
+Both layout routes keep the bands clear. The lclayout workarounds cut out of lclayout's routing
+graph every met1 wire and mcon whose met1 would enter a band (see Layout routes, lclayout on the
+sc12t template). The gdstk drawing helpers refuse a met1 rectangle that enters a band, and the
+finishing code refuses a cell of either route with met1 in a band. Both name the cell, the track
+and its y.
+
 Wells
 -----
 
@@ -361,6 +414,7 @@ agree, on a 1 nm grid:
   ``row.track_pitch``.
 * ``pins.x_offset``, ``pins.y_offset`` and ``rails.mcon_offset`` are half of their pitches.
 * The pin rows lie between the met1 rails, and ``pins.last_row`` is below ``row.tracks``.
+* ``wiring.kept_rows`` names two or more distinct pin rows, and the same rows in a flipped row.
 * The n diffusion, the poly contacts and the p diffusion are stacked in that order below
   ``row.height``, ``nwell.bottom`` lies between the two diffusion bands, and nsdm ends at or below
   the start of psdm.

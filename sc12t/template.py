@@ -9,7 +9,8 @@ DEFAULT_PATH = Path(__file__).resolve().parents[1] / "tech" / "template.toml"
 RULES_PATH = DEFAULT_PATH.with_name("sky130_rules.toml")
 
 # Value kinds: count is an integer above 0, index an integer from 0, length a number above 0,
-# margin a number from 0, coordinate any number, name a non-empty string, layer two integers
+# margin a number from 0, coordinate any number, name a non-empty string, layer two integers,
+# rows a list of integers
 SCHEMA = {
     "row": {"tracks": "count", "track_pitch": "length", "height": "length"},
     "site": {"name": "name", "width": "length", "height": "length", "class": "name", "symmetry": "name"},
@@ -18,6 +19,7 @@ SCHEMA = {
         "layer": "name", "x_offset": "margin", "x_pitch": "length", "y_offset": "margin", "y_pitch": "length",
         "first_row": "index", "last_row": "index",
     },
+    "wiring": {"kept_rows": "rows"},
     "nwell": {"bottom": "length", "top_overhang": "margin", "side_overhang": "margin"},
     "implant": {"nsdm_bottom": "coordinate", "nsdm_top": "coordinate", "psdm_bottom": "coordinate", "psdm_top": "coordinate"},
     "devices": {
@@ -79,6 +81,20 @@ def load_rules(path=RULES_PATH):
     return Rules(path, {name: checked(path, name, value, "length") for name, value in table.items()})
 
 
+def kept_tracks(template, rules=None):
+    """Each met1 track kept for wiring between cells, as (row, y, low, high) in um.
+
+    Leaf met1 stays out of the band from low to high, so that a m1.1 wire on the track keeps m1.2 from it."""
+    rules = rules if rules is not None else load_rules()
+    pins = template["pins"]
+    clearance = nm(rules["m1.1"]) / 2 + nm(rules["m1.2"])
+    tracks = []
+    for track in sorted(template["wiring"]["kept_rows"]):
+        y = nm(pins["y_offset"]) + track * nm(pins["y_pitch"])
+        tracks.append((track, y / 1000, (y - clearance) / 1000, (y + clearance) / 1000))
+    return tracks
+
+
 def read_toml(path):
     try:
         text = path.read_text()
@@ -117,6 +133,10 @@ def checked(path, key, value, kind):
                 or not all(isinstance(number, int) and not isinstance(number, bool) and number >= 0 for number in value)):
             raise TemplateError(f"{where} must be two integers [layer, datatype]")
         return tuple(value)
+    if kind == "rows":
+        if not isinstance(value, list) or not all(isinstance(number, int) and not isinstance(number, bool) for number in value):
+            raise TemplateError(f"{where} must be a list of integers")
+        return list(value)
     if kind in ("count", "index"):
         if not isinstance(value, int) or isinstance(value, bool):
             raise TemplateError(f"{where} must be an integer")
@@ -171,6 +191,21 @@ def consistency_problems(template):
         yield f"pins.first_row = {pins['first_row']} puts a pin at y = {lowest / 1000:.3f}, under the VGND rail"
     if highest >= nm(row["height"]) - half_rail:
         yield f"pins.last_row = {pins['last_row']} puts a pin at y = {highest / 1000:.3f}, under the VPWR rail"
+
+    # Keep two or more wiring tracks on pin rows, the same rows in a flipped row
+    kept = template["wiring"]["kept_rows"]
+    if len(set(kept)) < 2:
+        yield f"wiring.kept_rows = {kept} names fewer than two tracks"
+    if len(set(kept)) != len(kept):
+        yield f"wiring.kept_rows = {kept} names a row twice"
+    for track in kept:
+        if not pins["first_row"] <= track <= pins["last_row"]:
+            yield (f"wiring.kept_rows = {kept} names row {track}, which is not a pin row"
+                   f" ({pins['first_row']} to {pins['last_row']})")
+    flipped = {row["tracks"] - 1 - track for track in kept}
+    if flipped != set(kept):
+        yield (f"wiring.kept_rows = {kept} becomes {sorted(flipped)} in a flipped row,"
+               f" where row j lies on row {row['tracks'] - 1} - j")
 
     # Find the pin layer with its label and pin purposes
     for suffix in ("", "_label", "_pin"):

@@ -75,6 +75,10 @@ pin_grid_ys = [grid_offset_y + row * routing_grid_pitch_y for row in pin_rows]
 pin_grid_x = (nm(template["pins"]["x_offset"]) - drawing_shift_x, nm(template["pins"]["x_pitch"]))
 grid_ys = [0] + pin_grid_ys + [unit_cell_height]
 
+# Bands around the met1 tracks kept for wiring between cells, which the workarounds cut out of the
+# routing graph, since lclayout knows no routing blockage
+kept_met1_bands = [(nm(low), nm(high)) for _, _, low, high in row_template.kept_tracks(template, kit_rules)]
+
 # Devices
 transistor_channel_width_sizing = 1
 gate_length = rule["poly.1a"]

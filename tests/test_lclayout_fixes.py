@@ -371,11 +371,20 @@ def test_mcon_pad_keeps_clear_of_the_rail():
 
 # The xor2_1 case keeps the placement that lclayout's Euler placer gave it with the break widening of
 # the workarounds, written by lclayout_route.route on its first run and stored beside the CDL
-@pytest.fixture(scope="module")
-def comparator(tmp_path_factory):
-    placement = tmp_path_factory.mktemp("xor2_1") / "xor2_1.json"
+def route_comparator(directory, record=None):
+    placement = directory / "xor2_1.json"
     placement.write_text((CASES / "xor2_1.placement.json").read_text())
-    return lclayout_route.route("xor2_1", schematic=CASES / "xor2_1.cdl", placement=placement)
+    return lclayout_route.route("xor2_1", schematic=CASES / "xor2_1.cdl", placement=placement, record=record)
+
+
+@pytest.fixture(scope="module")
+def comparator_record():
+    return {}
+
+
+@pytest.fixture(scope="module")
+def comparator(tmp_path_factory, comparator_record):
+    return route_comparator(tmp_path_factory.mktemp("xor2_1"), comparator_record)
 
 
 def test_xor2_keeps_met1_clear_of_the_rails(comparator):
@@ -397,6 +406,122 @@ def test_xor2_keeps_mcons_apart(comparator):
     template, rules = row_template.load(), row_template.load_rules()
     mcon = db.Region(cell.shapes(layout.find_layer(*template["layers"]["mcon"])))
     assert mcon.space_check(um(rules["ct.2"])).is_empty()
+
+
+# Kept met1 tracks
+def routing_graph_of_template(tech, columns=4):
+    """lclayout's routing graph over an empty cell template, before its illegal edges are removed."""
+    layouter = standalone.LcLayout(tech=tech, layout=db.Layout(), placer=EulerPlacer(),
+                                   router=HVGraphRouter(PathFinderGraphRouter(DijkstraRouter())))
+    layouter.cell_name, layouter.GND_NET, layouter.SUPPLY_VOLTAGE_NET = "track_case", "VGND", "VPWR"
+    layouter._abstract_cell = Cell(columns)
+    layouter._00_01_prepare_tech()
+    layouter._02_setup_layout()
+    lclayout_fixes.draw_cell_template(layouter)
+    xs = list(range(tech.grid_offset_x, layouter._cell_width, tech.routing_grid_pitch_x))
+    return create_routing_graph_base_v2(xs, tech.grid_ys, tech), layouter.shapes
+
+
+def met1_rows(graph, tech):
+    """The pin rows that hold met1 wires, and those that hold mcons, in a routing graph."""
+    offset, pitch = tech.grid_offset_y, tech.routing_grid_pitch_y
+    wires, vias = set(), set()
+    for first, second in graph.edges:
+        layers, y = {first[0], second[0]}, first[1][1]
+        if (y - offset) % pitch:
+            continue
+        if layers == {l_metal2}:
+            wires.add((y - offset) // pitch)
+        elif layers == {l_metal1, l_metal2}:
+            vias.add((y - offset) // pitch)
+    return wires, vias
+
+
+def test_routing_graph_keeps_met1_off_the_kept_tracks():
+    template, rules = row_template.load(), row_template.load_rules()
+    kept = set(template["wiring"]["kept_rows"])
+    neighbours = {track + step for track in kept for step in (-1, 1)} - kept
+    further = {track + step for track in kept for step in (-2, 2)} - kept - neighbours
+
+    # An mcon's square met1 pad reaches m1.5 past its cut, so on a neighbouring row it ends 0.015 um inside the band
+    pitch, clearance = um(template["pins"]["y_pitch"]), um(rules["m1.1"]) // 2 + um(rules["m1.2"])
+    assert pitch - um(rules["m1.1"]) // 2 >= clearance
+    assert pitch - um(rules["ct.1"]) // 2 - um(rules["m1.5"]) == clearance - 15
+
+    tech = load_tech()
+    graph, shapes = routing_graph_of_template(tech)
+    lclayout_fixes.ORIGINAL["illegal_edges"](graph, shapes, tech)
+    wires, vias = met1_rows(graph, tech)
+    li1 = {node for node in graph if node[0] == l_metal1}
+    print(f"lclayout's graph: met1 wires on rows {sorted(wires)}, mcons on rows {sorted(vias)}")
+    assert kept <= wires and kept <= vias and neighbours <= vias
+
+    # Cure
+    graph, shapes = routing_graph_of_template(tech)
+    lclayout_fixes.remove_illegal_routing_edges(graph, shapes, tech)
+    wires, vias = met1_rows(graph, tech)
+    print(f"kept rows {sorted(kept)} cut: met1 wires on rows {sorted(wires)}, mcons on rows {sorted(vias)}")
+    assert not kept & wires and not (kept | neighbours) & vias
+    assert neighbours <= wires and further <= vias
+    assert {node for node in graph if node[0] == l_metal1} == li1
+
+
+def test_met1_island_between_bands_is_dropped():
+    # Bands around rows 4 and 7 leave room for met1 wires between them but none for an mcon's pad
+    pins = row_template.load()["pins"]
+    _, y, _, high = row_template.kept_tracks(row_template.load())[0]
+    half = um(high) - um(y)
+    centres = [um(pins["y_offset"]) + row * um(pins["y_pitch"]) for row in (4, 7)]
+    bands = [(centre - half, centre + half) for centre in centres]
+    tech = load_tech(kept_met1_bands=bands)
+    graph, shapes = routing_graph_of_template(tech)
+    lclayout_fixes.remove_illegal_routing_edges(graph, shapes, tech)
+    between = [node for node in graph if node[0] == l_metal2 and bands[0][1] < node[1][1] < bands[1][0]]
+    print(f"bands {bands}: {len(between)} met1 nodes left between them")
+    assert not between
+    assert nx.is_connected(graph)
+
+
+def met1_in_kept_bands(layout, cell, template):
+    """Each kept track whose band holds met1 of the routed cell, with the extent of that met1."""
+    met1 = db.Region(cell.shapes(layout.find_layer(*template["layers"]["met1"]))).merged()
+    found = {}
+    for track, _, low, high in row_template.kept_tracks(template):
+        inside = met1 & db.Region(db.Box(-10 ** 6, um(low), 10 ** 6, um(high)))
+        if not inside.is_empty():
+            found[track] = inside.bbox()
+    return found
+
+
+@pytest.fixture(scope="module")
+def comparator_without_kept_tracks(tmp_path_factory):
+    # Route with the workarounds and no kept bands, which leaves lclayout's routing graph as its own code builds it
+    directory = tmp_path_factory.mktemp("xor2_1_free")
+    tech = directory / "lclayout_sky130.py"
+    tech.write_text(lclayout_route.TECH.read_text() + "\nkept_met1_bands = []\n")
+    record = {}
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(lclayout_route, "TECH", tech)
+        routed = route_comparator(directory, record)
+    return routed, record
+
+
+def test_xor2_met1_enters_a_kept_band_without_the_cut(comparator_without_kept_tracks):
+    (layout, cell, _, _), record = comparator_without_kept_tracks
+    found = met1_in_kept_bands(layout, cell, row_template.load())
+    print(f"xor2_1 without the cut: {record['iterations']} routing iterations, met1 in the bands of {found}")
+    assert found
+
+
+def test_xor2_keeps_met1_out_of_the_kept_bands(comparator, comparator_record):
+    layout, cell, _, _ = comparator
+    template = row_template.load()
+    found = met1_in_kept_bands(layout, cell, template)
+    met1 = db.Region(cell.shapes(layout.find_layer(*template["layers"]["met1"]))).merged()
+    print(f"xor2_1 with the cut: {comparator_record['iterations']} routing iterations, {met1.count()} met1 polygons,"
+          f" met1 in the bands of {found or 'no kept track'}")
+    assert met1.count() > 0
+    assert not found
 
 
 # Diffusion breaks

@@ -156,3 +156,47 @@ def test_asking_for_a_missing_rule_names_file_and_rule(tmp_path):
     rules = row_template.load_rules(path)
     with pytest.raises(row_template.TemplateError, match=r"rules\.toml: rule li\.3 is missing"):
         rules["li.3"]
+
+
+# Kept met1 tracks
+@pytest.mark.parametrize("value, complaint", [
+    ("[5]", "wiring.kept_rows = [5] names fewer than two tracks"),
+    ("[]", "wiring.kept_rows = [] names fewer than two tracks"),
+    ("[5, 6, 5]", "wiring.kept_rows = [5, 6, 5] names a row twice"),
+    ("[0, 11]", "wiring.kept_rows = [0, 11] names row 0, which is not a pin row (1 to 10)"),
+    ("[5, 6, 12, -1]", "names row 12, which is not a pin row"),
+    ("[4, 6]", "wiring.kept_rows = [4, 6] becomes [5, 7] in a flipped row"),
+], ids=["one track", "no track", "row twice", "rail rows", "outside the row", "not flip symmetric"])
+def test_kept_rows_refused(tmp_path, value, complaint):
+    message = failure(written(tmp_path, edited("wiring", "kept_rows", value)))
+    print(f"kept_rows = {value}: {message.split(': ', 1)[1]}")
+    assert complaint in message
+
+
+def test_missing_kept_rows_names_file_and_key(tmp_path):
+    message = failure(written(tmp_path, edited("wiring", "kept_rows")))
+    assert "wiring.kept_rows is missing" in message
+
+
+@pytest.mark.parametrize("value", ["5", "[5.0, 6.0]", '["5", "6"]', "[true, false]"])
+def test_garbled_kept_rows_names_file_and_key(tmp_path, value):
+    message = failure(written(tmp_path, edited("wiring", "kept_rows", value)))
+    assert "wiring.kept_rows = " in message and "must be a list of integers" in message
+
+
+@pytest.mark.parametrize("value", ["[1, 10]", "[4, 7]", "[7, 4, 5, 6]"])
+def test_other_kept_rows_load(tmp_path, value):
+    template = row_template.load(written(tmp_path, edited("wiring", "kept_rows", value)))
+    assert sorted(template["wiring"]["kept_rows"]) == sorted(int(row) for row in value.strip("[]").split(","))
+
+
+def test_kept_track_bands():
+    template, rules = row_template.load(), row_template.load_rules()
+    tracks = row_template.kept_tracks(template, rules)
+    pins = template["pins"]
+    clearance = rules["m1.1"] / 2 + rules["m1.2"]
+    assert [track for track, _, _, _ in tracks] == sorted(template["wiring"]["kept_rows"])
+    for track, y, low, high in tracks:
+        print(f"kept track {track}: y = {y}, leaf met1 kept out of {low} to {high}")
+        assert row_template.nm(y) == row_template.nm(pins["y_offset"] + track * pins["y_pitch"])
+        assert row_template.nm(y - low) == row_template.nm(high - y) == row_template.nm(clearance) == 210

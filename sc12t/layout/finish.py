@@ -2,7 +2,23 @@
 
 import klayout.db as db
 
+from sc12t import template as row_template
 from sc12t.layout.gdsgen import IMPLANT_ENCLOSURE, LI_WIDTH, MCON, NPC_LICON, NPC_SPACE
+
+
+def check_kept_tracks(layout, cell, template):
+    """Refuse met1 of the cell in the band of a track kept for wiring between cells."""
+    met1 = db.Region(cell.begin_shapes_rec(layout.layer(*template["layers"]["met1"])))
+    if met1.is_empty():
+        return
+    left, right = met1.bbox().left - 1, met1.bbox().right + 1
+    for track, y, low, high in row_template.kept_tracks(template):
+        bottom, top = (round(value / layout.dbu) for value in (low, high))
+        inside = met1 & db.Region(db.Box(left, bottom, right, top))
+        if not inside.is_empty():
+            found = inside.bbox().to_dtype(layout.dbu)
+            raise ValueError(f"{cell.name}: met1 at {found} lies in the band {low} to {high} um"
+                             f" of kept met1 track {track} (y = {y})")
 
 
 def finish_cell(layout, cell, sites, pins, template):
@@ -25,6 +41,9 @@ def finish_cell(layout, cell, sites, pins, template):
 
     def label(name, text, x, y):
         add(name, db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    # Keep the wiring tracks clear, before the rails are drawn
+    check_kept_tracks(layout, cell, template)
 
     # Check pins against the grid and the cell's own li1
     grid = template["pins"]

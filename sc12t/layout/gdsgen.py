@@ -64,6 +64,7 @@ class Drawing:
         self.template = template
         self.library = gdstk.Library(unit=1e-6, precision=1e-9)
         self.cell = self.library.new_cell(name)
+        self.kept_tracks = row_template.kept_tracks(template, RULES)
 
     def layer(self, name):
         number, datatype = self.template["layers"][name]
@@ -73,8 +74,17 @@ class Drawing:
         x0, y0, x1, y1 = map(snap, (x0, y0, x1, y1))
         if x1 <= x0 or y1 <= y0:
             raise ValueError(f"{self.cell.name}: empty {layer} rectangle ({x0}, {y0}) ({x1}, {y1})")
+        if layer == "met1":
+            self.keep_off_tracks(y0, y1)
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), **self.layer(layer)))
         return x0, y0, x1, y1
+
+    def keep_off_tracks(self, y0, y1):
+        nm = row_template.nm
+        for track, y, low, high in self.kept_tracks:
+            if nm(y0) < nm(high) and nm(y1) > nm(low):
+                raise ValueError(f"{self.cell.name}: met1 from y = {y0} to {y1} enters the band {low} to {high}"
+                                 f" of kept met1 track {track} (y = {y})")
 
     def square(self, layer, x, y, size):
         return self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)

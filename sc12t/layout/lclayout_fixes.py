@@ -23,6 +23,7 @@ ORIGINAL = {
     "draw_tree": lclayout_router._draw_routing_tree,
     "cell_template": standalone.LcLayout._05_draw_cell_template,
     "euler_place": euler_placer.EulerPlacer.place,
+    "illegal_edges": lclayout_router.remove_illegal_routing_edges,
 }
 
 
@@ -293,6 +294,50 @@ def euler_place(self, transistors):
         yield widen_breaks(cell)
 
 
+# Kept met1 tracks
+def met1_extent(first, second, data, tech):
+    """The y extent of the met1 that lclayout draws for a routing graph edge, or None for none."""
+    (first_layer, (_, first_y)), (second_layer, (_, second_y)) = first, second
+    if first_layer == second_layer == l_metal2:
+        if first_y == second_y:
+            half = tech.wire_width_horizontal[l_metal2] // 2
+        else:
+            half = data.get("wire_width", tech.wire_width[l_metal2]) // 2
+        return min(first_y, second_y) - half, max(first_y, second_y) + half
+    if l_metal2 in (first_layer, second_layer) and first_layer != second_layer:
+        half = pad_size(tech, l_metal2, data["layer"])[1]
+        return first_y - half, first_y + half
+    return None
+
+
+def clear_kept_tracks(graph, tech):
+    """Cut every met1 wire and via whose met1 would enter a kept band, and the met1 left with no via."""
+    blocked = []
+    for first, second, data in graph.edges(data=True):
+        extent = met1_extent(first, second, data, tech)
+        if extent and any(extent[0] < high and extent[1] > low for low, high in tech.kept_met1_bands):
+            blocked.append((first, second))
+    graph.remove_edges_from(blocked)
+
+    # Drop what the cut leaves alone, such as met1 between two bands with no via, because lclayout
+    # asserts that its graph is connected
+    touched = {node for edge in blocked for node in edge if node in graph}
+    while touched:
+        component = nx.node_connected_component(graph, touched.pop())
+        touched -= component
+        if len(component) == 1 or all(node[0] == l_metal2 for node in component):
+            graph.remove_nodes_from(component)
+    return blocked
+
+
+def remove_illegal_routing_edges(graph, shapes, tech):
+    # lclayout routes met1 wherever it finds room and knows no routing blockage, so a change made
+    # for one cell could move another cell's met1 onto a track that the tiles wire on
+    ORIGINAL["illegal_edges"](graph, shapes, tech)
+    blocked = clear_kept_tracks(graph, tech)
+    logger.info(f"kept met1 tracks: {len(blocked)} met1 wires and vias cut")
+
+
 def patches():
     """Each patched place in lclayout, with the name of its own version and the workaround."""
     return [
@@ -301,6 +346,7 @@ def patches():
         (lclayout_router, "_draw_routing_tree", "draw_tree", draw_routing_tree),
         (standalone.LcLayout, "_05_draw_cell_template", "cell_template", draw_cell_template),
         (euler_placer.EulerPlacer, "place", "euler_place", euler_place),
+        (lclayout_router, "remove_illegal_routing_edges", "illegal_edges", remove_illegal_routing_edges),
     ]
 
 
