@@ -5,8 +5,8 @@ This table holds every failing case that a review of the design has found. Each 
 case, its severity, the fix that the project adopted (or the reason for none) and the test or run
 that covers it. A row names its covering test only once that test runs in CI and catches the case.
 Until then it says "not built yet" and names the stage of the work that will build the test. The
-library so far holds only the row template and the cells inv_1, tap_1, fill_1 and fill_2. The
-lclayout route and its unit tests cover part of row C5, and every other row is still open.
+library so far holds only the row template and the cells inv_1, tap_1, fill_1 and fill_2. Rows C5
+to C9 and P1, on the layout routes, have their fixes and tests, and every other row is still open.
 
 Severity is high where the failure would pass unreported or would stop the stage from working,
 medium where it would be seen at once or cost only time or margin, and low where a requirement is
@@ -22,7 +22,9 @@ sky130_fd_sc_hd delays as stand-ins and one Icarus run, with nothing of sc12t si
 to R32 were found by reading the plan while the specification was written. The adopted fixes of
 rows R15 onwards are written as requirements in the Razor adder stage specification, and R31 and
 R32 are still without a fix. Row C5 comes from the review of the second plan change, which worked
-cases by reading the plan and lclayout's code.
+cases by reading the plan and lclayout's code, and rows C6 to C9 from the review of the layout
+route change, made the same way. Row P1 comes from a routed block reported with the task that set
+the two-crossing pin rule.
 
 .. list-table::
    :header-rows: 1
@@ -349,6 +351,20 @@ cases by reading the plan and lclayout's code.
      - ``test_stale_digest_stops_make_cells``, ``test_changed_source_is_stale``,
        ``test_unfit_placement_is_dropped_before_routing`` and
        ``test_own_placement_replaces_the_stored_one`` in ``tests/test_route_record.py``.
+   * - C8
+     - The tile assumes met1 tracks that no cell keeps free. lclayout routes met1 wherever it finds
+       room, so a technology change made for one cell can move xor2_1's met1 onto the tile's track
+       and fail razor_dfxtp_1's LVS with no CDL changed.
+     - medium
+     - ``tech/template.toml`` keeps pin rows 5 and 6 (y = 1.87 and 2.21 um) for wiring between
+       cells, and no leaf met1 may come within 0.21 um of either. The lclayout route cuts them out
+       of its routing graph, the gdstk drawing helpers refuse met1 on them, and the finishing code
+       refuses a cell of either route with met1 there.
+     - ``test_xor2_keeps_met1_out_of_the_kept_bands`` (the xor2_1 test case, whose met1 entered the
+       band of row 5 before the cut) in ``tests/test_lclayout_fixes.py``,
+       ``test_finish_refuses_met1_in_a_band`` and ``test_built_cell_keeps_the_tracks_clear`` in
+       ``tests/test_kept_tracks.py``. No library cell draws signal met1 yet, so the test over the
+       built cells has nothing to find today.
    * - C9
      - A slow route enters every CI run unnoticed. A flip-flop that converges at 500 iterations
        costs about 10 core-minutes, the whole layout budget, on every landing.

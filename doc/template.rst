@@ -98,8 +98,8 @@ so the router reaches every pin on a track in either layer.
 Every signal pin must cover at least two crossings, each with its 0.17 um mcon square (ct.1)
 inside the pin, in every orientation of the cell (normal, flipped, mirrored, and flipped and
 mirrored). The pin is the whole li1 net under the pin label, as the LEF view gives it. A pin with
-one crossing leaves the block router a single way in (design review, row P1). The finishing code refuses a cell whose pin falls short,
-on either layout route. Because the grid maps onto itself in a flipped and a mirrored cell, a pin
+one crossing leaves the block router a single way in (design review, row P1). The finishing code
+refuses a cell whose pin falls short, on either layout route. Because the grid maps onto itself in a flipped and a mirrored cell, a pin
 that covers two crossings in the normal row covers two in every row, and the check of the other
 orientations only guards against a change of the grid.
 
@@ -166,6 +166,12 @@ and 6 take away a subset of that (mcons on rows 4 to 7, wires on rows 5 and 6), 
 route that rows 4 and 7 allow is also allowed by rows 5 and 6. A gdstk cell loses that middle
 strip, which it could have used with mcons off the pin rows. Either choice splits a leaf cell's
 met1 into a lower and an upper half, which lclayout can join only through li1 or poly.
+
+The xor2_1 test case of the lclayout tests was routed with each pair of rows that change places in
+a flipped row, on copies of the tree at commit 858272c with only ``wiring.kept_rows`` changed.
+lclayout converged in 77 iterations with rows 5 and 6, in 664 with rows 4 and 7 and in 544 with
+rows 1 and 10, and did not converge within 1000 with rows 2 and 9 or rows 3 and 8. Without kept
+tracks it converged in 25. These runs were made outside CI, on one cell and one placement.
 
 The tile's own wiring is constrained by the two tracks lying 0.34 apart. Its mcons on rows 5 and
 6 must not share a column, because their cuts would be 0.17 apart, below ct.2 (0.19). An mcon pad

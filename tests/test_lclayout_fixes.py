@@ -524,6 +524,20 @@ def test_xor2_keeps_met1_out_of_the_kept_bands(comparator, comparator_record):
     assert not found
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: lclayout puts poly contacts on pin row 6, inside psdm (licon.9)")
+def test_xor2_poly_licons_keep_clear_of_psdm(comparator):
+    # Neither DRC engine of signoff checks licon.9, so the finished xor2_1 would pass drc with it
+    layout, cell, _, _ = comparator
+    template, rules = row_template.load(), row_template.load_rules()
+    licon = db.Region(cell.shapes(layout.find_layer(*template["layers"]["licon"])))
+    poly = db.Region(cell.shapes(layout.find_layer(*template["layers"]["poly"])))
+    sites_width = cell.bbox().right + um(1)
+    psdm = db.Region(db.Box(-um(1), um(template["implant"]["psdm_bottom"]), sites_width, um(template["implant"]["psdm_top"])))
+    near = licon.overlapping(poly).sized(um(rules["licon.9"]) - 1) & psdm
+    print(f"xor2_1: poly licons within licon.9 of psdm at {near.bbox().to_dtype(0.001) if not near.is_empty() else 'none'}")
+    assert near.is_empty()
+
+
 # Diffusion breaks
 def devices(*names):
     return [None if name is None else Transistor(ChannelType.NMOS, name, name, name, name=name) for name in names]

@@ -31,6 +31,7 @@ LAYOUT_BUDGET = 10.0
 LCLAYOUT_SOURCES = (
     "tech/lclayout_sky130.py", "tech/template.toml", "tech/sky130_rules.toml", "sc12t/template.py",
     "sc12t/layout/lclayout_fixes.py", "sc12t/layout/lclayout_route.py", "sc12t/layout/finish.py",
+    "sc12t/layout/gdsgen.py",
 )
 
 HEADER = """\

@@ -31,12 +31,12 @@ the CPU of all lclayout routes against the layout budget before it writes the re
 cells again, give them as ``make routes ROUTE_CELLS="inv_1 xor2_1"``.
 
 Each entry keeps a digest of everything its attempt read: the CDL, the gdstk generator, the
-technology file, the template, the kit rules, the workarounds and finishing code, the lclayout
-version, the stored placement and the iteration limit. ``make cells`` follows the record and
-stops, naming ``make routes``, when an entry no longer matches its sources, so a fallback can't
-outlive its reason. It routes each lclayout cell with its stored placement and a limit of the
-recorded count plus {margin} iterations, so a slower route stops CI instead of entering it, and a
-failed route is never repeated in CI.
+technology file, the template, the kit rules, the workarounds, the drawing helpers, the finishing
+code, the lclayout version, the stored placement and the iteration limit. ``make cells`` follows
+the record and stops, naming ``make routes``, when an entry no longer matches its sources, so a
+fallback can't outlive its reason. It routes each lclayout cell with its stored placement and a
+limit of the recorded count plus {margin} iterations, so a slower route stops CI instead of
+entering it, and a failed route is never repeated in CI.
 
 This page is written from the record by ``make cells``.
 
@@ -138,6 +138,14 @@ found in lclayout's own code, and each workaround has a unit test in
        placement read from a file too. A one-column gap between two devices of one net is filled
        with diffusion at the narrower width. The step then lies 0.30 um past the wider gate and
        0.47 um from the narrower gate's poly, at the cost of one site for each step.
+   * - lclayout knows no routing blockage and offers met1 on every grid row, so a cell's met1
+       wires and mcon pads can land on the tracks kept for wiring between cells. The xor2_1 test
+       case put an mcon pad on row 4 that ended 0.015 um inside the band of row 5.
+     - ``router.py``, ``DefaultRouter._06_route``, and ``routing_graph.py``,
+       ``create_routing_graph_base_v2`` and ``remove_illegal_routing_edges``
+     - After lclayout removes its illegal edges, every met1 wire and mcon whose met1 would come
+       within 0.21 um of a kept track is cut from the routing graph, and met1 left with no mcon
+       is dropped.
    * - Notch filling fails on poly, li1 and met1, because ``standalone.py`` adds a
        ``PolygonWithProperties`` to a ``Region``, which KLayout 0.30 refuses.
      - ``standalone.py``, ``_09_post_process``
