@@ -21,6 +21,7 @@ from lclayout.routing_graph import create_routing_graph_base_v2, remove_illegal_
 
 from sc12t import template as row_template
 from sc12t.layout import lclayout_fixes, lclayout_route
+from width_steps import step_distances, step_faults
 
 CASES = Path(__file__).parent / "cases"
 
@@ -615,28 +616,6 @@ def drawn_row(lower, draw, upper=()):
         return merged.merged()
 
     return region(l_ndiffusion), region(l_poly)
-
-
-def step_faults(diff, poly):
-    """The poly.7 and poly.4 faults as the kit's KLayout deck finds them."""
-    gate = diff & poly
-    rules = row_template.load_rules()
-    source_drain = diff.enclosing_check(gate, um(rules["poly.7"]), False, db.Metrics.Projection)
-    field_poly = (poly - gate).separation_check(diff, um(rules["poly.4"]), False, db.Metrics.Projection)
-    return (source_drain.polygons().with_area(1, None, False).count(),
-            field_poly.polygons().with_area(1, None, False).count())
-
-
-def step_distances(diff, poly):
-    """Diffusion past the wider gate and space from the step to the narrower gate's poly, in nm."""
-    gates = sorted((diff & poly).each(), key=lambda gate: gate.bbox().left)
-    wide, narrow = sorted((gate.bbox() for gate in gates), key=lambda box: box.height(), reverse=True)
-    bounds = diff.bbox()
-    step, = [edge.p1.x for edge in diff.edges().each() if edge.dx() == 0 and bounds.left < edge.p1.x < bounds.right]
-    end_cap = next(shape.bbox() for shape in poly.each() if shape.bbox().overlaps(narrow))
-    if wide.left < narrow.left:
-        return step - wide.right, end_cap.left - step
-    return wide.left - step, step - end_cap.right
 
 
 @pytest.mark.parametrize("order", ["wide left", "wide right"])

@@ -5,6 +5,7 @@ import pytest
 
 from sc12t import template as row_template
 from sc12t.layout import gdsgen
+from width_steps import step_distances, step_faults
 
 RULES = row_template.load_rules()
 ORDERS = {"wide left": (0.64, 0.42), "wide right": (0.42, 0.64)}
@@ -26,29 +27,6 @@ def drawn_strip(kind, widths, apart):
         return db.Region(cell.shapes(layout.find_layer(*template["layers"][name]))).merged()
 
     return strip, region("diff"), region("poly"), region("licon")
-
-
-def deck_faults(diff, poly):
-    """The poly.7 and poly.4 faults as the kit's KLayout deck finds them."""
-    gate = diff & poly
-    source_drain = diff.enclosing_check(gate, um(RULES["poly.7"]), False, db.Metrics.Projection)
-    field_poly = (poly - gate).separation_check(diff, um(RULES["poly.4"]), False, db.Metrics.Projection)
-    return (source_drain.polygons().with_area(1, None, False).count(),
-            field_poly.polygons().with_area(1, None, False).count())
-
-
-def step_distances(diff, poly):
-    """Diffusion past the wider gate and space from the step to the narrower gate's poly, in nm."""
-    gates = sorted((diff & poly).each(), key=lambda gate: gate.bbox().left)
-    wide, narrow = sorted(gates, key=lambda gate: gate.bbox().height(), reverse=True)
-    low, high = sorted((gates[0].bbox().right, gates[1].bbox().left))
-    steps = [edge for edge in diff.edges().each() if edge.dx() == 0 and low < edge.p1.x < high]
-    assert len(steps) == 1
-    step = steps[0].p1.x
-    narrow_poly = next(shape.bbox() for shape in poly.each() if shape.bbox().overlaps(narrow.bbox()))
-    if wide.bbox().left < narrow.bbox().left:
-        return step - wide.bbox().right, narrow_poly.left - step
-    return wide.bbox().left - step, step - narrow_poly.right
 
 
 # Refused one column apart
@@ -74,7 +52,7 @@ def test_step_two_columns_apart_keeps_poly7_and_poly4(kind, order):
     assert diff.count() == 1
     assert past_wider >= um(RULES["poly.7"])
     assert to_narrower >= um(RULES["poly.4"])
-    assert deck_faults(diff, poly) == (0, 0)
+    assert step_faults(diff, poly) == (0, 0)
 
 
 @pytest.mark.parametrize("order", ORDERS)
@@ -95,7 +73,7 @@ def test_step_contacts_keep_their_enclosure(order):
 def test_equal_widths_share_one_column():
     strip, diff, poly, _ = drawn_strip("n", (0.64, 0.64), apart=1)
     assert diff.count() == 1 and diff.is_box()
-    assert deck_faults(diff, poly) == (0, 0)
+    assert step_faults(diff, poly) == (0, 0)
 
 
 @pytest.mark.parametrize("gates, contacts, words", [
