@@ -387,7 +387,7 @@ the two-crossing pin rule.
        one-crossing pin to a free neighbouring crossing, and inv_1's gdstk generator draws its
        input over two tracks.
      - ``test_pin_needs_two_crossings_up_the_column``, ``test_pin_needs_two_crossings_along_the_row``,
-       ``test_pin_short_in_the_flipped_row_fails``, ``test_pin_short_in_the_mirrored_row_fails``,
+       ``test_pin_short_in_another_orientation_fails`` (flipped and mirrored),
        the ``test_lclayout_pin_stub`` tests and ``test_committed_lef_pins_cover_two_crossings`` in
        ``tests/test_layout.py``. A routed block that shows the violations gone is not built yet
        (platform and routed block).

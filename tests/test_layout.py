@@ -1,5 +1,6 @@
 # Layout build and finishing tests
 
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -109,21 +110,18 @@ def shifted(template, key, value):
     return copy
 
 
-def test_pin_short_in_the_flipped_row_fails(template):
-    # A y grid that is not symmetric about the row's middle maps two crossings onto one
-    grid = shifted(template, "y_offset", 0.20)
-    shape = db.Region(db.Box(um(0.145), um(1.815), um(0.315), um(2.325)))
+# A grid that is not symmetric about the row's middle or the cell's maps two crossings onto one
+@pytest.mark.parametrize("key, offset, box, row", [
+    ("y_offset", 0.20, (0.145, 1.815, 0.315, 2.325), "flipped row (FS)"),
+    ("x_offset", 0.10, (0.475, 1.785, 1.105, 1.955), "mirrored row (FN)"),
+])
+def test_pin_short_in_another_orientation_fails(template, key, offset, box, row):
+    grid = shifted(template, key, offset)
+    shape = db.Region(db.Box(*(um(value) for value in box)))
     assert len(finish.pin_crossings(shape, grid, um(1.38))) == 2
-    with pytest.raises(ValueError, match=r"covers 1 crossing of the pin grid in the flipped row \(FS\)"):
+    with pytest.raises(ValueError, match=rf"covers 1 crossing of the pin grid in the {re.escape(row)}"):
         finish.check_pin_crossings("pin_case", "A", shape, grid, um(1.38))
-
-
-def test_pin_short_in_the_mirrored_row_fails(template):
-    grid = shifted(template, "x_offset", 0.10)
-    shape = db.Region(db.Box(um(0.475), um(1.785), um(1.105), um(1.955)))
-    assert len(finish.pin_crossings(shape, grid, um(1.38))) == 2
-    with pytest.raises(ValueError, match=r"covers 1 crossing of the pin grid in the mirrored row \(FN\)"):
-        finish.check_pin_crossings("pin_case", "A", shape, grid, um(1.38))
+    print(f"pin of two crossings in the normal row refused in the {row}")
 
 
 def test_pin_crossings_in_every_orientation(template):

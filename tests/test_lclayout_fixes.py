@@ -21,7 +21,7 @@ from lclayout.routing_graph import create_routing_graph_base_v2, remove_illegal_
 
 from sc12t import template as row_template
 from sc12t.layout import lclayout_fixes, lclayout_route
-from width_steps import step_distances, step_faults
+from width_steps import assert_clean_step, step_distances, step_faults
 
 CASES = Path(__file__).parent / "cases"
 
@@ -646,14 +646,9 @@ def test_width_step_is_parted_and_bridged(order):
     assert names(cell.lower)[1] is None and len(cell.lower) == 3
 
     diff, poly = drawn_row(cell.lower, lclayout_fixes.draw_transistors)
-    past_wider, to_narrower = step_distances(diff, poly)
-    rules = row_template.load_rules()
+    past_wider, to_narrower = assert_clean_step(diff, poly)
     print(f"parted step, {order}: one diffusion, {past_wider} nm past the wider gate,"
           f" {to_narrower} nm from the step to the narrower gate's poly")
-    assert diff.count() == 1
-    assert past_wider >= um(rules["poly.7"])
-    assert to_narrower >= um(rules["poly.4"])
-    assert step_faults(diff, poly) == (0, 0)
 
 
 def test_parting_column_bridges_the_other_row():

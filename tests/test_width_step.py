@@ -5,7 +5,7 @@ import pytest
 
 from sc12t import template as row_template
 from sc12t.layout import gdsgen
-from width_steps import step_distances, step_faults
+from width_steps import assert_clean_step, step_faults
 
 RULES = row_template.load_rules()
 ORDERS = {"wide left": (0.64, 0.42), "wide right": (0.42, 0.64)}
@@ -46,13 +46,9 @@ def test_step_one_column_apart_is_refused(kind, order):
 @pytest.mark.parametrize("order", ORDERS)
 def test_step_two_columns_apart_keeps_poly7_and_poly4(kind, order):
     strip, diff, poly, _ = drawn_strip(kind, ORDERS[order], apart=2)
-    past_wider, to_narrower = step_distances(diff, poly)
+    past_wider, to_narrower = assert_clean_step(diff, poly)
     print(f"{kind} strip, {order}: {past_wider} nm of diffusion past the wider gate,"
           f" {to_narrower} nm from the step to the narrower gate's poly")
-    assert diff.count() == 1
-    assert past_wider >= um(RULES["poly.7"])
-    assert to_narrower >= um(RULES["poly.4"])
-    assert step_faults(diff, poly) == (0, 0)
 
 
 @pytest.mark.parametrize("order", ORDERS)

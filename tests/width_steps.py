@@ -32,3 +32,13 @@ def step_distances(diff, poly):
     if wide.bbox().left < narrow.bbox().left:
         return step - wide.bbox().right, narrow_poly.left - step
     return wide.bbox().left - step, step - narrow_poly.right
+
+
+def assert_clean_step(diff, poly):
+    """Assert one diffusion that keeps poly.7 past the wider gate and poly.4 to the narrower one."""
+    past_wider, to_narrower = step_distances(diff, poly)
+    assert diff.count() == 1
+    assert past_wider >= um(RULES["poly.7"])
+    assert to_narrower >= um(RULES["poly.4"])
+    assert step_faults(diff, poly) == (0, 0)
+    return past_wider, to_narrower
