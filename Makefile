@@ -8,6 +8,11 @@ TIME := /usr/bin/time -f "time: %C: %e s wall, %U s user, %S s system"
 CELLS := inv_1 tap_1 fill_1 fill_2
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/sc12t_site.lef
+CORNERS := tt_027C_1v80 ss_125C_1v60 ff_n40C_1v95
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+BUILT_LIB := $(CORNERS:%=build/lib/sc12t__%.lib)
+BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
+CHARZ_SOURCES := tech/charz.toml cells/library.toml signoff/cells.limits.toml $(wildcard sc12t/charz/*.py)
 LAYOUT_SOURCES := tech/template.toml tech/sky130_rules.toml tech/lclayout_sky130.py \
 	$(wildcard sc12t/*.py sc12t/layout/*.py)
 
@@ -15,13 +20,16 @@ LAYOUT_SOURCES := tech/template.toml tech/sky130_rules.toml tech/lclayout_sky130
 ROUTE_CELLS ?= $(CELLS)
 JOBS ?= 2
 
-.PHONY: all test venv cells routes lef unit signoff pending clean
+# ngspice runs that the characteriser starts at once, each on one thread
+CHARZ_JOBS ?= $(shell nproc)
+
+.PHONY: all test venv cells routes lef charz lib unit signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: cells signoff
+all: cells charz signoff
 
-test: unit cells signoff
+test: unit cells charz signoff
 
 # Python environment
 venv: $(VENV)/.done
@@ -57,12 +65,26 @@ routes: | venv
 lef: $(BUILT_LEF)
 	cp $(BUILT_LEF) lef/
 
+# Extracted netlists, Liberty at each corner and Verilog models
+charz: $(BUILT_LIB) $(BUILT_VERILOG)
+
+build/extracted/%.spice: build/gds/%.gds cells/%.cdl signoff/cells.toml
+	$(TIME) signoff extract signoff/cells.toml $*
+
+$(BUILT_LIB) $(BUILT_VERILOG) &: $(EXTRACTED) $(BUILT_LEF) $(CHARZ_SOURCES) | venv
+	$(TIME) $(PY) -m sc12t.charz $(CELLS) --jobs $(CHARZ_JOBS)
+
+# Copy the rebuilt Liberty and Verilog over the committed views
+lib: $(BUILT_LIB) $(BUILT_VERILOG)
+	cp $(BUILT_LIB) lib/
+	cp $(BUILT_VERILOG) verilog/
+
 # Unit tests
 unit: venv
 	$(TIME) $(PY) -m pytest tests -v --durations=6
 
 # Sign-off
-signoff: cells
+signoff: cells charz
 	$(TIME) signoff run signoff/cells.toml
 	@$(MAKE) --no-print-directory pending
 

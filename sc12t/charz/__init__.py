@@ -1,0 +1,1 @@
+# sc12t characteriser

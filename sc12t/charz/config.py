@@ -1,0 +1,134 @@
+# Characterisation settings, corners and cells
+
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from sc12t.charz.logic import CellLogic
+
+ROOT = Path(__file__).resolve().parents[2]
+SETTINGS = ROOT / "tech" / "charz.toml"
+CORNERS = ROOT / "signoff" / "cells.limits.toml"
+LIBRARY = ROOT / "cells" / "library.toml"
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+PROCESSES = ("tt", "ss", "ff")
+ROLES = ("logic", "tap", "fill")
+
+
+class ConfigError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass
+class Cell:
+    name: str
+    role: str
+    ports: list
+    logic: CellLogic = None
+    drive: int = 1
+    footprint: str = ""
+
+    @property
+    def inputs(self):
+        return self.logic.inputs if self.logic else []
+
+    @property
+    def outputs(self):
+        return self.logic.outputs if self.logic else []
+
+
+def read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ConfigError(f"there is no file {path}")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path}: {error}") from None
+
+
+def corners(path=CORNERS):
+    found = []
+    for entry in read_toml(path).get("corner", []):
+        try:
+            corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"]))
+        except (KeyError, TypeError, ValueError):
+            raise ConfigError(f"{path}: a [[corner]] needs name, process, vdd and temp") from None
+        if corner.process not in PROCESSES:
+            raise ConfigError(f"{path}: corner {corner.name} has process {corner.process}, not one of {', '.join(PROCESSES)}")
+        if corner.vdd <= 0:
+            raise ConfigError(f"{path}: corner {corner.name} has a supply of {corner.vdd} V")
+        found.append(corner)
+    if not found:
+        raise ConfigError(f"{path} has no [[corner]]")
+    return found
+
+
+def settings(path=SETTINGS):
+    data = read_toml(path)
+    try:
+        thresholds, tables, transient = data["thresholds"], data["tables"], data["transient"]
+        lower, middle, upper = (float(thresholds[key]) for key in ("slew_lower", "delay", "slew_upper"))
+        slews, loads = [float(v) for v in tables["slews"]], [float(v) for v in tables["loads_per_drive"]]
+        float(transient["start"]), float(transient["settle"]), float(transient["max_step"]), float(transient["settled_pct"])
+        float(data["leakage"]["gmin"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ConfigError(f"{path}: missing or unreadable setting {error}") from None
+    if not 0 < lower < middle < upper < 100:
+        raise ConfigError(f"{path}: thresholds must rise within 0 to 100 % (slew_lower, delay, slew_upper)")
+    for name, index in (("slews", slews), ("loads_per_drive", loads)):
+        if len(index) < 2 or index[0] <= 0 or any(b <= a for a, b in zip(index, index[1:])):
+            raise ConfigError(f"{path}: {name} must hold two or more rising values above 0")
+    entry = tables.get("specify_entry", [0, 0])
+    if len(entry) != 2 or not 0 <= entry[0] < len(slews) or not 0 <= entry[1] < len(loads):
+        raise ConfigError(f"{path}: specify_entry must be a slew and a load index of the tables")
+    return data
+
+
+def subckt_ports(netlist, name):
+    """The port order of a .subckt in a SPICE file."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise ConfigError(f"there is no netlist {netlist}")
+    text = re.sub(r"\n\+", " ", netlist.read_text())
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.M | re.I)
+    if not found:
+        raise ConfigError(f"{netlist} has no .subckt {name}")
+    return [word for word in found[1].split() if "=" not in word]
+
+
+def cell(name, netlist, path=LIBRARY):
+    entries = read_toml(path)
+    if name not in entries:
+        raise ConfigError(f"{path} has no entry for {name}")
+    entry, ports = entries[name], subckt_ports(netlist, name)
+    role = entry.get("role", "logic")
+    if role not in ROLES:
+        raise ConfigError(f"{path}: {name} has role {role}, not one of {', '.join(ROLES)}")
+    missing = [supply for supply in SUPPLIES if supply not in ports]
+    if missing:
+        raise ConfigError(f"{name}: the netlist has no port {', '.join(missing)}")
+    if role != "logic":
+        if set(ports) != set(SUPPLIES):
+            raise ConfigError(f"{name} has role {role} but signal ports {', '.join(p for p in ports if p not in SUPPLIES)}")
+        return Cell(name, role, ports)
+    functions = entry.get("functions") or {}
+    if not functions:
+        raise ConfigError(f"{path}: {name} has no functions")
+    inputs = [port for port in ports if port not in SUPPLIES and port not in functions]
+    absent = [output for output in functions if output not in ports]
+    if absent:
+        raise ConfigError(f"{name}: the netlist has no output {', '.join(absent)}")
+    drive = entry.get("drive", 1)
+    if not isinstance(drive, int) or drive < 1:
+        raise ConfigError(f"{path}: {name} has drive {drive!r}; give a whole number from 1")
+    return Cell(name, role, ports, CellLogic(name, inputs, functions), drive, entry.get("footprint", name.rsplit("_", 1)[0]))
