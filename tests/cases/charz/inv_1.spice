@@ -1,0 +1,5 @@
+* inv_1: a hand-written netlist of the charz tests, in the port order of signoff extract
+.subckt inv_1 A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.38 l=0.15
+.ends inv_1
