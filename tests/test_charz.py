@@ -210,15 +210,15 @@ SETTINGS_REFUSED = {  # name: (old text, new text, the refusal's words)
     "no leakage section": ("[leakage]\ngmin = 1e-15", "", "'leakage'"), "no max_step": ("max_step = 0.02\n", "", "'max_step'"),
     "delay not a number": ("delay = 50", 'delay = "fifty"', "fifty"), "garbled toml": ("delay = 50", "delay = = 50", "line 5"),
 }
-SETTINGS_UNCHECKED = {
-    "no specify_entry": ("specify_entry = [2, 2]", "", "a missing specify_entry silently becomes [0, 0]"),
-    "fractional entry": ("specify_entry = [2, 2]", "specify_entry = [2.5, 2]", "IndexError later in verilog.write"),
-    "entry a string": ("specify_entry = [2, 2]", 'specify_entry = "ab"', "TypeError escapes settings()"),
-    "no options": ('options = "klu', 'x = "klu', "KeyError later in Deck.text()"),
-    "max_step 0": ("max_step = 0.02", "max_step = 0", "taken; the deck asks ngspice for a tran step of 0"),
-    "settle below 0": ("settle = 10.0", "settle = -10.0", "taken; the windows end before the slowest ramp does"),
-    "settled_pct 0": ("settled_pct = 2.0", "settled_pct = 0", "taken; every copy then fails collect() instead"),
-    "nan slew": ("[0.01, 0.0387,", "[nan, 0.0387,", "taken; nan passes every comparison and reaches the deck"),
+SETTINGS_ODD = {  # name: (old text, new text, what taking it would do)
+    "no specify_entry": ("specify_entry = [2, 2]", "", "the Verilog delays would fall back to some entry"),
+    "fractional entry": ("specify_entry = [2, 2]", "specify_entry = [2.5, 2]", "an IndexError in verilog.write"),
+    "entry a string": ("specify_entry = [2, 2]", 'specify_entry = "ab"', "a TypeError in settings()"),
+    "no options": ('options = "klu', 'x = "klu', "a KeyError in Deck.text()"),
+    "max_step 0": ("max_step = 0.02", "max_step = 0", "a tran step of 0"),
+    "settle below 0": ("settle = 10.0", "settle = -10.0", "windows that end before the slowest ramp"),
+    "settled_pct 0": ("settled_pct = 2.0", "settled_pct = 0", "every copy failing collect()"),
+    "nan slew": ("[0.01, 0.0387,", "[nan, 0.0387,", "nan passing every comparison into the deck"),
 }
 
 
@@ -228,10 +228,8 @@ def test_settings_refused(old, new, words, tmp_path):
         config.settings(edited(tmp_path, config.SETTINGS, old, new))
 
 
-@pytest.mark.parametrize("old, new", [
-    pytest.param(old, new, marks=pytest.mark.xfail(strict=True, reason=reason)) for old, new, reason in SETTINGS_UNCHECKED.values()
-], ids=list(SETTINGS_UNCHECKED))
-def test_settings_refused_but_taken(old, new, tmp_path):
+@pytest.mark.parametrize("old, new", [(old, new) for old, new, _ in SETTINGS_ODD.values()], ids=list(SETTINGS_ODD))
+def test_settings_refused_odd_values(old, new, tmp_path):
     with pytest.raises(config.ConfigError):
         config.settings(edited(tmp_path, config.SETTINGS, old, new))
 
@@ -245,25 +243,27 @@ def test_settings_just_inside(old, new, tmp_path):
     assert config.settings(edited(tmp_path, config.SETTINGS, old, new))
 
 
+KIT = 'kit = "sky130"\n'
 CORNER = '[[corner]]\nname = "c"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n'
 
 
 @pytest.mark.parametrize("text, words", [
     (CORNER.replace("temp = 27\n", ""), "needs"), (CORNER.replace('"tt"', '"nokit"'), "process nokit"), (CORNER.replace("1.8", "0"), "supply of 0"),
-    (CORNER.replace("1.8", "-1.8"), "supply of -1.8"), (CORNER.replace("1.8", '"high"'), "needs"), ('kit = "sky130"\n', "no \\[\\[corner"),
-    (CORNER + "[[corner]\n", "line 6"),
-    pytest.param(CORNER + CORNER.replace('"tt"', '"ss"'), None, marks=pytest.mark.xfail(strict=True, reason="two corners of one name are taken")),
-    pytest.param(CORNER.replace("1.8", "nan"), None, marks=pytest.mark.xfail(strict=True, reason="a supply of nan is taken")),
-    pytest.param('kit = "nokit"\n' + CORNER, None, marks=pytest.mark.xfail(strict=True, reason="the kit is never read; sky130A is assumed")),
-], ids=["no temp", "process nokit", "vdd 0", "vdd below 0", "vdd a string", "no corners", "garbled", "name twice", "vdd nan", "kit nokit"])
+    (CORNER.replace("1.8", "-1.8"), "supply of -1.8"), (CORNER.replace("1.8", '"high"'), "needs"), ("", "no \\[\\[corner"),
+    (CORNER + "[[corner]\n", "line 7"),
+    (CORNER + CORNER.replace('"tt"', '"ss"'), "two corners"), (CORNER.replace("1.8", "nan"), "supply of nan"),
+    (CORNER.replace("27", "inf"), "at inf C"), ("nokit", "kit 'nokit'"), ("none", "kit None"),
+], ids=["no temp", "process nokit", "vdd 0", "vdd below 0", "vdd a string", "no corners", "garbled", "name twice", "vdd nan",
+        "temp inf", "kit nokit", "no kit"])
 def test_corners_refused(text, words, tmp_path):
+    text = {"nokit": 'kit = "nokit"\n' + CORNER, "none": CORNER}.get(text, KIT + text)
     (tmp_path / "limits.toml").write_text(text)
     with pytest.raises(config.ConfigError, match=words):
         config.corners(tmp_path / "limits.toml")
 
 
 def test_corners_read(tmp_path):
-    (tmp_path / "limits.toml").write_text(CORNER.replace("1.8", "0.001"))
+    (tmp_path / "limits.toml").write_text(KIT + CORNER.replace("1.8", "0.001"))
     assert config.corners(tmp_path / "limits.toml") == [config.Corner("c", "tt", 0.001, 27.0)]
     assert [corner.process for corner in config.corners()] == ["tt", "ss", "ff"]
 
@@ -279,8 +279,7 @@ SUBCKT = ".subckt inv_1 A VGND VNB VPB VPWR Y\n.ends\n"
     ("inv_1", LIBRARY.replace("drive = 1", "drive = 1.5"), SUBCKT, "drive"), ("inv_1", LIBRARY.replace("drive = 1", 'drive = "2"'), SUBCKT, "drive"),
     ("inv_1", LIBRARY.replace('functions = { Y = "!A" }', ""), SUBCKT, "no functions"), ("inv_1", LIBRARY, None, "no netlist"),
     ("inv_1", LIBRARY, SUBCKT.replace("inv_1", "inv_10"), "no .subckt inv_1"), ("inv_1", LIBRARY.replace('"!A" }', '"!A"'), SUBCKT, "line 3"),
-    pytest.param("inv_1", LIBRARY.replace("drive = 1", "drive = true"), SUBCKT, "drive",
-                 marks=pytest.mark.xfail(strict=True, reason="drive = true passes as the whole number 1")),
+    ("inv_1", LIBRARY.replace("drive = 1", "drive = true"), SUBCKT, "drive"),
 ], ids=["no entry", "role buffer", "tap with signal", "no output", "no VNB", "drive 0", "drive 1.5", "drive string",
         "no functions", "no netlist", "no subckt", "garbled toml", "drive true"])
 def test_cell_refused(name, library, netlist, words, tmp_path):
@@ -431,7 +430,6 @@ def test_energy_by_hand(name, number, load, edge, tt, settings):
     assert results.energy(made, item, edge, values) == near(expected, rel=1e-12)
 
 
-@pytest.mark.xfail(strict=True, raises=KeyError, reason="collect() lets a KeyError escape for a missing measurement")
 def test_collect_fails_on_missing_measurement(inv, tt, settings, kit):
     made = make_deck(inv, tt, settings)
     values = plausible(made)
@@ -500,8 +498,7 @@ def test_liberty_bare_tap_cell(inv, tt, settings, tmp_path):
 
 @pytest.mark.parametrize("text", [None, "MACRO inv_10\n  SIZE 1.38 BY 4.08 ;\nEND inv_10\n", "MACRO inv_1\n  CLASS CORE ;\nEND inv_1\n",
                                   "MACRO inv_1\n  SIZE 1.38 BY ;\nEND inv_1\n",
-                                  pytest.param("MACRO inv_1\n  SIZE 1.3.8 BY 4.08 ;\nEND inv_1\n", marks=pytest.mark.xfail(
-                                      strict=True, reason="SIZE takes [\\d.]+, so float() lets a bare ValueError escape"))],
+                                  "MACRO inv_1\n  SIZE 1.3.8 BY 4.08 ;\nEND inv_1\n"],
                          ids=["no file", "no macro", "no size", "garbled size", "two points"])
 def test_lef_area_refused(text, tmp_path):
     if text:
@@ -530,10 +527,7 @@ def test_verilog_conditional_arcs():
 
 @pytest.mark.parametrize("name, entry", [
     ("none.lib", [0, 0]),
-    *(pytest.param("xor2_1.lib", entry, marks=pytest.mark.xfail(strict=True, raises=IndexError, reason=(
-        "module() reads the entry's index_1/index_2 for its comment before delay_at() checks the entry"))) for entry in ([2, 0], [0, 2])),
-    pytest.param("no_cell_fall.lib", [0, 0], marks=pytest.mark.xfail(
-        strict=True, raises=AssertionError, reason="liberty-parser's get_group asserts instead of returning None; delay_at never sees None")),
+    ("xor2_1.lib", [2, 0]), ("xor2_1.lib", [0, 2]), ("no_cell_fall.lib", [0, 0]),
 ], ids=["no library", "slew past", "load past", "no cell_fall"])
 def test_verilog_refused(name, entry, tmp_path):
     with pytest.raises(verilog.VerilogError):

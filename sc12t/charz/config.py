@@ -1,5 +1,6 @@
 # Characterisation settings, corners and cells
 
+import math
 import re
 import tomllib
 from dataclasses import dataclass
@@ -12,6 +13,7 @@ SETTINGS = ROOT / "tech" / "charz.toml"
 CORNERS = ROOT / "signoff" / "cells.limits.toml"
 LIBRARY = ROOT / "cells" / "library.toml"
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+KIT = "sky130"
 PROCESSES = ("tt", "ss", "ff")
 ROLES = ("logic", "tap", "fill")
 
@@ -57,16 +59,20 @@ def read_toml(path):
 
 
 def corners(path=CORNERS):
-    found = []
-    for entry in read_toml(path).get("corner", []):
+    data, found = read_toml(path), []
+    if data.get("kit") != KIT:
+        raise ConfigError(f"{path} names kit {data.get('kit')!r}; the characteriser has models for {KIT} only")
+    for entry in data.get("corner", []):
         try:
             corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"]))
         except (KeyError, TypeError, ValueError):
             raise ConfigError(f"{path}: a [[corner]] needs name, process, vdd and temp") from None
         if corner.process not in PROCESSES:
             raise ConfigError(f"{path}: corner {corner.name} has process {corner.process}, not one of {', '.join(PROCESSES)}")
-        if corner.vdd <= 0:
-            raise ConfigError(f"{path}: corner {corner.name} has a supply of {corner.vdd} V")
+        if not corner.vdd > 0 or not math.isfinite(corner.vdd) or not math.isfinite(corner.temp):
+            raise ConfigError(f"{path}: corner {corner.name} has a supply of {corner.vdd} V at {corner.temp} C")
+        if any(other.name == corner.name for other in found):
+            raise ConfigError(f"{path}: two corners are named {corner.name}")
         found.append(corner)
     if not found:
         raise ConfigError(f"{path} has no [[corner]]")
@@ -77,10 +83,10 @@ def settings(path=SETTINGS):
     data = read_toml(path)
     try:
         thresholds, tables, transient = data["thresholds"], data["tables"], data["transient"]
-        lower, middle, upper = (float(thresholds[key]) for key in ("slew_lower", "delay", "slew_upper"))
-        slews, loads = [float(v) for v in tables["slews"]], [float(v) for v in tables["loads_per_drive"]]
-        float(transient["start"]), float(transient["settle"]), float(transient["max_step"]), float(transient["settled_pct"])
-        float(data["leakage"]["gmin"])
+        lower, middle, upper = (number(thresholds[key]) for key in ("slew_lower", "delay", "slew_upper"))
+        slews, loads = [number(v) for v in tables["slews"]], [number(v) for v in tables["loads_per_drive"]]
+        start, settle, step, settled = (number(transient[key]) for key in ("start", "settle", "max_step", "settled_pct"))
+        gmin, entry, options = number(data["leakage"]["gmin"]), tables["specify_entry"], transient["options"]
     except (KeyError, TypeError, ValueError) as error:
         raise ConfigError(f"{path}: missing or unreadable setting {error}") from None
     if not 0 < lower < middle < upper < 100:
@@ -88,10 +94,21 @@ def settings(path=SETTINGS):
     for name, index in (("slews", slews), ("loads_per_drive", loads)):
         if len(index) < 2 or index[0] <= 0 or any(b <= a for a, b in zip(index, index[1:])):
             raise ConfigError(f"{path}: {name} must hold two or more rising values above 0")
-    entry = tables.get("specify_entry", [0, 0])
-    if len(entry) != 2 or not 0 <= entry[0] < len(slews) or not 0 <= entry[1] < len(loads):
+    if not (isinstance(entry, list) and len(entry) == 2 and all(type(at) is int for at in entry)
+            and 0 <= entry[0] < len(slews) and 0 <= entry[1] < len(loads)):
         raise ConfigError(f"{path}: specify_entry must be a slew and a load index of the tables")
+    if not isinstance(options, str):
+        raise ConfigError(f"{path}: transient.options must be a string of ngspice options")
+    if start < 0 or settle <= 0 or step <= 0 or not 0 < settled < 50 or gmin <= 0:
+        raise ConfigError(f"{path}: start must be 0 or more, settle, max_step and gmin above 0, and settled_pct within 0 to 50")
     return data
+
+
+def number(value):
+    """A finite number from TOML, where true and false are no numbers."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{value!r} is no finite number")
+    return float(value)
 
 
 def subckt_ports(netlist, name):
@@ -100,10 +117,10 @@ def subckt_ports(netlist, name):
     if not netlist.is_file():
         raise ConfigError(f"there is no netlist {netlist}")
     text = re.sub(r"\n\+", " ", netlist.read_text())
-    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.M | re.I)
-    if not found:
-        raise ConfigError(f"{netlist} has no .subckt {name}")
-    return [word for word in found[1].split() if "=" not in word]
+    found = re.findall(rf"^\.subckt[ \t]+{re.escape(name)}[ \t]+([^\n]*)$", text, re.M | re.I)
+    if len(found) != 1:
+        raise ConfigError(f"{netlist} has {len(found) or 'no'} .subckt {name}")
+    return [word for word in found[0].split() if "=" not in word]
 
 
 def cell(name, netlist, path=LIBRARY):
@@ -129,6 +146,6 @@ def cell(name, netlist, path=LIBRARY):
     if absent:
         raise ConfigError(f"{name}: the netlist has no output {', '.join(absent)}")
     drive = entry.get("drive", 1)
-    if not isinstance(drive, int) or drive < 1:
+    if type(drive) is not int or drive < 1:
         raise ConfigError(f"{path}: {name} has drive {drive!r}; give a whole number from 1")
     return Cell(name, role, ports, CellLogic(name, inputs, functions), drive, entry.get("footprint", name.rsplit("_", 1)[0]))

@@ -26,7 +26,7 @@ def lef_area(path, name):
         raise LibertyError(f"there is no LEF view {path} for the area of {name}")
     text = path.read_text()
     macro = re.search(rf"^\s*MACRO\s+{re.escape(name)}\b(.*?)^\s*END\s+{re.escape(name)}\b", text, re.S | re.M)
-    size = macro and re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macro[1], re.M)
+    size = macro and re.search(r"^\s*SIZE\s+(\d+(?:\.\d+)?)\s+BY\s+(\d+(?:\.\d+)?)\s*;", macro[1], re.M)
     if not size:
         raise LibertyError(f"{path} gives no SIZE for MACRO {name}")
     return float(size[1]) * float(size[2])

@@ -35,6 +35,8 @@ class CellResult:
 
     @property
     def mean_leakage(self):
+        if not self.leakage:
+            raise ResultError(f"{self.cell.name} at {self.corner.name} has no leakage state")
         return sum(watts for _, watts in self.leakage) / len(self.leakage)
 
 
@@ -73,6 +75,9 @@ def settled(deck, copy, edge, values):
 
 def collect(deck, values):
     cell, logic = deck.cell, deck.cell.logic
+    missing = [name for name in deck.expected() if name not in values]
+    if missing:
+        raise ResultError(f"{cell.name} at {deck.corner.name}: {len(missing)} measurements are missing, first {missing[0]}")
     result = CellResult(cell, deck.corner, deck.slews, deck.loads)
     shape = (len(deck.slews), len(deck.loads))
 
