@@ -5,8 +5,9 @@ This table holds every failing case that a review of the design has found. Each 
 case, its severity, the fix that the project adopted (or the reason for none) and the test or run
 that covers it. A row names its covering test only once that test runs in CI and catches the case.
 Until then it says "not built yet" and names the stage of the work that will build the test. The
-library so far holds only the row template and the cells inv_1, tap_1, fill_1 and fill_2. Rows C5
-to C9 and P1, on the layout routes, have their fixes and tests, and every other row is still open.
+library so far holds only the row template and the cells inv_1, tap_1, fill_1 and fill_2, with their
+Liberty and Verilog views. Rows C5 to C9 and P1, on the layout routes, have their fixes and tests,
+R13 has its measurements but an open projection, and every other row is still open.
 
 Severity is high where the failure would pass unreported or would stop the stage from working,
 medium where it would be seen at once or cost only time or margin, and low where a requirement is
@@ -132,8 +133,10 @@ the two-crossing pin rule.
      - The budget is kept in core-minutes (240 in all), every CI run prints each step's CPU and
        wall time, constraint table sizes are chosen to fit, and a step over budget goes back to
        review.
-     - Measured core-minutes in the CI budget record. Not built yet (first issue, then every
-       issue).
+     - Every CI run prints each step's CPU and wall time, and the CI budget gives the measured
+       core-minutes of each step, of one characterisation deck and of the whole characterisation.
+       The projection to 15 cells at three corners is open until the constraint decks of the
+       sequential cells are measured (``plan:budget:charz_projection``).
    * - R14
      - repair_timing caps hold buffers at a share of the instance count, so a stage of about 300
        instances gets about 100 pads where it needs hundreds.
