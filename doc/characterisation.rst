@@ -147,7 +147,7 @@ point and at the sharpest bend of each table, input capacitance, three leakage s
 rise plus fall energy. The unit tests in ``tests/test_charz.py`` cover the characteriser's own code,
 and ``tests/test_charz_second_method.py`` characterises an ideal inverter (a controlled source behind
 10 kOhm, 5 fF of input capacitance and 1 GOhm of leakage) and compares its delay, slew, input
-capacitance, internal energy and leakage with a hand calculation within 1%.
+capacitance, internal energy and leakage with an analytic calculation within 1%.
 
 The cost of the characterisation and its projection to the full library are given in the CI
 budget, under Characterisation.

@@ -1,4 +1,4 @@
-# Characteriser tests: logic, settings, deck, measurements, tables, Liberty and Verilog; one ngspice run
+# Characteriser tests
 
 import contextlib
 import copy
@@ -418,7 +418,7 @@ def test_collect_puts_each_copy_in_its_table(inv, tt, settings, kit):
 
 @pytest.mark.parametrize("name, number, load", [("inv_1", 8, 3), ("nand2_1", 50, None)], ids=["arc", "quiet"])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_energy_by_hand(name, number, load, edge, tt, settings):
+def test_energy_formula(name, number, load, edge, tt, settings):
     made = make_deck(logic_cell(name), tt, settings)
     item = made.copies[number]
     assert item.kind == ("arc" if load is not None else "quiet") and item.load == (load or 0)
@@ -439,7 +439,7 @@ def test_collect_fails_on_missing_measurement(inv, tt, settings, kit):
 
 
 # liberty.py
-def hand_result(cell, corner, settings, capacitance=(2e-15, 4e-15), leakage=(1e-9, 3e-9)):
+def made_result(cell, corner, settings, capacitance=(2e-15, 4e-15), leakage=(1e-9, 3e-9)):
     grid = np.arange(25).reshape(5, 5).astype(float)
     tables = results.ArcTables(cell.logic.arcs()[0], "", delay={"fall": (grid + 10) * 1e-12, "rise": (grid + 50) * 1e-12},
                                slew={"fall": (grid + 100) * 1e-12, "rise": (grid + 200) * 1e-12},
@@ -452,7 +452,7 @@ def hand_result(cell, corner, settings, capacitance=(2e-15, 4e-15), leakage=(1e-
 def write_library(path, inv, tt, settings, **given):
     tap = config.Cell("tap_1", "tap", list(config.SUPPLIES))
     liberty.write(path, "cases", tt, settings, [s * NS for s in settings["tables"]["slews"]],
-                  [hand_result(inv, tt, settings, **given), tap], {"inv_1": 5.6304, "tap_1": 0.46 * 4.08})
+                  [made_result(inv, tt, settings, **given), tap], {"inv_1": 5.6304, "tap_1": 0.46 * 4.08})
     return parse_liberty(Path(path).read_text())
 
 

@@ -1,4 +1,4 @@
-# Characteriser against a hand calculation
+# Characteriser against an analytic calculation
 
 import math
 
@@ -42,7 +42,7 @@ def test_delay_and_slew_match_the_first_order_response(characterised):
     slew, load = 2, 2
     tau = OHMS * item.loads[load]
     delay, out_slew = ramp_response(item.vdd, item.ramp(item.slews[slew]), tau)
-    print(f"tau {tau * 1e12:.1f} ps: delay {delay * 1e12:.2f} ps, slew {out_slew * 1e12:.2f} ps by hand")
+    print(f"tau {tau * 1e12:.1f} ps: delay {delay * 1e12:.2f} ps, slew {out_slew * 1e12:.2f} ps from the first-order response")
     (tables,) = result.arcs
     assert tables.arc.sense == "negative_unate"
     for edge in ("rise", "fall"):
@@ -65,7 +65,7 @@ def test_energy_is_the_charge_split_between_supply_and_ground(characterised):
     # Ground takes back the input capacitor's charge on a rising input, and gives it on a falling one
     falling = (INPUT_FARADS - load) * vdd ** 2 / 2
     rising = (-INPUT_FARADS - load) * vdd ** 2 / 2
-    print(f"energy by hand: {falling * 1e15:.3f} fJ falling, {rising * 1e15:.3f} fJ rising")
+    print(f"energy from the charges: {falling * 1e15:.3f} fJ falling, {rising * 1e15:.3f} fJ rising")
     assert tables.energy["fall"][1, 3] == pytest.approx(falling, rel=0.01, abs=0.02e-15)
     assert tables.energy["rise"][1, 3] == pytest.approx(rising, rel=0.01, abs=0.02e-15)
 
