@@ -8,7 +8,7 @@ TIME := /usr/bin/time -f "time: %C: %e s wall, %U s user, %S s system"
 CELLS := inv_1 tap_1 fill_1 fill_2
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/sc12t_site.lef
-CORNERS := tt_027C_1v80 ss_125C_1v60 ff_n40C_1v95
+CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/cells.limits.toml)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 BUILT_LIB := $(CORNERS:%=build/lib/sc12t__%.lib)
 BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)

@@ -95,7 +95,7 @@ def plausible(made):
         for name in item.names:
             if name.startswith("v"):
                 edge = {"r": "rise", "f": "fall"}[name[1]]
-                values[name] = made.vdd if results.output_edge(item.arc, edge) == "rise" else 0.0
+                values[name] = made.vdd if item.arc.output_edge(edge) == "rise" else 0.0
             else:
                 values[name] = {"d": 3e-11, "s": 4e-11, "l": 1e-12}.get(name[0], 1e-14)
     return values
@@ -374,7 +374,7 @@ def test_deck_refuses_cell_without_logic(tt, settings):
 @pytest.mark.parametrize("name", ["inv_1", "buf_1"])
 def test_settled_limit(name, edge, share, fails, tt, settings):
     made = make_deck(logic_cell(name), tt, settings)
-    rail = tt.vdd if results.output_edge(made.copies[0].arc, edge) == "rise" else 0.0
+    rail = tt.vdd if made.copies[0].arc.output_edge(edge) == "rise" else 0.0
     volts = rail + (-1 if rail else 1) * share * 0.02 * tt.vdd
     check = pytest.raises(results.ResultError) if fails else contextlib.nullcontext()
     with check:
@@ -451,7 +451,7 @@ def made_result(cell, corner, settings, capacitance=(2e-15, 4e-15), leakage=(1e-
 
 def write_library(path, inv, tt, settings, **given):
     tap = config.Cell("tap_1", "tap", list(config.SUPPLIES))
-    liberty.write(path, "cases", tt, settings, [s * NS for s in settings["tables"]["slews"]],
+    liberty.write(path, "cases", tt, settings,
                   [made_result(inv, tt, settings, **given), tap], {"inv_1": 5.6304, "tap_1": 0.46 * 4.08})
     return parse_liberty(Path(path).read_text())
 

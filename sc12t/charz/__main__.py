@@ -81,7 +81,7 @@ def main(argv=None):
                 else:
                     items.append(cell)
             paths[corner.name] = liberty.write(Path(args.lib) / f"{library_name(corner)}.lib", library_name(corner), corner,
-                                               settings, [slew * deck.NS for slew in settings["tables"]["slews"]], items, areas)
+                                               settings, items, areas)
             print(f"charz: wrote {paths[corner.name]}", flush=True)
 
         # Write the Verilog models from the typical library

@@ -56,8 +56,7 @@ class Deck:
 
     def ramp(self, slew):
         """A straight ramp's whole length for a slew between the slew thresholds."""
-        thresholds = self.settings["thresholds"]
-        return slew * 100 / (thresholds["slew_upper"] - thresholds["slew_lower"])
+        return slew / (self.upper - self.lower)
 
     def windows(self):
         """(input edge, start, end) of the rising and the falling input edge."""
@@ -134,7 +133,7 @@ class Deck:
             tag = f"{edge[0]}{number}"
             if copy.arc:
                 output = f"{copy.arc.output.lower()}{number}"
-                out_edge = edge if copy.arc.sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[edge]
+                out_edge = copy.arc.output_edge(edge)
                 first, second = (self.lower, self.upper) if out_edge == "rise" else (self.upper, self.lower)
                 lines += [
                     f".meas tran d{tag} trig v(in{number}) val={self.middle * vdd:.6g} {edge}=1 td={begin:.6g}"

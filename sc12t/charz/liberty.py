@@ -194,9 +194,10 @@ class Writer:
         return "\n".join(self.lines + ["}"]) + "\n"
 
 
-def write(path, name, corner, settings, slews, items, areas):
+def write(path, name, corner, settings, items, areas):
     """Write one library of characterised cells and bare cells (tap, fill), in the given order."""
-    writer = Writer(corner, settings, slews, [load * PF for load in settings["tables"]["loads_per_drive"]])
+    tables = settings["tables"]
+    writer = Writer(corner, settings, [slew * NS for slew in tables["slews"]], [load * PF for load in tables["loads_per_drive"]])
     writer.header(name)
     for item in items:
         if hasattr(item, "arcs"):

@@ -114,6 +114,10 @@ class Arc:
     def __repr__(self):
         return f"Arc({self.name}, {self.sense})"
 
+    def output_edge(self, edge):
+        """The output's edge for an input edge."""
+        return edge if self.sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[edge]
+
 
 class CellLogic:
     def __init__(self, name, inputs, functions):

@@ -6,9 +6,6 @@ import numpy as np
 
 from sc12t.charz.logic import condition, evaluate
 
-OTHER = {"rise": "fall", "fall": "rise"}
-
-
 class ResultError(ValueError):
     pass
 
@@ -40,10 +37,6 @@ class CellResult:
         return sum(watts for _, watts in self.leakage) / len(self.leakage)
 
 
-def output_edge(arc, edge):
-    return edge if arc.sense == "positive_unate" else OTHER[edge]
-
-
 def switching(cell, copy, edge):
     """Outputs that change when the copy's input makes this edge."""
     before = {**copy.levels, copy.moved: 0 if edge == "rise" else 1}
@@ -65,7 +58,7 @@ def energy(deck, copy, edge, values):
 
 def settled(deck, copy, edge, values):
     arc = copy.arc
-    rail = deck.vdd if output_edge(arc, edge) == "rise" else 0.0
+    rail = deck.vdd if arc.output_edge(edge) == "rise" else 0.0
     volts = values[f"v{edge[0]}{copy.number}"]
     limit = deck.settings["transient"]["settled_pct"] / 100 * deck.vdd
     if abs(volts - rail) > limit:
@@ -85,14 +78,14 @@ def collect(deck, values):
     for arc in logic.arcs():
         tables = ArcTables(arc, logic.when(arc))
         for edge in ("rise", "fall"):
-            out = output_edge(arc, edge)
+            out = arc.output_edge(edge)
             for kind in ("delay", "slew", "energy"):
                 getattr(tables, kind)[out] = np.full(shape, np.nan)
         copies = [copy for copy in deck.copies if copy.kind == "arc" and copy.arc.name == arc.name]
         for copy in copies:
             for edge in ("rise", "fall"):
                 settled(deck, copy, edge, values)
-                out, tag = output_edge(arc, edge), f"{edge[0]}{copy.number}"
+                out, tag = arc.output_edge(edge), f"{edge[0]}{copy.number}"
                 slew = values[f"s{tag}"]
                 if slew <= 0:
                     raise ResultError(f"{cell.name} at {deck.corner.name}: copy {copy.number} ({arc.name}) has an output slew of {slew:g} s")
