@@ -5,13 +5,17 @@ VENV := .venv
 PY := $(VENV)/bin/python
 TIME := /usr/bin/time -f "time: %C: %e s wall, %U s user, %S s system"
 
-CELLS := inv_1 tap_1 fill_1 fill_2
+CELLS := inv_1 tap_1 fill_1 fill_2 dlxtp_1
+
+# Cells that the characteriser takes; dlxtp_1 waits for the sequential characterisation
+CHARZ_CELLS := inv_1 tap_1 fill_1 fill_2
+
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/sc12t_site.lef
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/cells.limits.toml)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 BUILT_LIB := $(CORNERS:%=build/lib/sc12t__%.lib)
-BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
+BUILT_VERILOG := $(CHARZ_CELLS:%=build/verilog/%.v)
 CHARZ_SOURCES := tech/charz.toml cells/library.toml signoff/cells.limits.toml $(wildcard sc12t/charz/*.py)
 LAYOUT_SOURCES := tech/template.toml tech/sky130_rules.toml tech/lclayout_sky130.py \
 	$(wildcard sc12t/*.py sc12t/layout/*.py)
@@ -54,7 +58,7 @@ build/lef/sc12t_site.lef: tech/template.toml sc12t/lef.py | venv
 	@mkdir -p build/lef
 	$(TIME) $(PY) -m sc12t.lef --site --out $@
 
-doc/layout_routes.rst: cells/routes.toml sc12t/layout/routes.py $(GDS) | venv
+doc/layout_routes.rst: cells/routes.toml cells/library.toml sc12t/layout/routes.py $(GDS) | venv
 	$(TIME) $(PY) -m sc12t.layout.routes cells/routes.toml --out $@
 
 # Try the layout routes again and write the route record, outside CI
@@ -72,15 +76,15 @@ build/extracted/%.spice: build/gds/%.gds cells/%.cdl signoff/cells.toml
 	$(TIME) signoff extract signoff/cells.toml $*
 
 $(BUILT_LIB) $(BUILT_VERILOG) &: $(EXTRACTED) $(BUILT_LEF) $(CHARZ_SOURCES) | venv
-	$(TIME) $(PY) -m sc12t.charz $(CELLS) --jobs $(CHARZ_JOBS)
+	$(TIME) $(PY) -m sc12t.charz $(CHARZ_CELLS) --jobs $(CHARZ_JOBS)
 
 # Copy the rebuilt Liberty and Verilog over the committed views
 lib: $(BUILT_LIB) $(BUILT_VERILOG)
 	cp $(BUILT_LIB) lib/
 	cp $(BUILT_VERILOG) verilog/
 
-# Unit tests
-unit: venv
+# Unit tests, some of which read the finished layouts
+unit: venv $(GDS)
 	$(TIME) $(PY) -m pytest tests -v --durations=6
 
 # Sign-off

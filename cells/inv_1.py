@@ -1,15 +1,14 @@
 # Inverter inv_1, gdstk route
 
-import math
-
+from sc12t import template as row_template
 from sc12t.layout import gdsgen
 
 SITES = 3
 
 # A pfet_01v8 carries about half the current of an nfet_01v8 of the same width, so the pfet takes
-# the whole p band beside an nfet of 0.65 um to bring the rising edge near the falling one.
+# the whole p band (1.20 um) beside an nfet of 0.65 um to bring the rising edge near the falling one.
 NFET_WIDTH = 0.65
-PFET_WIDTH = 1.38
+PFET_WIDTH = 1.20
 
 
 def build(template, nfet_width=NFET_WIDTH, pfet_width=PFET_WIDTH):
@@ -30,8 +29,8 @@ def build(template, nfet_width=NFET_WIDTH, pfet_width=PFET_WIDTH):
     drawing.li_strip(source, 0.0, nfet.strip[1])
     drawing.li_strip(source, pfet.strip[0], height)
 
-    # Put both pins on the track just below the poly contact
-    track = math.floor((band["poly_contact_y"] - grid["y_offset"]) / grid["y_pitch"])
+    # Put the poly contact and both pins on the lowest pin row of the contact band
+    track = row_template.contact_rows(template, gdsgen.RULES)[0]
     pin_y = gdsgen.snap(grid["y_offset"] + track * grid["y_pitch"])
 
     # Join the drains and reach the output pin column
@@ -43,7 +42,7 @@ def build(template, nfet_width=NFET_WIDTH, pfet_width=PFET_WIDTH):
     # Contact the gate on the first pin column, as near it as the poly edge allows
     input_x = grid["x_offset"]
     contact_x = max(input_x, gdsgen.snap(edges["poly"] + gdsgen.POLY_LICON + gdsgen.LICON / 2))
-    contact_y = band["poly_contact_y"]
+    contact_y = pin_y
     pad = drawing.poly_contact(contact_x, contact_y)
     drawing.rect("poly", contact_x, contact_y - gdsgen.GATE_LENGTH / 2, gate, contact_y + gdsgen.GATE_LENGTH / 2)
 

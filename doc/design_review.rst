@@ -5,9 +5,11 @@ This table holds every failing case that a review of the design has found. Each 
 case, its severity, the fix that the project adopted (or the reason for none) and the test or run
 that covers it. A row names its covering test only once that test runs in CI and catches the case.
 Until then it says "not built yet" and names the stage of the work that will build the test. The
-library so far holds only the row template and the cells inv_1, tap_1, fill_1 and fill_2, with their
-Liberty and Verilog views. Rows C5 to C9 and P1, on the layout routes, have their fixes and tests,
-R13 has its measurements but an open projection, and every other row is still open.
+library so far holds the row template and the cells inv_1, tap_1, fill_1 and fill_2, with their
+Liberty and Verilog views, and the layout of dlxtp_1. Rows C5 to C10, C13 and P1, on the layout
+routes and the row template, have their fixes and tests. C12, C15 and C16 are covered on the lclayout
+route and wait for the stick generator on the gdstk route. R13 has its measurements but an open
+projection, and every other row is still open.
 
 Severity is high where the failure would pass unreported or would stop the stage from working,
 medium where it would be seen at once or cost only time or margin, and low where a requirement is
@@ -24,7 +26,11 @@ to R32 were found by reading the plan while the specification was written. The a
 rows R15 onwards are written as requirements in the Razor adder stage specification, and R31 and
 R32 are still without a fix. Row C5 comes from the review of the second plan change, which worked
 cases by reading the plan and lclayout's code, and rows C6 to C9 from the review of the layout
-route change, made the same way. Row P1 comes from a routed block reported with the task that set
+route change, made the same way. Rows C10 to C16 come from the review of the poly contact change:
+C10 from a measurement that started it, C11 to C14 from a reviewer who worked cases through small
+test layouts in Magic, and C15 and C16 from a second review of the template move, made with small
+test layouts through the kit's KLayout deck and Magic. C11 and C14 belong to the flip-flop work and
+are not in this table yet. Row P1 comes from a routed block reported with the task that set
 the two-crossing pin rule.
 
 .. list-table::
@@ -394,3 +400,67 @@ the two-crossing pin rule.
        the ``test_lclayout_pin_stub`` tests and ``test_committed_lef_pins_cover_two_crossings`` in
        ``tests/test_layout.py``. A routed block that shows the violations gone is not built yet
        (platform and routed block).
+   * - C10
+     - Poly contacts inside psdm pass the build. psdm covers the upper half of the cell, so licon.9
+       (0.11) keeps every poly contact centre at or below the psdm edge less 0.195. lclayout put
+       contacts higher in the xor2_1 test case and in a routed latch. Magic checks licon.9 only as
+       0.235 um to p diffusion and the kit's KLayout deck not at all, so a contact inside psdm but
+       away from p diffusion passes both.
+     - high
+     - The template moves the p band to 2.53 and psdm to 2.405, which gives a band of contact
+       centres from 1.825 to 2.21 holding pin rows 5 and 6 (doc/template.rst, Poly contact band).
+       The lclayout workarounds cut every poly contact above 2.21 out of the routing graph.
+       ``Drawing.poly_contact`` refuses a contact above the band, naming licon.9, and the drawing
+       refuses one within licon.14 of its diffusion.
+     - ``test_routing_graph_keeps_poly_contacts_out_of_psdm`` (lclayout's graph offers contacts up
+       to the rail, the cut leaves none above 2.21) and ``test_xor2_poly_licons_keep_clear_of_psdm``
+       (the xor2_1 test case routed in the band) in ``tests/test_lclayout_fixes.py``.
+       ``test_contact_just_past_psdm_is_refused``, ``test_contact_just_past_n_diffusion_is_refused``,
+       ``test_contact_beside_diffusion_drawn_after_it`` and
+       ``test_finished_cell_keeps_poly_contacts_in_the_band`` (every cell that ``make cells``
+       builds) in ``tests/test_contact_band.py``.
+   * - C12
+     - No n-to-p net can cross the band between contacted columns. Two band pads on li1 0.46 apart
+       leave 0.29 where a strap and its spacings need 0.51, and the kept met1 rows 5 and 6 keep
+       leaf met1 out of 1.66 to 2.42.
+     - high
+     - Every such net crosses on li1 at a column without a band contact. lclayout finds the
+       crossings itself, with rows 5 and 6 kept. The stick generator must keep a crossing free for
+       every such net and refuse a description that has none. Moving the kept tracks over a
+       diffusion band was set aside, because rows 5 and 6 needed the fewest routing iterations in
+       every trial.
+     - dlxtp_1's lclayout route with rows 5 and 6 kept, whose five n-to-p nets cross the band on
+       li1, and its lvs and drc in ``signoff run signoff/cells.toml``. The generator refusal test of an
+       uncrossable net is not built yet (flip-flop issue, stick generator).
+   * - C13
+     - Cutting psdm back around a contact gains 0.025, not a taller band. On the first template
+       psd.5a kept psdm at 2.225 or lower beside p diffusion from 2.35.
+     - high
+     - The plan gains height by moving the p band and psdm instead. On the moved template psdm
+       encloses the p band by exactly psd.5a, so no cut-back is left to gain.
+     - The band's arithmetic in doc/template.rst (Poly contact band), and
+       ``test_band_holds_pin_rows_5_and_6`` and ``test_row_6_needs_psdm_at_2405`` in
+       ``tests/test_contact_band.py``, which fail if psdm moves 5 nm lower.
+   * - C15
+     - Rows 5 and 6 do not let neighbouring columns stagger. Contacts at 1.87 and 2.21 on gates
+       0.46 apart have pads 0.19 apart at the corner, against poly.2 (0.21). Neighbouring contacts
+       need 0.42 in y, two rows.
+     - high
+     - Contacts on neighbouring columns sit at least two rows apart. lclayout keeps this through
+       the pad conflicts of the workarounds, which record a clash between poly pads closer than
+       poly.2. The stick generator must refuse it.
+     - ``test_via_clash`` cases for neighbouring columns one and two rows apart in
+       ``tests/test_lclayout_fixes.py``, and drc of inv_1 and dlxtp_1 in
+       ``signoff run signoff/cells.toml``. The generator refusal test is not built yet (flip-flop
+       issue, stick generator).
+   * - C16
+     - A split column can't use rows 5 and 6 for its two contacts. Turned pads at 1.87 and 2.21
+       in one column are 0.07 apart, and a split column needs 0.48 between centres, which the band
+       can't hold.
+     - medium
+     - One contact of a split column sits at row 4 or lower over a narrow n device, or its gate
+       jogs on poly to a contact in another column. lclayout keeps this through the same pad
+       conflicts. The stick generator must refuse two band contacts in one column.
+     - ``test_via_clash`` cases for one column on rows 5 and 6 and on rows 4 and 6 in
+       ``tests/test_lclayout_fixes.py``. The generator refusal test is not built yet (flip-flop
+       issue, stick generator).

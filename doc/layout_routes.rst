@@ -30,33 +30,47 @@ entering it, and a failed route is never repeated in CI.
 
 This page is written from the record by ``make cells``.
 
+The kit column gives the width of the nearest sky130_fd_sc_hd cell in sites of 0.46 um, from the
+kit's LEF, on its 2.72 um row.
+
 .. list-table::
    :header-rows: 1
-   :widths: 12 10 16 10 52
+   :widths: 12 10 16 8 10 44
 
    * - cell
      - route
      - sites by route
+     - kit
      - routing iterations
      - reason
+   * - dlxtp_1
+     - lclayout
+     - lclayout 13
+     - 12
+     - 153
+     - lclayout placed and routed the cell in 153 routing iterations, from the stored placement
    * - fill_1
      - gdstk
      - gdstk 1
+     - 1
      - none
      - the cell has no transistors, so lclayout has nothing to place
    * - fill_2
      - gdstk
      - gdstk 2
+     - 2
      - none
      - the cell has no transistors, so lclayout has nothing to place
    * - inv_1
      - lclayout
      - gdstk 3, lclayout 3
+     - 3
      - 1
      - lclayout placed and routed the cell in 1 routing iteration, from the stored placement
    * - tap_1
      - gdstk
      - gdstk 1
+     - 1
      - none
      - the cell has no transistors, so lclayout has nothing to place
 
@@ -73,14 +87,22 @@ The attempts of the last ``make routes`` of each cell with transistors, with the
      - placement
      - result
      - CPU (s)
+   * - dlxtp_1
+     - stored
+     - routed in 153 iterations, 13 sites
+     - 259.5
+   * - dlxtp_1
+     - lclayout
+     - lclayout exited with 1 on dlxtp_1: failed to create layout: Failed to create layout (Failed to route: reached maximum iterations (1000))
+     - 1871.1
    * - inv_1
      - stored
      - routed in 1 iterations, 3 sites
-     - 2.1
+     - 2.9
    * - inv_1
      - lclayout
      - routed in 1 iterations, 3 sites
-     - 1.9
+     - 3.0
 
 lclayout on the sc12t template
 ------------------------------
@@ -159,6 +181,24 @@ found in lclayout's own code, and each workaround has a unit test in
      - After lclayout removes its illegal edges, every met1 wire and mcon whose met1 would come
        within 0.21 um of a kept track is cut from the routing graph, and met1 left with no mcon
        is dropped.
+   * - lclayout draws psdm only around its own p diffusion, and its technology has no spacing from
+       a poly contact to psdm, so it offers poly contacts on every pin row up to the p band, inside
+       the template's psdm (licon.9). The xor2_1 test case put contacts on row 6 of the first
+       template, and a latch put one in a diffusion break inside the p band.
+     - ``router.py``, ``DefaultRouter._06_route``, and ``routing_graph.py``,
+       ``remove_illegal_routing_edges``
+     - After lclayout removes its illegal edges, every poly contact whose centre lies above the
+       contact band (2.21 um, licon.9 below psdm) is cut from the routing graph. lclayout keeps
+       licon.14 to its own diffusion through the spacing table of the technology file.
+   * - lclayout's outline is half a site inside the finished cell on each side, and its routing
+       grid stops one pitch short of that outline, so it never routes on the right outer pin
+       column and places no mcon on either outer column. A net that joins n and p diffusion at
+       the cell's edge then has no free column to cross the contact band.
+     - ``standalone.py``, ``_05_draw_cell_template``, and ``router.py``,
+       ``DefaultRouter._06_route``
+     - lclayout's outline is widened to the finished cell's. Every wire and via whose poly, li1 or
+       met1 would come closer to a side edge than half its layer's spacing (``edges`` of the
+       template) is cut from the routing graph, which keeps poly contacts off the outer columns.
    * - Notch filling fails on poly, li1 and met1, because ``standalone.py`` adds a
        ``PolygonWithProperties`` to a ``Region``, which KLayout 0.30 refuses.
      - ``standalone.py``, ``_09_post_process``
@@ -175,8 +215,27 @@ because the finishing code draws the rail contacts on the site grid and labels o
 lclayout takes a device's channel type from the first letter of its model name, so the build hands
 it a copy of the CDL with the kit's device names replaced by NMOS and PMOS. lclayout reads a
 placement file where one exists and writes its own placement there where none does, so the build
-hands it a copy of the stored placement on a run folder and ``cells/placement`` is only written by
-``make routes``.
+hands it a copy of the stored placement on a run folder. In ``cells/placement`` a placement is
+either drawn for the cell and committed with it, or written by ``make routes`` when lclayout's own
+placement routes narrower, or as narrow in fewer iterations.
+
+Placements drawn for a cell
+---------------------------
+
+A gate column whose n and p gates are different nets (a split column) needs two poly contacts in
+one column, which the contact band can't hold, and its neighbours can't be contacted in their own
+columns (see Row template, Poly contact band). A clocked inverter makes such a column, because its
+n device takes one clock phase and its p device the other. lclayout's own placement of dlxtp_1 puts
+the two clocked stacks side by side, with two split columns next to each other, at 14 sites, and
+lclayout does not route it in 1000 iterations.
+
+The placement drawn for dlxtp_1 (``cells/placement/dlxtp_1.json``) has no split column. The
+clock devices on gate_n share a column, the keeper's n device under the input stack's p device,
+and the two clock devices on gate_p take columns of their own, with the diffusion of the other row
+bridged across the empty slot. The keeper's
+inverter, the keeper and the input stack share one diffusion run with the second clock inverter,
+and the first clock inverter and the output stage, both at inv_1's widths, sit past a diffusion
+break. It routes at 13 sites, one more than the kit's cell.
 
 A gdstk generator draws diffusion shared by several gates with ``Drawing.strip``, which puts the
 gates on pin columns and refuses neighbouring gates of different widths fewer than two columns

@@ -17,9 +17,10 @@ The rule values below are quoted from the kit's KLayout DRC deck (release 2024.2
 mostly uses the rule names of the SkyWater SKY130 periphery rules. Where the deck has no check, the
 value is quoted from Magic's sky130A technology rules, which ``signoff`` runs as its second DRC. A
 rule marked "periphery rules only" is not checked in this form by either rule set, and the
-template keeps it by construction. The unit tests check npc over poly contacts (licon.15), the
-spacing of poly contacts to psdm (licon.9) and the implant enclosure of diffusion (nsd.5a, psd.5a)
-on the built cells in their place.
+template keeps it by construction. Neither engine checks licon.9 against the drawn psdm, licon.15
+or psd.5a (see the ``tool:`` row of ``signoff/pending``), so the unit tests check npc over poly
+contacts, the spacing of poly contacts to psdm and to diffusion, and the implant enclosure of
+diffusion on the built cells in their place.
 
 The kit rules that the generators draw to are kept once, in ``tech/sky130_rules.toml``, and read
 by both layout routes through ``sc12t.template.load_rules``.
@@ -196,10 +197,10 @@ Wells
      - reason
    * - ``nwell.bottom``
      - 2.00
-     - 0.45 above ``devices.ndiff_top``, above difftap.9 (0.34, n+ diffusion to n-well), and 0.35
+     - 0.45 above ``devices.ndiff_top``, above difftap.9 (0.34, n+ diffusion to n-well), and 0.53
        below ``devices.pdiff_bottom``, above difftap.8 (0.18, n-well enclosure of p+ diffusion) and
-       difftap.10 (0.18, the same for n-taps in the p band). Magic checks all three. The wells of two rows flipped about a VGND rail are 4.00 apart, above nwell.2a
-       (1.27).
+       difftap.10 (0.18, the same for n-taps in the p band). Magic checks all three. The wells of
+       two rows flipped about a VGND rail are 4.00 apart, above nwell.2a (1.27).
    * - ``nwell.top_overhang``
      - 0.19
      - The well ends at y = 4.27, so the wells of two rows that share a VPWR rail overlap by 0.38
@@ -233,18 +234,17 @@ nsdm and psdm run across the whole cell width, so that the implants of abutted c
        0.55 below ``devices.pdiff_bottom``, above nsd.7 (0.13, implant to diffusion of the other
        type). Both are periphery rules only. nsdm is 1.99 high, above nsdm.2 (0.38) of the deck.
    * - ``implant.psdm_bottom``
-     - 2.20
-     - 0.15 below ``devices.pdiff_bottom``, above psd.5a (0.125), and 0.65 above
-       ``devices.ndiff_top``, above psd.7 (0.13), both periphery rules only. It is 0.115 above the
-       top of the poly contacts, above licon.9 (0.11, poly contact to psdm, periphery rules
-       only). This is the smallest margin of the template.
+     - 2.405
+     - 0.125 below ``devices.pdiff_bottom``, exactly psd.5a (0.125), and 0.855 above
+       ``devices.ndiff_top``, above psd.7 (0.13), both periphery rules only. It sets the top of the
+       poly contact band through licon.9 (see Poly contact band).
    * - ``implant.psdm_top``
      - 4.27
      - psdm overlaps that of the row flipped about the VPWR rail by 0.38 and merges with it. psdm
        is 2.07 high, above psdm.2 (0.38) of the deck.
 
-The 0.40 gap between nsdm and psdm holds the poly contacts and no diffusion. No rule limits a gap
-between implants of opposite type.
+The 0.605 gap between nsdm and psdm holds no diffusion. No rule limits a gap between implants of
+opposite type.
 
 Device regions
 --------------
@@ -261,17 +261,124 @@ Device regions
      - The band of n-channel diffusion (1.20 high). The diffusions of two rows flipped about VGND
        are 0.70 apart, above difftap.3 (0.27).
    * - ``devices.pdiff_bottom``, ``devices.pdiff_top``
-     - 2.35, 3.73
-     - The band of p-channel diffusion (1.38 high). The diffusions of two rows flipped about VPWR
-       are 0.70 apart.
-   * - ``devices.poly_contact_y``
-     - 2.00
-     - The centre of every gate's poly contact, so the 0.17 um licon spans y = 1.915 to 2.085. It
-       is 0.365 from n diffusion and 0.265 from p diffusion, above licon.14 (0.19) and Magic's
-       0.235 for p diffusion (licon.9 plus psd.5a). The npc over it encloses the licon by
-       licon.15 (0.10) and so spans y = 1.815 to 2.185. That is 0.37 high, above npc.1 (0.27) of
-       the deck, and 0.265 and 0.165 from the gates, above npc.4 (0.09). licon.15 and npc.4 are
-       periphery rules only.
+     - 2.53, 3.73
+     - The band of p-channel diffusion (1.20 high), so no pfet is wider than 1.20. The bottom
+       edge is set by the poly contact band (see Poly contact band). The diffusions of two rows
+       flipped about VPWR are 0.70 apart.
+
+Poly contact band
+-----------------
+
+Every gate is contacted from li1 through a licon on a poly pad, and that contact must lie between
+the two diffusion bands. psdm covers the cell from ``implant.psdm_bottom`` (2.405) up, and licon.9
+keeps a poly licon 0.11 from it, so no contact centre lies above 2.405 - 0.11 - 0.085 = 2.21.
+licon.14 keeps a poly licon 0.19 from diffusion, so over an n device that reaches the top of the n
+band (1.55) the centre lies at 1.55 + 0.19 + 0.085 = 1.825 or higher. p diffusion is further away
+(2.53 - 0.19 - 0.085 = 2.255), so psdm binds at the top. The band of contact centres is therefore
+1.825 to 2.21. It holds pin rows 5 (1.87) and 6 (2.21), which matters because lclayout puts poly
+contacts only on its routing rows, the pin rows. ``sc12t.template.contact_band`` derives the band
+from the template and the kit rules, and ``contact_rows`` gives the pin rows in it.
+
+A contact may sit below the band where the n devices under it are narrower. Over an n device of
+width w from 0.35, the centre can go down to 0.35 + w + 0.275. inv_1's contact sits at 1.53 (row
+4) over its 0.65 um nfet, which ends at 1.00.
+
+The figures below use these pads and rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 52
+
+   * - shape
+     - size
+     - rule
+   * - poly pad, normal
+     - 0.27 wide, 0.33 tall
+     - licon.8 (0.05) on the sides, licon.8a (0.08) above and below
+   * - poly pad, turned
+     - 0.33 wide, 0.27 tall
+     - licon.8a on the sides, licon.8 above and below
+   * - li1 pad, vertical
+     - 0.17 wide, 0.33 tall
+     - li.5 (0.08) above and below
+   * - li1 pad, horizontal
+     - 0.33 wide, 0.17 tall
+     - li.5 on the sides
+   * - npc over a contact
+     - 0.37 square
+     - licon.15 (0.10). Pieces closer than npc.2 (0.27) are merged by the finishing code.
+
+The kit's KLayout deck measures spacing as a Euclidean distance, so two pads whose edges are 0.19
+apart in x (normal pads on neighbouring pin columns, 0.46 - 0.27) need 0.09 in y to reach poly.2
+(0.21), and their centres must be 0.42 apart in y. The figures below use that measure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 30 34
+
+   * - case
+     - pads
+     - where the contacts go
+     - rules that bound it
+   * - plain column (n and p gate of one net)
+     - normal poly pad, vertical li1 pad
+     - one contact anywhere in the band, or lower over a narrow n device
+     - licon.9 above, licon.14 below. The pad keeps 0.275 - 0.165 = 0.11 from diffusion, above
+       poly.4 (0.075). npc keeps 0.09 from an n gate at 1.55 when the contact sits at 1.825,
+       exactly npc.4 (periphery rules only).
+   * - staggered pair (gates on neighbouring columns, both contacted)
+     - normal poly pads
+     - centres at least 0.42 apart in y. The band is 0.385 tall, so one contact sits below it:
+       at 1.79 or lower in gdstk, at row 4 (1.53) under row 6 in lclayout, since rows 5 and 6 are
+       0.34 apart (C15)
+     - poly.2 between the pads. The lowered contact needs licon.14 from the n diffusion of its own
+       column and of both neighbours, because poly.7 (0.25 past each gate) brings their diffusion
+       within 0.05 of it in x. Under a contact at 1.53 the three n devices end at 1.255 or lower
+       (0.905 wide at most).
+   * - split column (n and p gate of different nets, as in a clocked inverter)
+     - turned poly pads, horizontal li1 pads
+     - two contacts at least 0.48 apart in one column, so one sits in the band and one below it
+       (C16): rows 6 and 4 in lclayout, 2.21 and 1.73 in gdstk
+     - poly.2 between turned pads (0.27 + 0.21). Normal pads need 0.54 and vertical li1 pads
+       0.50 (li.3), so both are turned. licon.14 ends the column's n diffusion 0.275 below the
+       lower contact.
+   * - neighbour of a split column
+     - normal poly pad
+     - at least 0.436 in y from both contacts of the split column, which leaves no band row. With
+       the split column at 2.21 and 1.73, the neighbour's contact sits at 1.29 or lower and its n
+       device ends at 1.015 (0.665 wide at most). With the split column at rows 6 and 4 the
+       neighbour's contact must sit at 1.09 or lower, and the only pin row there, row 2 (0.85),
+       would end the n device at 0.575, below difftap.2. In lclayout the neighbour's gate is
+       therefore contacted in another column (C11)
+     - poly.2 between a turned and a normal pad, 0.16 apart in x, needs 0.136 in y. Wider devices
+       stay two columns away from a split column.
+   * - crossing (a net that joins n and p diffusion)
+     - li1 strap, 0.17 wide
+     - on a column without a band contact, or midway between two columns two apart
+     - li.3 (0.17): the strap and its spacing take 0.51, and two vertical li1 pads on neighbouring
+       columns leave 0.29. met1 can't cross, because leaf met1 stays out of 1.66 to 2.42 for the
+       kept tracks (C12).
+
+psdm can't be cut back around a contact to gain height, because it already encloses the p band by
+exactly psd.5a (0.125). On the first template, with psdm at 2.20, cutting it back to psd.5a gained
+0.025 (C13).
+
+Why the p band starts at 2.53
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first template had the p band from 2.35 and psdm from 2.20, which left a band of 1.825 to
+2.005 with pin row 5 alone in it. Trials with lclayout held to that band (the fourth trial of the
+lclayout trials record) routed a 16-transistor latch, but xor2_1 and a 12-device mux2_1 did not
+route from lclayout's own placements in 1000 iterations with kept rows 5 and 6, 1 and 10, or 2
+and 9. A band of 0.445 with both diffusion edges moved 0.12 still held row 5 alone and changed
+nothing. With the p band from 2.53 and psdm from 2.405, rows 5 and 6 both lie in the band:
+xor2_1 then routed at 9 sites in 188 iterations and passed drc, lvs and abutment, and the latch
+routed at 15 sites in 65 iterations. The cost is a pfet limit of 1.20 (1.38 before). A review
+measured it at 12.8% to 13.6% of an inverter's rise delay, flat from -40 to 125 C.
+
+The runs of this repository agree with the trial. In the unit tests the xor2_1 test case routes
+in the band from its stored placement, at 9 sites in 82 iterations, and ``make routes`` routes
+dlxtp_1 at 13 sites from a placement drawn for it (see Layout routes).
 
 Side edges
 ----------

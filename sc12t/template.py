@@ -24,7 +24,6 @@ SCHEMA = {
     "implant": {"nsdm_bottom": "coordinate", "nsdm_top": "coordinate", "psdm_bottom": "coordinate", "psdm_top": "coordinate"},
     "devices": {
         "ndiff_bottom": "length", "ndiff_top": "length", "pdiff_bottom": "length", "pdiff_top": "length",
-        "poly_contact_y": "length",
     },
     "edges": {"diff": "margin", "poly": "margin", "li1": "margin", "met1": "margin"},
     "tap": {"max_spacing": "length", "cell": "name"},
@@ -93,6 +92,30 @@ def kept_tracks(template, rules=None):
         y = nm(pins["y_offset"]) + track * nm(pins["y_pitch"])
         tracks.append((track, y / 1000, (y - clearance) / 1000, (y + clearance) / 1000))
     return tracks
+
+
+def contact_band(template, rules=None):
+    """The lowest and highest centre of a poly contact over a full-height n device, in um.
+
+    licon.9 keeps the contact from psdm, which covers the cell from implant.psdm_bottom up, and
+    licon.14 keeps it from the n diffusion below. A contact may sit lower over a narrower n device."""
+    rules = rules if rules is not None else load_rules()
+    half = nm(rules["licon.1"]) / 2
+    high = nm(template["implant"]["psdm_bottom"]) - nm(rules["licon.9"]) - half
+    low = nm(template["devices"]["ndiff_top"]) + nm(rules["licon.14"]) + half
+    if low > high:
+        raise TemplateError(
+            f"no poly contact fits between the n band and psdm: licon.14 puts its centre at {low / 1000:.3f} um"
+            f" or higher, and licon.9 at {high / 1000:.3f} um or lower")
+    return low / 1000, high / 1000
+
+
+def contact_rows(template, rules=None):
+    """The pin rows whose crossings lie in the contact band."""
+    low, high = contact_band(template, rules)
+    pins = template["pins"]
+    rows = range(pins["first_row"], pins["last_row"] + 1)
+    return [row for row in rows if nm(low) <= nm(pins["y_offset"]) + row * nm(pins["y_pitch"]) <= nm(high)]
 
 
 def read_toml(path):
@@ -216,7 +239,7 @@ def consistency_problems(template):
     devices, implant, height = template["devices"], template["implant"], row["height"]
     bands = [
         ("devices.ndiff_bottom", devices["ndiff_bottom"]), ("devices.ndiff_top", devices["ndiff_top"]),
-        ("devices.poly_contact_y", devices["poly_contact_y"]), ("devices.pdiff_bottom", devices["pdiff_bottom"]),
+        ("devices.pdiff_bottom", devices["pdiff_bottom"]),
         ("devices.pdiff_top", devices["pdiff_top"]), ("row.height", height),
     ]
     for (lower, low), (upper, high) in zip(bands, bands[1:]):

@@ -79,6 +79,17 @@ grid_ys = [0] + pin_grid_ys + [unit_cell_height]
 # routing graph, since lclayout knows no routing blockage
 kept_met1_bands = [(nm(low), nm(high)) for _, _, low, high in row_template.kept_tracks(template, kit_rules)]
 
+# Highest centre of a poly contact, licon.9 below the template's psdm, which lclayout does not draw.
+# The workarounds cut every poly contact above it out of the routing graph.
+poly_contact_top = nm(row_template.contact_band(template, kit_rules)[1])
+
+# Least distance from a wire or pad to a side edge, half the layer's spacing, which the workarounds hold
+side_edge_margin = {
+    l_poly: nm(template["edges"]["poly"]),
+    l_metal1: nm(template["edges"]["li1"]),
+    l_metal2: nm(template["edges"]["met1"]),
+}
+
 # Devices
 transistor_channel_width_sizing = 1
 gate_length = rule["poly.1a"]

@@ -1,15 +1,11 @@
 # Kept met1 track tests
 
-import re
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
+from built_cells import GDS, finished, makefile_cells
 from sc12t import template as row_template
-from sc12t.layout import build, finish, gdsgen
-
-MAKEFILE = Path(__file__).resolve().parents[1] / "Makefile"
+from sc12t.layout import finish, gdsgen
 
 
 @pytest.fixture(scope="module")
@@ -24,12 +20,6 @@ def tracks(template):
 
 def um(value):
     return round(value * 1000)
-
-
-def makefile_cells():
-    found = re.search(r"^CELLS\s*:=\s*(.+)$", MAKEFILE.read_text(), flags=re.M)
-    assert found, "the Makefile sets no CELLS"
-    return found[1].split()
 
 
 def outer_edges(tracks):
@@ -129,9 +119,8 @@ def test_finish_accepts_met1_at_the_band_edges(template, tracks):
 # Every cell of the library
 @pytest.mark.parametrize("name", makefile_cells())
 def test_built_cell_keeps_the_tracks_clear(template, tracks, name):
-    layout, record = build.build(name, template)
-    cell = layout.cell(name)
+    layout, cell = finished(GDS / f"{name}.gds", name)
     found = met1_in_bands(layout, cell, template, tracks)
     met1 = db.Region(cell.begin_shapes_rec(layout.find_layer(*template["layers"]["met1"]))).merged()
-    print(f"{name}: {record['route']} route, {met1.count()} met1 polygons, met1 in the bands of {found or 'no kept track'}")
+    print(f"{name}: {met1.count()} met1 polygons, met1 in the bands of {found or 'no kept track'}")
     assert not found

@@ -201,42 +201,11 @@ def test_lclayout_pin_without_free_crossing_fails(template):
 
 
 # Finished inverter
-def test_npc_encloses_every_poly_licon(inverter, template):
-    layout, cell, _ = inverter
-    poly_licons = region(layout, cell, template, "licon").overlapping(region(layout, cell, template, "poly"))
-    npc = region(layout, cell, template, "npc")
-    assert poly_licons.count() >= 1
-    uncovered = poly_licons.sized(um(gdsgen.NPC_LICON)) - npc
-    print(f"{poly_licons.count()} poly licons, npc over each by {gdsgen.NPC_LICON} um")
-    assert uncovered.is_empty()
-
-
-def test_poly_licons_keep_clear_of_psdm(inverter, template):
-    layout, cell, _ = inverter
-    poly_licons = region(layout, cell, template, "licon").overlapping(region(layout, cell, template, "poly"))
-    psdm = region(layout, cell, template, "psdm")
-    assert poly_licons.count() >= 1
-    too_near = poly_licons.sized(um(gdsgen.POLY_LICON_PSDM) - 1) & psdm
-    print(f"poly licons {gdsgen.POLY_LICON_PSDM} um or more from psdm")
-    assert too_near.is_empty()
-
-
 def test_npc_stays_off_diffusion_licons(inverter, template):
     layout, cell, _ = inverter
     diff_licons = region(layout, cell, template, "licon").overlapping(region(layout, cell, template, "diff"))
     assert diff_licons.count() >= 2
     assert (diff_licons & region(layout, cell, template, "npc")).is_empty()
-
-
-def test_implants_enclose_their_diffusion(inverter, template):
-    layout, cell, _ = inverter
-    diff = region(layout, cell, template, "diff")
-    nwell = region(layout, cell, template, "nwell")
-    enclosure = um(gdsgen.IMPLANT_ENCLOSURE)
-    for implant, devices in (("nsdm", diff.outside(nwell)), ("psdm", diff.inside(nwell))):
-        assert devices.count() == 1
-        assert (devices.sized(enclosure) - region(layout, cell, template, implant)).is_empty(), implant
-    assert (region(layout, cell, template, "nsdm") & region(layout, cell, template, "psdm")).is_empty()
 
 
 def test_rails_pins_and_outline(inverter, template):
@@ -298,7 +267,7 @@ def test_cells_without_transistors_take_gdstk(template):
 def test_lclayout_netlist_names_channels_and_units(tmp_path):
     text = lclayout_route.lclayout_netlist("inv_1", tmp_path).read_text()
     assert "NMOS w=0.65u l=0.15u" in text
-    assert "PMOS w=1.38u l=0.15u" in text
+    assert "PMOS w=1.20u l=0.15u" in text
     assert "sky130_fd_pr" not in text
 
 

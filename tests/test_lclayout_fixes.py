@@ -102,15 +102,16 @@ def diffusion_and_contacts(layouter):
 def test_lclayout_draws_diffusion_near_the_side_edges(fixes, tmp_path):
     _, layouter = conflict_maps(load_tech(), tmp_path, inverter_placement(tmp_path))
     diff, _ = diffusion_and_contacts(layouter)
-    outline = db.Region(layouter.shapes["abutment_box"]).bbox()
     margin = um(row_template.load()["edges"]["diff"])
-    left, right = diff.bbox().left - outline.left, outline.right - diff.bbox().right
-    print(f"lclayout's inv_1: diffusion {left} and {right} nm from the side edges, {margin} nm needed")
+    left, right = diff.bbox().left, layouter._cell_width - diff.bbox().right
+    print(f"lclayout's inv_1: diffusion {left} and {right} nm from the side edges of its own outline, {margin} nm needed")
     assert min(left, right) < margin
 
-    # Half a site moved and a site added cure it
+    # The finished outline, half a site wider on each side, cures it
+    outline = db.Region(layouter.shapes["abutment_box"]).bbox()
     shift = um(row_template.load()["pins"]["x_offset"])
-    assert min(left + shift, right + um(row_template.load()["site"]["width"]) - shift) >= margin
+    assert (outline.left, outline.right) == (-shift, layouter._cell_width + shift)
+    assert min(diff.bbox().left - outline.left, outline.right - diff.bbox().right) >= margin
 
 
 @pytest.mark.parametrize("rule, clean", [("licon.5a", False), ("licon.5c", True)])
@@ -159,6 +160,12 @@ def test_conflicts_are_mirrored():
     ((l_poly_contact, (0, 0)), (l_poly_contact, (540, 0)), False),
     ((l_poly_contact, (0, 0)), (l_poly_contact, (535, 0)), True),
     ((l_poly_contact, (0, 0)), (l_poly_contact, (460, 0)), True),
+    # Neighbouring columns one row apart clash, two rows apart clear (C15)
+    ((l_poly_contact, (460, 2210)), (l_poly_contact, (920, 1870)), True),
+    ((l_poly_contact, (460, 2210)), (l_poly_contact, (920, 1530)), False),
+    # One column on rows 5 and 6 clashes, rows 4 and 6 clear (C16)
+    ((l_poly_contact, (460, 1870)), (l_poly_contact, (460, 2210)), True),
+    ((l_poly_contact, (460, 1530)), (l_poly_contact, (460, 2210)), False),
     # Contacts on both sides of a gate share the diffusion
     ((l_ndiff_contact, (230, 855)), (l_ndiff_contact, (690, 855)), False),
     # Diagonal mcons: their met1 pads need m1.2 between them
@@ -410,7 +417,7 @@ def test_xor2_keeps_mcons_apart(comparator):
 
 
 # Kept met1 tracks
-def routing_graph_of_template(tech, columns=4):
+def routing_graph_of_template(tech, columns=4, draw=lclayout_fixes.draw_cell_template):
     """lclayout's routing graph over an empty cell template, before its illegal edges are removed."""
     layouter = standalone.LcLayout(tech=tech, layout=db.Layout(), placer=EulerPlacer(),
                                    router=HVGraphRouter(PathFinderGraphRouter(DijkstraRouter())))
@@ -418,9 +425,56 @@ def routing_graph_of_template(tech, columns=4):
     layouter._abstract_cell = Cell(columns)
     layouter._00_01_prepare_tech()
     layouter._02_setup_layout()
-    lclayout_fixes.draw_cell_template(layouter)
-    xs = list(range(tech.grid_offset_x, layouter._cell_width, tech.routing_grid_pitch_x))
-    return create_routing_graph_base_v2(xs, tech.grid_ys, tech), layouter.shapes
+    draw(layouter)
+
+    # Span the grid as lclayout's router does, from its outline's width
+    width = db.Region(layouter.shapes["abutment_box"]).bbox().width()
+    xs = list(range(tech.grid_offset_x, width, tech.routing_grid_pitch_x))
+    graph = create_routing_graph_base_v2(xs, tech.grid_ys, tech)
+
+    # Keep the layout that owns the shapes alive as long as the graph
+    graph.graph["layouter"] = layouter
+    return graph, layouter.shapes
+
+
+def columns_with(graph, test):
+    return sorted({first[1][0] for first, second, data in graph.edges(data=True) if test(first, second, data)})
+
+
+def test_outer_pin_columns_are_routed_in_the_finished_outline():
+    tech = load_tech()
+    li1_wire = lambda first, second, data: first[0] == second[0] == l_metal1
+    mcon = lambda first, second, data: data.get("layer") == l_via1
+    poly_contact = lambda first, second, data: data.get("layer") == l_poly_contact
+
+    # lclayout's grid ends one pitch short of its outline, and it keeps vias half a spacing inside
+    # the outline, so the right outer pin column has no li1 and neither outer column an mcon
+    graph, shapes = routing_graph_of_template(tech, draw=lclayout_fixes.ORIGINAL["cell_template"])
+    lclayout_fixes.ORIGINAL["illegal_edges"](graph, shapes, tech)
+    width = db.Region(shapes["abutment_box"]).bbox().width()
+    wires, vias = columns_with(graph, li1_wire), columns_with(graph, mcon)
+    print(f"lclayout's outline of {width} nm: li1 on x = {wires}, mcons on x = {vias}")
+    assert 0 in wires and width not in wires
+    assert 0 not in vias and width not in vias
+
+    # Cure: the finished outline, with poly pads kept off the outer columns
+    graph, shapes = routing_graph_of_template(tech)
+    lclayout_fixes.remove_illegal_routing_edges(graph, shapes, tech)
+    wires, vias, contacts = columns_with(graph, li1_wire), columns_with(graph, mcon), columns_with(graph, poly_contact)
+    print(f"finished outline: li1 on x = {wires}, mcons on x = {vias}, poly contacts on x = {contacts}")
+    assert 0 in wires and width in wires and 0 in vias and width in vias
+    assert contacts[0] == tech.routing_grid_pitch_x and contacts[-1] == width - tech.routing_grid_pitch_x
+
+
+@pytest.mark.parametrize("margin, kept", [(105, False), (66, False), (65, True)])
+def test_poly_pad_on_an_outer_column_just_past_the_edge_margin(margin, kept):
+    # A poly pad on the outer pin column ends 230 - 165 = 65 nm from the side edge
+    tech = load_tech()
+    tech.side_edge_margin = dict(tech.side_edge_margin, **{l_poly: margin})
+    graph, shapes = routing_graph_of_template(tech)
+    lclayout_fixes.remove_illegal_routing_edges(graph, shapes, tech)
+    contacts = columns_with(graph, lambda first, second, data: data.get("layer") == l_poly_contact)
+    assert (0 in contacts) == kept
 
 
 def met1_rows(graph, tech):
@@ -453,7 +507,9 @@ def test_routing_graph_keeps_met1_off_the_kept_tracks():
     graph, shapes = routing_graph_of_template(tech)
     lclayout_fixes.ORIGINAL["illegal_edges"](graph, shapes, tech)
     wires, vias = met1_rows(graph, tech)
-    li1 = {node for node in graph if node[0] == l_metal1}
+    # li1 on the finished edge itself goes with the side-edge cut
+    edge = db.Region(shapes["abutment_box"]).bbox().right
+    li1 = {node for node in graph if node[0] == l_metal1 and node[1][0] < edge}
     print(f"lclayout's graph: met1 wires on rows {sorted(wires)}, mcons on rows {sorted(vias)}")
     assert kept <= wires and kept <= vias and neighbours <= vias
 
@@ -481,6 +537,42 @@ def test_met1_island_between_bands_is_dropped():
     print(f"bands {bands}: {len(between)} met1 nodes left between them")
     assert not between
     assert nx.is_connected(graph)
+
+
+# Poly contacts in the contact band
+def poly_contact_rows(graph):
+    """The y of every poly contact that a routing graph offers."""
+    return sorted({first[1][1] for first, second, data in graph.edges(data=True) if data.get("layer") == l_poly_contact})
+
+
+def test_routing_graph_keeps_poly_contacts_out_of_psdm():
+    template = row_template.load()
+    low, high = row_template.contact_band(template)
+    tech = load_tech()
+    assert tech.poly_contact_top == um(high) == 2210
+
+    # lclayout's own graph offers poly contacts on every pin row, inside psdm too
+    graph, shapes = routing_graph_of_template(tech)
+    lclayout_fixes.ORIGINAL["illegal_edges"](graph, shapes, tech)
+    before = poly_contact_rows(graph)
+    print(f"lclayout's graph: poly contacts at y = {before}")
+    assert [y for y in before if y > um(high)]
+
+    # Cure
+    graph, shapes = routing_graph_of_template(tech)
+    lclayout_fixes.remove_illegal_routing_edges(graph, shapes, tech)
+    after = poly_contact_rows(graph)
+    print(f"band top {tech.poly_contact_top} nm: poly contacts at y = {after}")
+    assert after and max(after) == um(high)
+    assert after == [y for y in before if y <= um(high)]
+
+
+@pytest.mark.parametrize("top, highest", [(2210, 2210), (2209, 1870)])
+def test_poly_contact_cut_just_below_a_row(top, highest):
+    tech = load_tech(poly_contact_top=top)
+    graph, shapes = routing_graph_of_template(tech)
+    lclayout_fixes.remove_illegal_routing_edges(graph, shapes, tech)
+    assert max(poly_contact_rows(graph)) == highest
 
 
 def met1_in_kept_bands(layout, cell, template):
@@ -525,9 +617,9 @@ def test_xor2_keeps_met1_out_of_the_kept_bands(comparator, comparator_record):
     assert not found
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: lclayout puts poly contacts on pin row 6, inside psdm (licon.9)")
 def test_xor2_poly_licons_keep_clear_of_psdm(comparator):
-    # Neither DRC engine of signoff checks licon.9, so the finished xor2_1 would pass drc with it
+    # Magic checks licon.9 only as 0.235 um to p diffusion and the KLayout deck not at all, so a
+    # contact inside psdm away from p diffusion would pass signoff's drc
     layout, cell, _, _ = comparator
     template, rules = row_template.load(), row_template.load_rules()
     licon = db.Region(cell.shapes(layout.find_layer(*template["layers"]["licon"])))

@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import shutil
 import subprocess
 import tomllib
@@ -323,8 +324,8 @@ def test_budget_line_flags_a_route_past_the_budget(seconds, over):
 def test_route_page_lists_each_cell(tmp_path):
     routes.main([str(ROOT / record.RECORD), "--out", str(tmp_path / "routes.rst")])
     text = (tmp_path / "routes.rst").read_text()
-    assert "   * - inv_1\n     - lclayout\n     - gdstk 3, lclayout 3\n     - 1\n" in text
-    assert "   * - fill_1\n     - gdstk\n     - gdstk 1\n     - none\n" in text
+    assert "   * - inv_1\n     - lclayout\n     - gdstk 3, lclayout 3\n     - 3\n     - 1\n" in text
+    assert "   * - fill_1\n     - gdstk\n     - gdstk 1\n     - 1\n     - none\n" in text
     assert "recorded count plus 10 iterations" in text
 
 
@@ -353,3 +354,48 @@ def test_route_page_entry_without_message_fails(tmp_path):
     (tmp_path / "routes.toml").write_text(record.dumps(data))
     with pytest.raises(SystemExit, match="has no message"):
         routes.main([str(tmp_path / "routes.toml"), "--out", str(tmp_path / "routes.rst")])
+
+
+# Kit widths on the route page
+KIT_LEF = """MACRO sky130_fd_sc_hd__inv_1
+  ORIGIN 0.000 0.000 ;
+  SIZE {width} BY 2.720 ;
+END sky130_fd_sc_hd__inv_1
+MACRO sky130_fd_sc_hd__inv_2
+  SIZE 1.840 BY 2.720 ;
+END sky130_fd_sc_hd__inv_2
+"""
+
+
+def kit_case(tmp_path, width="1.380", library='[inv_1]\nkit = "sky130_fd_sc_hd__inv_1"\n'):
+    (tmp_path / "kit.lef").write_text(KIT_LEF.format(width=width))
+    (tmp_path / "library.toml").write_text(library)
+    return routes.kit_sites(["inv_1"], tmp_path / "library.toml", tmp_path / "kit.lef", 0.46)
+
+
+def test_kit_sites_read_from_the_kit_lef(tmp_path):
+    assert kit_case(tmp_path) == {"inv_1": 3}
+
+
+@pytest.mark.parametrize("width, library, message", [
+    ("1.385", None, "no whole number of 0.46 um sites"),
+    ("wide", None, "has SIZE 'wide'"),
+    ("1.380", '[inv_1]\nkit = "sky130_fd_sc_hd__inv_4"\n', "no MACRO sky130_fd_sc_hd__inv_4 with a SIZE"),
+    ("1.380", '[inv_1]\ndrive = 1\n', "inv_1 names no kit cell"),
+    ("1.380", '[inv_1\n', "cannot be read"),
+])
+def test_kit_sites_refuse_what_they_cannot_read(tmp_path, width, library, message):
+    with pytest.raises(routes.KitError, match=re.escape(message)):
+        kit_case(tmp_path, width, library or '[inv_1]\nkit = "sky130_fd_sc_hd__inv_1"\n')
+
+
+def test_kit_sites_missing_lef_fails(tmp_path):
+    (tmp_path / "library.toml").write_text('[inv_1]\nkit = "sky130_fd_sc_hd__inv_1"\n')
+    with pytest.raises(routes.KitError, match="kit.lef: cannot be read"):
+        routes.kit_sites(["inv_1"], tmp_path / "library.toml", tmp_path / "kit.lef", 0.46)
+
+
+def test_route_page_without_pdk_root_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SystemExit, match="PDK_ROOT is not set"):
+        routes.main([str(ROOT / record.RECORD), "--out", str(tmp_path / "routes.rst")])

@@ -1,11 +1,14 @@
 # Row template reader tests
 
 import re
+from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from sc12t import template as row_template
 
+ROOT = Path(__file__).resolve().parents[1]
 SOURCE = row_template.DEFAULT_PATH.read_text()
 
 
@@ -95,10 +98,10 @@ def test_syntax_error_names_file_line_and_key(tmp_path):
     ("pins", "last_row", "12", "pins.last_row = 12 is not below row.tracks = 12"),
     ("rails", "met1_width", "1.02", "pins.first_row = 1 puts a pin at y = 0.510, under the VGND rail"),
     ("pins", "layer", '"li2"', "pins.layer = 'li2' has no layers.li2"),
-    ("devices", "poly_contact_y", "1.55", "devices.poly_contact_y = 1.55 is not above devices.ndiff_top"),
+    ("devices", "pdiff_bottom", "1.55", "devices.pdiff_bottom = 1.55 is not above devices.ndiff_top"),
     ("devices", "pdiff_top", "4.08", "row.height = 4.08 is not above devices.pdiff_top"),
     ("nwell", "bottom", "1.55", "nwell.bottom = 1.55 is not between devices.ndiff_top and devices.pdiff_bottom"),
-    ("implant", "nsdm_top", "2.201", "implant.nsdm_top = 2.201 overlaps implant.psdm_bottom"),
+    ("implant", "nsdm_top", "2.406", "implant.nsdm_top = 2.406 overlaps implant.psdm_bottom"),
 ])
 def test_just_past_consistency_limit_fails(tmp_path, section, key, value, complaint):
     message = failure(written(tmp_path, edited(section, key, value)))
@@ -108,7 +111,7 @@ def test_just_past_consistency_limit_fails(tmp_path, section, key, value, compla
 @pytest.mark.parametrize("section, key, value", [
     ("rails", "met1_width", "1.018"),
     ("nwell", "bottom", "1.551"),
-    ("implant", "nsdm_top", "2.2"),
+    ("implant", "nsdm_top", "2.405"),
     ("devices", "pdiff_top", "4.079"),
 ])
 def test_just_inside_consistency_limit_loads(tmp_path, section, key, value):
@@ -200,3 +203,40 @@ def test_kept_track_bands():
         print(f"kept track {track}: y = {y}, leaf met1 kept out of {low} to {high}")
         assert row_template.nm(y) == row_template.nm(pins["y_offset"] + track * pins["y_pitch"])
         assert row_template.nm(y - low) == row_template.nm(high - y) == row_template.nm(clearance) == 210
+
+
+# Device widths against the diffusion bands
+def too_wide(cdl_text, template, tmp_path):
+    """Devices of a CDL wider than their diffusion band, as (name, width, band height)."""
+    path = tmp_path / "cell.cdl"
+    path.write_text(cdl_text)
+    netlist = db.Netlist()
+    netlist.read(str(path), db.NetlistSpiceReader())
+    devices = template["devices"]
+    bands = {"n": devices["ndiff_top"] - devices["ndiff_bottom"], "p": devices["pdiff_top"] - devices["pdiff_bottom"]}
+    found = []
+    for circuit in netlist.each_circuit():
+        for device in circuit.each_device():
+            kind = "p" if "pfet" in device.device_class().name.lower() else "n"
+            width = round(device.parameter("W") / 1e6, 3)
+            if row_template.nm(width) > row_template.nm(bands[kind]):
+                found.append((device.name, width, round(bands[kind], 3)))
+    return found
+
+
+def test_pfet_limit_is_120():
+    devices = row_template.load()["devices"]
+    assert row_template.nm(devices["pdiff_top"] - devices["pdiff_bottom"]) == 1200
+
+
+@pytest.mark.parametrize("path", sorted(ROOT.glob("cells/*.cdl")) + sorted(ROOT.glob("tests/cases/*.cdl")), ids=lambda path: path.name)
+def test_every_cdl_fits_the_device_bands(tmp_path, path):
+    found = too_wide(path.read_text(), row_template.load(), tmp_path)
+    print(f"{path.name}: devices wider than their band: {found or 'none'}")
+    assert not found
+
+
+@pytest.mark.parametrize("width, fits", [(1.2, True), (1.205, False)])
+def test_pfet_just_past_the_band_is_found(tmp_path, width, fits):
+    text = f".SUBCKT case A VGND VNB VPB VPWR Y\nMp Y A VPWR VPB sky130_fd_pr__pfet_01v8 w={width} l=0.15\n.ENDS case\n"
+    assert (not too_wide(text, row_template.load(), tmp_path)) == fits

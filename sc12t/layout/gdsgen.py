@@ -21,6 +21,7 @@ POLY_LICON = RULES["licon.8"]
 POLY_LICON_END = RULES["licon.8a"]
 POLY_LICON_PSDM = RULES["licon.9"]
 LICON_GATE = RULES["licon.11"]
+POLY_LICON_DIFF = RULES["licon.14"]
 NPC_LICON = RULES["licon.15"]
 NPC_SPACE = RULES["npc.2"]
 TRANSISTOR_WIDTH = RULES["difftap.2"]
@@ -95,6 +96,7 @@ class Drawing:
         self.library = gdstk.Library(unit=1e-6, precision=1e-9)
         self.cell = self.library.new_cell(name)
         self.kept_tracks = row_template.kept_tracks(template, RULES)
+        self.poly_contacts = []
 
     def layer(self, name):
         number, datatype = self.template["layers"][name]
@@ -135,6 +137,12 @@ class Drawing:
 
     def poly_contact(self, x, y):
         """Licon on a poly pad, with li1 over it; returns the li1 pad."""
+        _, high = row_template.contact_band(self.template, RULES)
+        if nm(y) > nm(high):
+            psdm = self.template["implant"]["psdm_bottom"]
+            raise ValueError(f"{self.cell.name}: poly contact at ({snap(x)}, {snap(y)}) lies above y = {high}, closer"
+                             f" than licon.9 ({POLY_LICON_PSDM} um) to psdm at y = {psdm}")
+        self.poly_contacts.append((snap(x), snap(y)))
         self.licon(x, y)
         half = LICON / 2
         self.rect("poly", x - half - POLY_LICON, y - half - POLY_LICON_END, x + half + POLY_LICON, y + half + POLY_LICON_END)
@@ -291,6 +299,18 @@ class Drawing:
                 self.licon(x, y)
         return Strip(kind, sections, placed, centres, length)
 
+    def check_poly_contacts(self, layout, cell):
+        """Refuse a poly contact closer than licon.14 to diffusion or a tap drawn before or after it."""
+        layers = self.template["layers"]
+        diff = db.Region(cell.shapes(layout.layer(*layers["diff"]))) + db.Region(cell.shapes(layout.layer(*layers["tap"])))
+        half = nm(LICON) // 2
+        for x, y in self.poly_contacts:
+            square = db.Region(db.Box(nm(x) - half, nm(y) - half, nm(x) + half, nm(y) + half))
+            near = square.separation_check(diff, nm(POLY_LICON_DIFF))
+            if not near.is_empty() or not (square & diff).is_empty():
+                raise ValueError(f"{self.cell.name}: poly contact at ({x}, {y}) lies closer than licon.14"
+                                 f" ({POLY_LICON_DIFF} um) to diffusion or a tap")
+
     # Hand-over to klayout
     def to_klayout(self):
         layout = db.Layout()
@@ -303,4 +323,5 @@ class Drawing:
         for label in self.cell.labels:
             x, y = label.origin
             cell.shapes(layout.layer(label.layer, label.texttype)).insert(db.DText(label.text, db.DTrans(db.DVector(x, y))))
+        self.check_poly_contacts(layout, cell)
         return layout, cell

@@ -11,7 +11,7 @@ from lclayout import router as lclayout_router
 from lclayout import standalone
 from lclayout.data_types import Cell
 from lclayout.graphrouter.graphrouter import GraphRouter
-from lclayout.layout.layers import l_metal1, l_metal2, via_layers
+from lclayout.layout.layers import l_abutment_box, l_metal1, l_metal2, l_poly_contact, via_layers
 from lclayout.place import euler_placer
 
 logger = logging.getLogger(__name__)
@@ -247,14 +247,24 @@ def rail_boxes(tech, width):
     return [db.Box(0, y - half, width, y + half) for y in (0, tech.unit_cell_height)]
 
 
+def finished_outline(tech, width):
+    """The outline of the finished cell in lclayout's frame, half a site wider on each side."""
+    return db.Box(-tech.drawing_shift_x, 0, width + tech.drawing_shift_x, tech.unit_cell_height)
+
+
 def draw_cell_template(self):
     # lclayout draws every power rail power_rail_width wide, so its met1 rail is as narrow as the
     # li1 one and the router leaves met1 and mcon pads too near the 0.48 um rail of the template
     ORIGINAL["cell_template"](self)
-    if l_metal2 not in self.tech.power_layer:
-        return
-    for box, net in zip(rail_boxes(self.tech, self._cell_width), (self.GND_NET, self.SUPPLY_VOLTAGE_NET)):
-        self.shapes[l_metal2].insert(box).set_property("net", net)
+    if l_metal2 in self.tech.power_layer:
+        for box, net in zip(rail_boxes(self.tech, self._cell_width), (self.GND_NET, self.SUPPLY_VOLTAGE_NET)):
+            self.shapes[l_metal2].insert(box).set_property("net", net)
+
+    # lclayout keeps half a spacing inside its own outline, which lies half a site inside the
+    # finished cell's on both sides, so it never routes on the outer pin columns that the build
+    # adds. Its outline is widened to the finished one.
+    self.shapes[l_abutment_box].clear()
+    self.shapes[l_abutment_box].insert(finished_outline(self.tech, self._cell_width))
 
 
 # Diffusion breaks two columns wide
@@ -391,12 +401,54 @@ def clear_kept_tracks(graph, tech):
     return blocked
 
 
+# Poly contacts in the contact band
+def clear_psdm(graph, tech):
+    """Cut every poly contact whose centre lies above the contact band."""
+    # lclayout draws psdm only around its own p diffusion, and its technology knows no spacing from a
+    # poly contact to psdm, so it offers poly contacts on every pin row up to the p band, inside the
+    # template's psdm. licon.14 to diffusion it keeps itself, through the spacing of the technology.
+    cut = [(first, second) for first, second, data in graph.edges(data=True)
+           if data.get("layer") == l_poly_contact and first[1][1] > tech.poly_contact_top]
+    graph.remove_edges_from(cut)
+    graph.remove_nodes_from([node for edge in cut for node in edge if node in graph and graph.degree(node) == 0])
+    return cut
+
+
+# Pads at the side edges
+def clear_side_edges(graph, shapes, tech):
+    """Cut every wire and via whose poly, li1 or met1 comes closer to a side edge than the template keeps."""
+    # lclayout keeps vias half a spacing from other layers at the outline but sizes them by their
+    # cut, so on the outer pin columns a poly pad would end 0.065 um from the edge, against 0.105 um
+    # for poly.2, and it never checks a wire against its own layer at the outline.
+    outline = db.Region(shapes[l_abutment_box]).bbox()
+    cut = []
+    for first, second, data in graph.edges(data=True):
+        via = data.get("layer") if first[0] != second[0] else None
+        if first[0] != second[0] and via not in tech.via_size:
+            continue
+        for (layer, (x, _)) in (first, second):
+            margin = tech.side_edge_margin.get(layer)
+            if margin is None:
+                continue
+            half = pad_size(tech, layer, via)[0] if via else (tech.wire_width.get(layer, 0) + 1) // 2
+            if min(x - half - outline.left, outline.right - x - half) < margin:
+                cut.append((first, second))
+                break
+    graph.remove_edges_from(cut)
+    graph.remove_nodes_from([node for edge in cut for node in edge if node in graph and graph.degree(node) == 0])
+    return cut
+
+
 def remove_illegal_routing_edges(graph, shapes, tech):
     # lclayout routes met1 wherever it finds room and knows no routing blockage, so a change made
     # for one cell could move another cell's met1 onto a track that the tiles wire on
     ORIGINAL["illegal_edges"](graph, shapes, tech)
     blocked = clear_kept_tracks(graph, tech)
     logger.info(f"kept met1 tracks: {len(blocked)} met1 wires and vias cut")
+    cut = clear_psdm(graph, tech)
+    logger.info(f"contact band: {len(cut)} poly contacts above y = {tech.poly_contact_top} cut")
+    cut = clear_side_edges(graph, shapes, tech)
+    logger.info(f"side edges: {len(cut)} wires and vias too near an edge cut")
 
 
 def patches():

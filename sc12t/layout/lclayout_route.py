@@ -304,21 +304,21 @@ def route(name, template=None, schematic=None, placement=None, work_dir=None, re
         raise LclayoutError(f"lclayout's GDS holds no cell {name}")
     layers = template["layers"]
 
-    # Size the cell from its boundary
+    # Size the cell from its boundary, which the workarounds draw half a site outside lclayout's own
     boundary = layout.find_layer(*layers["boundary"])
     if boundary is None or cell.shapes(boundary).is_empty():
         raise LclayoutError(f"lclayout drew no boundary for {name}")
     outline = db.Region(cell.shapes(boundary)).bbox()
     site_width = row_template.nm(template["site"]["width"])
-    if outline.left != 0 or outline.bottom != 0 or outline.height() != row_template.nm(template["row"]["height"]):
-        raise LclayoutError(f"lclayout's outline {outline.to_dtype(0.001)} is not one row from the origin")
+    shift = row_template.nm(template["pins"]["x_offset"])
+    if outline.left != -shift or outline.bottom != 0 or outline.height() != row_template.nm(template["row"]["height"]):
+        raise LclayoutError(f"lclayout's outline {outline.to_dtype(0.001)} is not one row from x = {-shift / 1000} um")
     if outline.width() % site_width:
         raise LclayoutError(f"lclayout's cell width {outline.width() / 1000} um is no whole number of sites")
 
-    # Move the drawing half a site right into a cell one site wider
-    shift = row_template.nm(template["pins"]["x_offset"])
+    # Move the drawing half a site right, onto the finished cell's origin
     cell.transform(db.Trans(shift, 0))
-    sites = outline.width() // site_width + 1
+    sites = outline.width() // site_width
     drop_rail_contacts(layout, cell, sites * site_width, template)
     rules = row_template.load_rules()
     fill_notches(layout, cell, template, rules)

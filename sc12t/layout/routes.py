@@ -1,11 +1,17 @@
 # Layout route report
 
 import argparse
+import os
+import re
 import sys
 import tomllib
 from pathlib import Path
 
+from sc12t import template as row_template
 from sc12t.layout import record
+
+LIBRARY = Path("cells") / "library.toml"
+KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
 HEADER = """\
 Layout routes
@@ -40,13 +46,17 @@ entering it, and a failed route is never repeated in CI.
 
 This page is written from the record by ``make cells``.
 
+The kit column gives the width of the nearest sky130_fd_sc_hd cell in sites of 0.46 um, from the
+kit's LEF, on its 2.72 um row.
+
 .. list-table::
    :header-rows: 1
-   :widths: 12 10 16 10 52
+   :widths: 12 10 16 8 10 44
 
    * - cell
      - route
      - sites by route
+     - kit
      - routing iterations
      - reason
 """
@@ -146,6 +156,24 @@ found in lclayout's own code, and each workaround has a unit test in
      - After lclayout removes its illegal edges, every met1 wire and mcon whose met1 would come
        within 0.21 um of a kept track is cut from the routing graph, and met1 left with no mcon
        is dropped.
+   * - lclayout draws psdm only around its own p diffusion, and its technology has no spacing from
+       a poly contact to psdm, so it offers poly contacts on every pin row up to the p band, inside
+       the template's psdm (licon.9). The xor2_1 test case put contacts on row 6 of the first
+       template, and a latch put one in a diffusion break inside the p band.
+     - ``router.py``, ``DefaultRouter._06_route``, and ``routing_graph.py``,
+       ``remove_illegal_routing_edges``
+     - After lclayout removes its illegal edges, every poly contact whose centre lies above the
+       contact band (2.21 um, licon.9 below psdm) is cut from the routing graph. lclayout keeps
+       licon.14 to its own diffusion through the spacing table of the technology file.
+   * - lclayout's outline is half a site inside the finished cell on each side, and its routing
+       grid stops one pitch short of that outline, so it never routes on the right outer pin
+       column and places no mcon on either outer column. A net that joins n and p diffusion at
+       the cell's edge then has no free column to cross the contact band.
+     - ``standalone.py``, ``_05_draw_cell_template``, and ``router.py``,
+       ``DefaultRouter._06_route``
+     - lclayout's outline is widened to the finished cell's. Every wire and via whose poly, li1 or
+       met1 would come closer to a side edge than half its layer's spacing (``edges`` of the
+       template) is cut from the routing graph, which keeps poly contacts off the outer columns.
    * - Notch filling fails on poly, li1 and met1, because ``standalone.py`` adds a
        ``PolygonWithProperties`` to a ``Region``, which KLayout 0.30 refuses.
      - ``standalone.py``, ``_09_post_process``
@@ -162,8 +190,27 @@ because the finishing code draws the rail contacts on the site grid and labels o
 lclayout takes a device's channel type from the first letter of its model name, so the build hands
 it a copy of the CDL with the kit's device names replaced by NMOS and PMOS. lclayout reads a
 placement file where one exists and writes its own placement there where none does, so the build
-hands it a copy of the stored placement on a run folder and ``cells/placement`` is only written by
-``make routes``.
+hands it a copy of the stored placement on a run folder. In ``cells/placement`` a placement is
+either drawn for the cell and committed with it, or written by ``make routes`` when lclayout's own
+placement routes narrower, or as narrow in fewer iterations.
+
+Placements drawn for a cell
+---------------------------
+
+A gate column whose n and p gates are different nets (a split column) needs two poly contacts in
+one column, which the contact band can't hold, and its neighbours can't be contacted in their own
+columns (see Row template, Poly contact band). A clocked inverter makes such a column, because its
+n device takes one clock phase and its p device the other. lclayout's own placement of dlxtp_1 puts
+the two clocked stacks side by side, with two split columns next to each other, at 14 sites, and
+lclayout does not route it in 1000 iterations.
+
+The placement drawn for dlxtp_1 (``cells/placement/dlxtp_1.json``) has no split column. The
+clock devices on gate_n share a column, the keeper's n device under the input stack's p device,
+and the two clock devices on gate_p take columns of their own, with the diffusion of the other row
+bridged across the empty slot. The keeper's
+inverter, the keeper and the input stack share one diffusion run with the second clock inverter,
+and the first clock inverter and the output stage, both at inv_1's widths, sit past a diffusion
+break. It routes at 13 sites, one more than the kit's cell.
 
 A gdstk generator draws diffusion shared by several gates with ``Drawing.strip``, which puts the
 gates on pin columns and refuses neighbouring gates of different widths fewer than two columns
@@ -175,7 +222,41 @@ the other nets, so that every pin covers two crossings as the row template asks.
 """
 
 
-def rows(record):
+class KitError(RuntimeError):
+    pass
+
+
+def kit_sites(names, library, kit_lef, site_width):
+    """The width in sites of each cell's nearest kit cell, as cells/library.toml names it."""
+    try:
+        cells = tomllib.loads(Path(library).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise KitError(f"{library}: cannot be read ({error})") from None
+    try:
+        text = Path(kit_lef).read_text()
+    except OSError as error:
+        raise KitError(f"{kit_lef}: cannot be read ({error.strerror})") from None
+    sites = {}
+    for name in names:
+        kit = cells.get(name, {}).get("kit")
+        if not kit:
+            raise KitError(f"{library}: {name} names no kit cell")
+        block = re.search(rf"^MACRO {re.escape(kit)}\s*$(.*?)^END {re.escape(kit)}\s*$", text, re.M | re.S)
+        found = block and re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", block[1], re.M)
+        if not found:
+            raise KitError(f"{kit_lef}: no MACRO {kit} with a SIZE")
+        try:
+            width = float(found[1])
+        except ValueError:
+            raise KitError(f"{kit_lef}: {kit} has SIZE {found[1]!r}") from None
+        count = width / site_width
+        if abs(count - round(count)) > 1e-6:
+            raise KitError(f"{kit_lef}: {kit} is {width} um wide, no whole number of {site_width} um sites")
+        sites[name] = round(count)
+    return sites
+
+
+def rows(record, kit):
     for name in sorted(record):
         entry = record[name]
         widths = ", ".join(f"{route} {sites}" for route, sites in entry.get("sites_by_route", {}).items())
@@ -188,6 +269,7 @@ def rows(record):
             f"   * - {name}\n"
             f"     - {entry['route']}\n"
             f"     - {widths or 'none'}\n"
+            f"     - {kit[name]}\n"
             f"     - {entry.get('iterations', 'none')}\n"
             f"     - {reason}\n"
         )
@@ -207,6 +289,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the layout route page from the route record")
     parser.add_argument("record")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--library", default=str(LIBRARY), help="the cells' library file, which names each kit cell")
+    parser.add_argument("--kit-lef", help=f"the kit's cell LEF (default $PDK_ROOT/{KIT_LEF})")
     arguments = parser.parse_args(argv)
     path = Path(arguments.record)
     try:
@@ -219,7 +303,16 @@ def main(argv=None):
         raise SystemExit(f"error: {path}: not a route record ({error})") from None
     except record.RecordError as error:
         raise SystemExit(f"error: {error}") from None
-    page = HEADER.format(margin=record.MARGIN) + "".join(rows(data)) + ATTEMPTS + "".join(attempt_rows(data)) + NOTES
+    kit_lef = arguments.kit_lef
+    if kit_lef is None:
+        if not os.environ.get("PDK_ROOT"):
+            raise SystemExit("error: PDK_ROOT is not set, so the kit's LEF can't be found; give --kit-lef")
+        kit_lef = os.path.join(os.environ["PDK_ROOT"], KIT_LEF)
+    try:
+        kit = kit_sites(data, arguments.library, kit_lef, row_template.load()["site"]["width"])
+    except KitError as error:
+        raise SystemExit(f"error: {error}") from None
+    page = HEADER.format(margin=record.MARGIN) + "".join(rows(data, kit)) + ATTEMPTS + "".join(attempt_rows(data)) + NOTES
     Path(arguments.out).write_text(page)
     print(f"layout routes of {len(data)} cells written to {arguments.out}", file=sys.stderr)
 
