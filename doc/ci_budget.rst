@@ -9,9 +9,9 @@ step and all its child processes, and a last line for the whole run.
 Measured cost
 -------------
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit ca9c1ea, on this
-8-core machine, with an empty home folder and ``CI=true``. The run took 146 s of wall time and
-189 s of CPU time (3.2 core-minutes) from start to end.
+The figures below come from one run of ``.ci/run`` on a clean clone of commit 5ccd625, on this
+8-core machine, with an empty home folder and ``CI=true``. The run took 478 s of wall time and
+540 s of CPU time (9.0 core-minutes) from start to end.
 
 .. list-table::
    :header-rows: 1
@@ -23,80 +23,83 @@ The figures below come from one run of ``.ci/run`` on a clean clone of commit ca
      - core-minutes
      - budget (core-minutes)
    * - system packages (``apt-get``)
-     - 4
+     - 5
      - not measured
      - not measured
      - part of set-up
    * - Python set-up (venv and pinned packages)
-     - 38.4
-     - 37.5
-     - 0.62
+     - 53.1
+     - 52.3
+     - 0.87
      - 5, with the unit tests
-   * - unit tests (415 tests and one listed miss)
-     - 74.1
-     - 81.6
-     - 1.36
+   * - unit tests (477 tests)
+     - 139.0
+     - 145.6
+     - 2.43
      - 5, with the set-up
-   * - cell layouts (4 cells, inv_1 by lclayout)
-     - 3.8
-     - 7.5
-     - 0.13
+   * - cell layouts (5 cells, inv_1 and dlxtp_1 by lclayout)
+     - 239.9
+     - 245.6
+     - 4.09
      - 10
    * - LEF views and the route page
-     - 2.1
      - 2.8
-     - 0.05
+     - 3.6
+     - 0.06
      - 10, with the layouts
-   * - extraction (``signoff extract``, 4 cells)
-     - 6.1
-     - 9.0
-     - 0.15
+   * - extraction (``signoff extract``, 5 cells)
+     - 11.0
+     - 14.6
+     - 0.24
      - 60, with the characterisation
    * - characterisation (inv_1 at 3 corners)
-     - 9.0
-     - 23.7
-     - 0.39
+     - 12.9
+     - 36.1
+     - 0.60
      - 60
    * - ``signoff run signoff/cells.toml`` (no faults yet)
-     - 8.2
-     - 23.1
-     - 0.39
+     - 13.8
+     - 37.3
+     - 0.62
      - 60
 
 The apt step installed nothing on this machine, because its packages were already there, so its
-4 s are not a measure of a fresh machine. ``.ci/run`` prints its wall time from the shell's own
-clock.
+5 s are not a measure of a fresh machine. ``.ci/run`` prints its wall time from the shell's own
+clock. The unit tests now run after the layouts, because some of them read the finished cells.
 
 Where the time goes
 -------------------
 
-The layouts take 7.5 CPU seconds, of which 3.8 go to inv_1. CI routes inv_1 with lclayout from its
-stored placement, with a limit of its recorded count (one iteration) plus 10. The other three cells
-take about 1 s each, mostly in starting Python. ``make routes``, which is never run in CI, prints
-the CPU of every recorded lclayout route against the 10 core-minute layout budget. The record at this
-commit gives 0.04 core-minutes for the one lclayout cell.
+dlxtp_1 takes 236 of the layouts' 246 CPU seconds. CI routes it with lclayout from its stored
+placement, with a limit of its recorded count (153 iterations) plus 10, at about 1.5 s an
+iteration. inv_1 takes 4.9 s with a limit of one iteration plus 10, and the three cells without
+transistors about 1.5 s each, mostly in starting Python. ``make routes``, which is never run in CI,
+prints the CPU of every recorded lclayout route against the 10 core-minute layout budget. The record
+at this commit gives 4.37 core-minutes for the two lclayout cells, close to what CI spent.
 
-A larger cell costs lclayout more. The unit tests route the xor2_1 test case twice, once with the
-kept met1 tracks and once without, and the nand2_step test case once. In the run above these took
-30.0 s, 13.4 s and 2.1 s of the unit tests' 74 s. Keeping the met1 tracks raised the xor2_1 test
-case from 25 to 77 routing iterations. The router stops on a count of iterations (1000), not on
-time, so a cell that lclayout can't route costs the whole count. The trials of lclayout on this
-template spent 8 to 21 minutes of one core on a latch or flip-flop that did not route, which is why
-CI never repeats a failed attempt. Two unit tests run ngspice once each (6.4 s and 6.1 s in the run
-above), almost all of it in loading the models. The unit tests print their six slowest steps in
-every CI run.
+``make routes`` itself costs far more than CI's repeat of the record, because it also routes
+lclayout's own placement, and a route that does not converge costs the whole limit of 1000
+iterations. For dlxtp_1 that attempt ran for 1871 s of CPU and did not route, beside 260 s for the
+stored placement.
 
-The sign-off of four cells spends most of its time in the two DRC engines and in the abutment
-array. The abutment check grows with the number of junctions (36 for four cells, at most 500 for
-the full library), so it is expected to grow several times. That estimate scales the measured
-time and was not run.
+The unit tests route the xor2_1 test case twice, once with the kept met1 tracks and once without,
+and the nand2_step test case once. In the run above these took 62.4 s, 27.0 s and 4.5 s of the unit
+tests' 139 s. On the moved template and with the contact band, the xor2_1 test case needs 82 routing
+iterations with the kept tracks and 22 without. Two unit tests run ngspice once each (8.3 s and
+8.3 s in the run above), almost all of it in loading the models. The unit tests print their six
+slowest steps in every CI run.
+
+The sign-off of five cells spends most of its time in the two DRC engines and in the abutment
+array. The abutment check grows with the number of junctions, up to 500 for the full library, so
+it is expected to grow several times. That estimate scales the measured time and was not run.
 
 Characterisation
 ----------------
 
-The characteriser runs one ngspice deck for each cell with logic at each corner. In the run above,
-the three inv_1 decks (27 instances of a two-transistor cell each) took 6.9 to 7.9 s of CPU each,
-21.9 s in all, in 8.0 s of wall time. Run alone, one such deck takes 5.8 to 6.4 s.
+The characteriser runs one ngspice deck for each cell with logic at each corner. In the run of
+commit ca9c1ea, the three inv_1 decks (27 instances of a two-transistor cell each) took 6.9 to
+7.9 s of CPU each, 21.9 s in all, in 8.0 s of wall time. Run alone, one such deck takes 5.8 to 6.4 s.
+dlxtp_1 is not characterised yet, so it has no deck.
 
 A deck's cost is the model loading plus the transient, and the transient grows with the number of
 instances times the transistors in each. The xor2_1 test case of the layout route (10 transistors,

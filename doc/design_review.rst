@@ -415,10 +415,10 @@ the two-crossing pin rule.
      - ``test_routing_graph_keeps_poly_contacts_out_of_psdm`` (lclayout's graph offers contacts up
        to the rail, the cut leaves none above 2.21) and ``test_xor2_poly_licons_keep_clear_of_psdm``
        (the xor2_1 test case routed in the band) in ``tests/test_lclayout_fixes.py``.
-       ``test_contact_just_past_psdm_is_refused``, ``test_contact_just_past_n_diffusion_is_refused``,
-       ``test_contact_beside_diffusion_drawn_after_it`` and
-       ``test_finished_cell_keeps_poly_contacts_in_the_band`` (every cell that ``make cells``
-       builds) in ``tests/test_contact_band.py``.
+       ``test_contact_just_past_psdm_is_refused``, ``test_contact_just_past_n_diffusion_is_refused``
+       and ``test_contact_beside_diffusion_drawn_after_it`` in ``tests/test_contact_band.py``.
+       ``test_poly_contacts_keep_to_the_band`` (every cell that ``make cells`` builds) and
+       ``test_contact_just_past_each_limit_is_found`` in ``tests/test_finished_cells.py``.
    * - C12
      - No n-to-p net can cross the band between contacted columns. Two band pads on li1 0.46 apart
        leave 0.29 where a strap and its spacings need 0.51, and the kept met1 rows 5 and 6 keep
