@@ -376,9 +376,10 @@ xor2_1 then routed at 9 sites in 188 iterations and passed drc, lvs and abutment
 routed at 15 sites in 65 iterations. The cost is a pfet limit of 1.20 (1.38 before). A review
 measured it at 12.8% to 13.6% of an inverter's rise delay, flat from -40 to 125 C.
 
-The runs of this repository agree with the trial. In the unit tests the xor2_1 test case routes
-in the band from its stored placement, at 9 sites in 82 iterations, and ``make routes`` routes
-dlxtp_1 at 13 sites from a placement drawn for it (see Layout routes).
+The runs of this repository bear the move out. In the unit tests the xor2_1 test case routes in
+the band from its stored placement, at 9 sites in 82 iterations, and ``make routes`` routes dlxtp_1
+at 13 sites from a placement drawn for it (see Layout routes). lclayout's own placement of
+dlxtp_1, at 14 sites, did not route in 1000 iterations.
 
 Side edges
 ----------
