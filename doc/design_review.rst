@@ -440,7 +440,7 @@ the two-crossing pin rule.
        encloses the p band by exactly psd.5a, so no cut-back is left to gain.
      - The band's arithmetic in doc/template.rst (Poly contact band), and
        ``test_band_holds_pin_rows_5_and_6`` and ``test_row_6_needs_psdm_at_2405`` in
-       ``tests/test_contact_band.py``, which fail if psdm moves 5 nm lower.
+       ``tests/test_contact_band.py``, which fail if psdm moves 1 nm lower.
    * - C15
      - Rows 5 and 6 do not let neighbouring columns stagger. Contacts at 1.87 and 2.21 on gates
        0.46 apart have pads 0.19 apart at the corner, against poly.2 (0.21). Neighbouring contacts
