@@ -7,8 +7,9 @@ TIME := /usr/bin/time -f "time: %C: %e s wall, %U s user, %S s system"
 
 CELLS := inv_1 tap_1 fill_1 fill_2 dlxtp_1
 
-# Cells that the characteriser takes; dlxtp_1 waits for the sequential characterisation
-CHARZ_CELLS := inv_1 tap_1 fill_1 fill_2
+# Cells that wait for the sequential characterisation, and those that the characteriser takes
+UNCHARACTERISED := dlxtp_1
+CHARZ_CELLS := $(filter-out $(UNCHARACTERISED),$(CELLS))
 
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/sc12t_site.lef
