@@ -5,10 +5,10 @@ VENV := .venv
 PY := $(VENV)/bin/python
 TIME := /usr/bin/time -f "time: %C: %e s wall, %U s user, %S s system"
 
-CELLS := inv_1 tap_1 fill_1 fill_2 dlxtp_1
+CELLS := inv_1 tap_1 fill_1 fill_2 dlxtp_1 dfxtp_1
 
 # Cells that wait for the sequential characterisation, and those that the characteriser takes
-UNCHARACTERISED := dlxtp_1
+UNCHARACTERISED := dlxtp_1 dfxtp_1
 CHARZ_CELLS := $(filter-out $(UNCHARACTERISED),$(CELLS))
 
 GDS := $(CELLS:%=build/gds/%.gds)

@@ -6,9 +6,10 @@ case, its severity, the fix that the project adopted (or the reason for none) an
 that covers it. A row names its covering test only once that test runs in CI and catches the case.
 Until then it says "not built yet" and names the stage of the work that will build the test. The
 library so far holds the row template and the cells inv_1, tap_1, fill_1 and fill_2, with their
-Liberty and Verilog views, and the layout of dlxtp_1. Rows C5 to C10, C13 and P1, on the layout
-routes and the row template, have their fixes and tests. C12, C15 and C16 are covered on the lclayout
-route and wait for the stick generator on the gdstk route. R13 has its measurements but an open
+Liberty and Verilog views, and the layouts of dlxtp_1 and dfxtp_1. Rows C5 to C10, C13 and P1, on
+the layout routes and the row template, have their fixes and tests. C11, C12, C15 and C16 are
+covered on the lclayout route, and C14 by the template page, and all five wait for the stick
+generator, which no cell has needed yet. R13 has its measurements but an open
 projection, and every other row is still open.
 
 Severity is high where the failure would pass unreported or would stop the stage from working,
@@ -29,8 +30,7 @@ cases by reading the plan and lclayout's code, and rows C6 to C9 from the review
 route change, made the same way. Rows C10 to C16 come from the review of the poly contact change:
 C10 from a measurement that started it, C11 to C14 from a reviewer who worked cases through small
 test layouts in Magic, and C15 and C16 from a second review of the template move, made with small
-test layouts through the kit's KLayout deck and Magic. C11 and C14 belong to the flip-flop work and
-are not in this table yet. Row P1 comes from a routed block reported with the task that set
+test layouts through the kit's KLayout deck and Magic. Row P1 comes from a routed block reported with the task that set
 the two-crossing pin rule.
 
 .. list-table::
@@ -419,6 +419,22 @@ the two-crossing pin rule.
        and ``test_contact_beside_diffusion_drawn_after_it`` in ``tests/test_contact_band.py``.
        ``test_poly_contacts_keep_to_the_band`` (every cell that ``make cells`` builds) and
        ``test_contact_just_past_each_limit_is_found`` in ``tests/test_finished_cells.py``.
+   * - C11
+     - A split column narrows three n devices, not one. A clocked inverter's column needs turned
+       pads 0.48 apart, and a neighbouring pad 0.16 away in x then needs 0.436 in y, which no band
+       height gives. Both neighbours' contacts drop to about 1.09, which ends their n diffusion near
+       0.81, and a contact lowered beside full-width neighbours fails licon.14 and poly.4.
+     - high
+     - The limit is stated per group of three columns in doc/template.rst (Poly contact band,
+       neighbour of a split column). On the lclayout route the placements drawn for dlxtp_1 and
+       dfxtp_1 have no split column: the two clock phases of each clocked pair take a column of
+       their own beside a column that both rows share, and every n device beside them is 0.42.
+       lclayout's own placements of both cells put two split columns side by side and did not route
+       in 1000 iterations. The stick generator, which must refuse a split column beside a wide
+       device, is built for the first cell that lclayout can't route, and no cell has needed it.
+     - drc and lvs of dlxtp_1 and dfxtp_1 in ``signoff run signoff/cells.toml``, and their
+       attempts in doc/layout_routes.rst. The generator refusal test is not built, because the
+       generator is not.
    * - C12
      - No n-to-p net can cross the band between contacted columns. Two band pads on li1 0.46 apart
        leave 0.29 where a strap and its spacings need 0.51, and the kept met1 rows 5 and 6 keep
@@ -429,9 +445,10 @@ the two-crossing pin rule.
        every such net and refuse a description that has none. Moving the kept tracks over a
        diffusion band was set aside, because rows 5 and 6 needed the fewest routing iterations in
        every trial.
-     - dlxtp_1's lclayout route with rows 5 and 6 kept, whose five n-to-p nets cross the band on
-       li1, and its lvs and drc in ``signoff run signoff/cells.toml``. The generator refusal test of an
-       uncrossable net is not built yet (flip-flop issue, stick generator).
+     - The lclayout routes of dlxtp_1 and dfxtp_1 with rows 5 and 6 kept, whose five and eight
+       n-to-p nets cross the band on li1, and their lvs and drc in ``signoff run
+       signoff/cells.toml``. The generator refusal test of an uncrossable net is not built, because
+       no cell has needed the generator.
    * - C13
      - Cutting psdm back around a contact gains 0.025, not a taller band. On the first template
        psd.5a kept psdm at 2.225 or lower beside p diffusion from 2.35.
@@ -441,6 +458,16 @@ the two-crossing pin rule.
      - The band's arithmetic in doc/template.rst (Poly contact band), and
        ``test_band_holds_pin_rows_5_and_6`` and ``test_row_6_needs_psdm_at_2405`` in
        ``tests/test_contact_band.py``, which fail if psdm moves 1 nm lower.
+   * - C14
+     - The split figure needs turned pads. Pads 0.33 tall at 2.005 and 1.525 in one column are 0.15
+       apart and fail poly.2, and vertical li1 pads 0.48 apart leave 0.15 against li.3.
+     - medium
+     - doc/template.rst gives the pad orientation for each case: turned poly pads and horizontal
+       li1 pads on a split column. No built cell has a split column (C11), so no drawn pad is
+       turned yet.
+     - The pad table and the split column row of doc/template.rst (Poly contact band). The
+       generator tests of a split column and a staggered pair are not built, because the generator
+       is not.
    * - C15
      - Rows 5 and 6 do not let neighbouring columns stagger. Contacts at 1.87 and 2.21 on gates
        0.46 apart have pads 0.19 apart at the corner, against poly.2 (0.21). Neighbouring contacts
@@ -450,9 +477,9 @@ the two-crossing pin rule.
        the pad conflicts of the workarounds, which record a clash between poly pads closer than
        poly.2. The stick generator must refuse it.
      - ``test_via_clash`` cases for neighbouring columns one and two rows apart in
-       ``tests/test_lclayout_fixes.py``, and drc of inv_1 and dlxtp_1 in
-       ``signoff run signoff/cells.toml``. The generator refusal test is not built yet (flip-flop
-       issue, stick generator).
+       ``tests/test_lclayout_fixes.py``, and drc of inv_1, dlxtp_1 and dfxtp_1 in
+       ``signoff run signoff/cells.toml``. The generator refusal test is not built, because no cell
+       has needed the generator.
    * - C16
      - A split column can't use rows 5 and 6 for its two contacts. Turned pads at 1.87 and 2.21
        in one column are 0.07 apart, and a split column needs 0.48 between centres, which the band
@@ -462,5 +489,5 @@ the two-crossing pin rule.
        jogs on poly to a contact in another column. lclayout keeps this through the same pad
        conflicts. The stick generator must refuse two band contacts in one column.
      - ``test_via_clash`` cases for one column on rows 5 and 6 and on rows 4 and 6 in
-       ``tests/test_lclayout_fixes.py``. The generator refusal test is not built yet (flip-flop
-       issue, stick generator).
+       ``tests/test_lclayout_fixes.py``. No built cell has a split column (C11). The generator
+       refusal test is not built, because no cell has needed the generator.

@@ -11,14 +11,22 @@ The route record
 ----------------
 
 The choice of route is kept in the route record, ``cells/routes.toml``. Only ``make routes`` writes
-it, and it is never run in CI. For each cell with transistors it routes lclayout's own placement and
-the stored one (``cells/placement/NAME.json``) on separate run folders, each with a limit of 1000
-iterations, and keeps the routed placement with the fewest sites, then the fewest iterations. A
-stored placement whose devices or nets no longer match the CDL is deleted first. Where neither
-placement routes, the cell takes the gdstk route, and the record keeps lclayout's message and the
-part of lclayout that first complained. ``make routes`` prints each new count beside the old one and
-the CPU of all lclayout routes against the layout budget before it writes the record. To try some
-cells again, give them as ``make routes ROUTE_CELLS="inv_1 xor2_1"``.
+it, and it is never run in CI. For each cell with transistors it routes the stored placement
+(``cells/placement/NAME.json``) and the placement of each of lclayout's placers on separate run
+folders, each with a limit of 1000 iterations, and keeps the routed placement with the fewest
+sites, then the fewest iterations. A stored placement whose devices or nets no longer match the CDL
+is deleted first. Where no placement routes, the cell takes the gdstk route, and the record keeps
+lclayout's message and the part of lclayout that first complained. ``make routes`` prints each new
+count beside the old one and the CPU of all lclayout routes against the layout budget before it
+writes the record. To try some cells again, give them as ``make routes ROUTE_CELLS="inv_1 xor2_1"``.
+
+Each placer is bounded by a count of what it scores, never by time. The flat placer scores every
+pair of an optimal n-row and an optimal p-row placement, and it is skipped where the pairs number
+more than 10,000,000. The hierarchical placer scores every pair of orders of its n and p
+sub-cells. It runs only for a cell with no stored placement, and is skipped where those pairs
+number more than 2,000,000. Both bounds keep a placer within about three CPU-minutes at
+the rates measured for it (``sc12t/layout/placers.py``). A skipped placer stays in the record with
+its count and bound.
 
 Each entry keeps a digest of everything its attempt read: the CDL, the gdstk generator, the
 technology file, the template, the kit rules, the workarounds, the drawing helpers, the finishing
@@ -43,6 +51,12 @@ kit's LEF, on its 2.72 um row.
      - kit
      - routing iterations
      - reason
+   * - dfxtp_1
+     - lclayout
+     - lclayout 21
+     - 16
+     - 41
+     - lclayout placed and routed the cell in 41 routing iterations, from the stored placement
    * - dlxtp_1
      - lclayout
      - lclayout 13
@@ -77,32 +91,74 @@ kit's LEF, on its 2.72 um row.
 Attempts
 --------
 
-The attempts of the last ``make routes`` of each cell with transistors, with their CPU time.
+The attempts of the last ``make routes`` of each cell with transistors, with the width of each
+placement in sites beside the kit cell's, and their CPU time. A failed attempt gives the width of
+the placement that lclayout stored before it routed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 14 52 12
+   :widths: 12 14 10 8 44 12
 
    * - cell
      - placement
+     - sites
+     - kit
      - result
      - CPU (s)
+   * - dfxtp_1
+     - stored
+     - 21
+     - 16
+     - routed in 41 iterations
+     - 124.1
+   * - dfxtp_1
+     - flat
+     - 16
+     - 16
+     - not routed after 1000 iterations: lclayout exited with 1 on dfxtp_1: failed to create layout: Failed to create layout (Failed to route: reached maximum iterations (1000))
+     - 2572.6
+   * - dfxtp_1
+     - hierarchical
+     - none
+     - 16
+     - skipped: the hierarchical placer runs only for a cell with no stored placement
+     - 0.0
    * - dlxtp_1
      - stored
-     - routed in 153 iterations, 13 sites
-     - 259.5
+     - 13
+     - 12
+     - routed in 153 iterations
+     - 202.9
    * - dlxtp_1
-     - lclayout
-     - lclayout exited with 1 on dlxtp_1: failed to create layout: Failed to create layout (Failed to route: reached maximum iterations (1000))
-     - 1871.1
+     - flat
+     - 14
+     - 12
+     - not routed after 1000 iterations: lclayout exited with 1 on dlxtp_1: failed to create layout: Failed to create layout (Failed to route: reached maximum iterations (1000))
+     - 1405.6
+   * - dlxtp_1
+     - hierarchical
+     - none
+     - 12
+     - skipped: the hierarchical placer runs only for a cell with no stored placement
+     - 0.0
    * - inv_1
      - stored
-     - routed in 1 iterations, 3 sites
-     - 2.9
-   * - inv_1
-     - lclayout
-     - routed in 1 iterations, 3 sites
+     - 3
+     - 3
+     - routed in 1 iterations
      - 3.0
+   * - inv_1
+     - flat
+     - 3
+     - 3
+     - routed in 1 iterations
+     - 2.7
+   * - inv_1
+     - hierarchical
+     - none
+     - 3
+     - skipped: the hierarchical placer runs only for a cell with no stored placement
+     - 0.0
 
 lclayout on the sc12t template
 ------------------------------
@@ -150,11 +206,11 @@ found in lclayout's own code, and each workaround has a unit test in
      - ``router.py``, ``_draw_routing_tree``
      - licon.5c is the diffusion enclosure on all sides. The li1 over a contact is extended by
        li.5 above and below it, and at a side only where a li1 wire leaves there.
-   * - The Euler placer leaves one empty column at a diffusion break, and two 0.75 um diffusion
+   * - Both placers leave one empty column at a diffusion break, and two 0.75 um diffusion
        boxes one column apart are 0.17 um apart against difftap.3 (0.27 um).
-     - ``place/euler_placer.py``
-     - Each break is widened to two columns, on the side where the new column parts no shared
-       diffusion of the other row.
+     - ``place/euler_placer.py``, ``EulerPlacer`` and ``HierarchicalPlacer``
+     - Each break between two nets is widened to two columns, on the side where the new column
+       parts no shared diffusion of the other row, in a placement read from a file too.
    * - lclayout's met1 rail is ``power_rail_width`` (0.17 um) wide like the li1 one, and vias are
        kept clear of drawn shapes by their size plus spacing, not their pad. An mcon's met1 pad
        on the lowest pin row then ends 0.125 um from the 0.48 um rail, against m1.2 (0.14 um).
@@ -216,8 +272,8 @@ lclayout takes a device's channel type from the first letter of its model name, 
 it a copy of the CDL with the kit's device names replaced by NMOS and PMOS. lclayout reads a
 placement file where one exists and writes its own placement there where none does, so the build
 hands it a copy of the stored placement on a run folder. In ``cells/placement`` a placement is
-either drawn for the cell and committed with it, or written by ``make routes`` when lclayout's own
-placement routes narrower, or as narrow in fewer iterations.
+either drawn for the cell and committed with it, or written by ``make routes`` when the placement
+of one of lclayout's placers routes narrower, or as narrow in fewer iterations.
 
 Placements drawn for a cell
 ---------------------------
@@ -236,6 +292,56 @@ bridged across the empty slot. The keeper's
 inverter, the keeper and the input stack share one diffusion run with the second clock inverter,
 and the first clock inverter and the output stage, both at inv_1's widths, sit past a diffusion
 break. It routes at 13 sites, one more than the kit's cell.
+
+dfxtp_1 is a master and a slave latch, each a transmission gate into an inverter with a clocked
+inverter as its keeper, behind an input inverter and a local clock pair (24 devices). Its n
+devices form two diffusion runs: the output and first clock inverters at inv_1's widths, and the
+rest at 0.42 um, so the only width step falls at the break between them. The placement drawn for
+it (``cells/placement/dfxtp_1.json``) keeps the layout of dlxtp_1's clocked devices: in each of
+the two latches the transmission gate and the keeper's clock devices take three columns, the
+middle one shared by both rows. Eight nets join n and p diffusion, and the drawn placement leaves
+an empty column inside the shared supply diffusion after the second clock inverter, the master
+keeper and the slave keeper, where li1 can cross the contact band near them. It routes at 21
+sites, against the kit's 16.
+
+Narrower placements did not route. Scratch runs of 2026-12-20, outside the record, routed each
+with the route of this page and a limit of 1000 iterations:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 56 10 34
+
+   * - placement
+     - sites
+     - result
+   * - the drawn order with no empty column, as drawn, with both clocked groups staggered the
+       other way, and mirrored
+     - 18
+     - not routed in 1000 iterations, each
+   * - one empty column after the second clock inverter, after the master keeper or after the
+       slave keeper, the first also with the other stagger, and the mirrored order with one
+       empty column beside the input inverter
+     - 19
+     - not routed in 1000 iterations, each, but the one after the master keeper, which was
+       stopped at 625
+   * - one empty column between the master and the slave, which breaks the p diffusion of master
+     - 19
+     - not routed in 1000 iterations
+   * - two of the three empty columns
+     - 20
+     - not routed in 1000 iterations with the second clock inverter's column and either keeper's;
+       stopped at 692 without it
+   * - all three empty columns (the stored placement)
+     - 21
+     - routed in 41 iterations
+
+Two of these runs were repeated with a probe that logged PathFinder's collisions. The 18-site
+placement kept 139 to 388 at every tenth iteration from 10 to 160, and the 20-site one 64 to 151
+at every 25th from 25 to 125, on li1, met1 and poly, shared among all the signal nets and the
+supplies. No net stood out, so the cell is short of room where nets cross the band rather than
+blocked in one place. lclayout's own placement
+of dfxtp_1 is 16 sites wide but puts four split columns in two adjacent pairs, which the contact
+band can't contact (see Row template, Poly contact band).
 
 A gdstk generator draws diffusion shared by several gates with ``Drawing.strip``, which puts the
 gates on pin columns and refuses neighbouring gates of different widths fewer than two columns

@@ -16,7 +16,7 @@ from lclayout.graphrouter.pathfinder import PathFinderGraphRouter
 from lclayout.graphrouter.signal_router import DijkstraRouter
 from lclayout.layout.layers import (l_metal1, l_metal2, l_ndiff_contact, l_ndiffusion, l_pdiff_contact, l_pdiffusion,
                                     l_poly, l_poly_contact, l_via1)
-from lclayout.place.euler_placer import EulerPlacer
+from lclayout.place.euler_placer import EulerPlacer, HierarchicalPlacer
 from lclayout.routing_graph import create_routing_graph_base_v2, remove_illegal_routing_edges
 
 from sc12t import template as row_template
@@ -675,6 +675,47 @@ def test_two_column_break_and_shared_diffusion_are_kept():
     cell = lclayout_fixes.widen_breaks(placed(devices("a", None, None, "b"), devices("c", "d", None, None)))
     assert names(cell.lower) == ["a", None, None, "b"]
     assert names(cell.upper) == ["c", "d", None, None]
+
+
+def test_gap_between_devices_of_one_net_is_no_break():
+    # draw_transistors bridges this gap, so widening it would only cost a column
+    left = Transistor(ChannelType.NMOS, "VGND", "a", "x", name="a")
+    right = Transistor(ChannelType.NMOS, "x", "b", "Y", name="b")
+    cell = lclayout_fixes.widen_breaks(placed([left, None, right], devices("c", "d", "e")))
+    assert names(cell.lower) == ["a", None, "b"]
+    assert names(cell.upper) == ["c", "d", "e"]
+
+
+def test_gap_between_two_nets_one_letter_apart_is_a_break():
+    left = Transistor(ChannelType.NMOS, "VGND", "a", "x", name="a")
+    right = Transistor(ChannelType.NMOS, "y", "b", "Y", name="b")
+    cell = lclayout_fixes.widen_breaks(placed([left, None, right], []))
+    assert names(cell.lower) == ["a", None, None, "b"]
+
+
+@pytest.mark.parametrize("placer", [EulerPlacer, HierarchicalPlacer])
+def test_every_placer_gets_its_breaks_widened(placer, tmp_path):
+    # Two pass gates that share no net: the placers leave one column between their diffusions
+    netlist = tmp_path / "two.sp"
+    netlist.write_text(
+        ".SUBCKT two A B W X VGND VNB VPB VPWR Y Z\n"
+        "M1 Y A X VNB NMOS w=0.42u l=0.15u\nM2 Y A X VPB PMOS w=0.64u l=0.15u\n"
+        "M3 Z B W VNB NMOS w=0.42u l=0.15u\nM4 Z B W VPB PMOS w=0.64u l=0.15u\n.ENDS\n"
+    )
+    layouter = standalone.LcLayout(tech=load_tech(), layout=db.Layout(), placer=placer(),
+                                   router=HVGraphRouter(PathFinderGraphRouter(DijkstraRouter())))
+    layouter._01_load_netlist(str(netlist), "two")
+    own = next(iter(placer().place(layouter._transistors_abstract)))
+    used = [index for index, device in enumerate(own.lower) if device is not None]
+    assert used[1] - used[0] == 2
+
+    layouter._03_1_init_placer()
+    cell = lclayout_fixes.next_placement(layouter)
+    for row in (cell.lower, cell.upper):
+        used = [index for index, device in enumerate(row) if device is not None]
+        gaps = [right - left - 1 for left, right in zip(used, used[1:])]
+        print(f"{placer.__name__}: {names(row)}")
+        assert gaps == [2]
 
 
 # Width steps

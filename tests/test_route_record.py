@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from sc12t import template as row_template
-from sc12t.layout import build, lclayout_route, record, routes
+from sc12t.layout import build, generator, lclayout_route, placers, record, routes
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -214,18 +214,18 @@ def routed(placement, sites, iterations):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_fewest_sites_win(order):
-    attempts = [routed("stored", 4, 1), routed("lclayout", 3, 90)][::order]
-    assert record.best(attempts)["placement"] == "lclayout"
+    attempts = [routed("stored", 4, 1), routed("flat", 3, 90)][::order]
+    assert record.best(attempts)["placement"] == "flat"
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_fewest_iterations_break_a_tie(order):
-    attempts = [routed("stored", 3, 12), routed("lclayout", 3, 11)][::order]
-    assert record.best(attempts)["placement"] == "lclayout"
+    attempts = [routed("stored", 3, 12), routed("flat", 3, 11)][::order]
+    assert record.best(attempts)["placement"] == "flat"
 
 
 def test_equal_attempts_keep_the_first():
-    assert record.best([routed("stored", 3, 1), routed("lclayout", 3, 1)])["placement"] == "stored"
+    assert record.best([routed("stored", 3, 1), routed("flat", 3, 1)])["placement"] == "stored"
 
 
 def test_no_routed_attempt_gives_none():
@@ -233,7 +233,7 @@ def test_no_routed_attempt_gives_none():
 
 
 def fake_attempts(results):
-    def attempt(name, template, placement, label, root):
+    def attempt(name, template, placement, label, placer, root):
         result = dict(results[label], placement=label, seconds=1.0)
         copy = root / f"{label}.json"
         copy.write_text((ROOT / "cells" / "placement" / f"{name}.json").read_text())
@@ -244,17 +244,17 @@ def fake_attempts(results):
 
 def test_failed_attempts_fall_back_with_the_fault(project, template, monkeypatch):
     failure = {"routed": False, "message": "no route for the test", "fault": "graphrouter/pathfinder.py"}
-    monkeypatch.setattr(record, "attempt", fake_attempts({"stored": failure, "lclayout": failure}))
+    monkeypatch.setattr(record, "attempt", fake_attempts({"stored": failure, "flat": failure}))
     entry = record.try_cell("inv_1", template, 1, project)
     assert entry["route"] == "gdstk" and entry["sites"] == 3
     assert entry["message"] == "no route for the test" and entry["fault"] == "graphrouter/pathfinder.py"
 
 
 def test_own_placement_replaces_the_stored_one(project, template, monkeypatch):
-    results = {"stored": routed("stored", 4, 3), "lclayout": routed("lclayout", 3, 5)}
+    results = {"stored": routed("stored", 4, 3), "flat": routed("flat", 3, 5)}
     monkeypatch.setattr(record, "attempt", fake_attempts(results))
     entry = record.try_cell("inv_1", template, 1, project)
-    assert entry["route"] == "lclayout" and entry["placement"] == "lclayout" and entry["iterations"] == 5
+    assert entry["route"] == "lclayout" and entry["placement"] == "flat" and entry["iterations"] == 5
     assert (project / "cells" / "placement" / "inv_1.json").exists()
 
 
@@ -263,13 +263,13 @@ def test_unfit_placement_is_dropped_before_routing(project, template, monkeypatc
     stored.write_text(stored.read_text().replace('"A"', '"B"'))
     tried = []
 
-    def attempt(name, template, placement, label, root):
+    def attempt(name, template, placement, label, placer, root):
         tried.append(label)
         return {"placement": label, "routed": False, "message": "test", "fault": "test", "seconds": 0.0}
 
     monkeypatch.setattr(record, "attempt", attempt)
     record.try_cell("inv_1", template, 1, project)
-    assert tried == ["lclayout"]
+    assert tried == ["flat", "hierarchical"]
     assert not stored.exists()
 
 
@@ -279,14 +279,14 @@ def test_cell_without_transistors_takes_gdstk(project, template):
 
 
 def test_missing_generator_names_the_file(project):
-    with pytest.raises(build.BuildError, match=r"fill_4\.py: no such file"):
-        build.gdstk_generator("fill_4", project)
+    with pytest.raises(generator.GeneratorError, match=r"fill_4\.py: no such file"):
+        generator.load("fill_4", project)
 
 
 def test_garbled_generator_names_the_file(project):
     (project / "cells" / "fill_4.py").write_text("def build(template)\n")
-    with pytest.raises(build.BuildError, match=r"fill_4\.py"):
-        build.gdstk_generator("fill_4", project)
+    with pytest.raises(generator.GeneratorError, match=r"fill_4\.py"):
+        generator.load("fill_4", project)
 
 
 # lclayout's fault
@@ -399,3 +399,15 @@ def test_route_page_without_pdk_root_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(SystemExit, match="PDK_ROOT is not set"):
         routes.main([str(ROOT / record.RECORD), "--out", str(tmp_path / "routes.rst")])
+
+
+def test_attempt_rows_give_every_width_beside_the_kit():
+    data = {"dfxtp_1": {"attempts": [
+        {"placement": "stored", "routed": True, "iterations": 41, "sites": 21, "seconds": 91.2},
+        {"placement": "flat", "routed": False, "iterations": 1000, "sites": 16, "seconds": 2400.0, "message": "no route"},
+        {"placement": "hierarchical", "routed": False, "skipped": True, "seconds": 0.0, "message": "skipped: stored"},
+    ]}}
+    rows = list(routes.attempt_rows(data, {"dfxtp_1": 16}))
+    assert rows[0] == "   * - dfxtp_1\n     - stored\n     - 21\n     - 16\n     - routed in 41 iterations\n     - 91.2\n"
+    assert "     - 16\n     - 16\n     - not routed after 1000 iterations: no route\n" in rows[1]
+    assert "     - none\n     - 16\n     - skipped: stored\n" in rows[2]

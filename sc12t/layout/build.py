@@ -1,14 +1,13 @@
 # Cell layout build
 
 import argparse
-import importlib.util
 import shutil
 import sys
 import tempfile
 from pathlib import Path
 
 from sc12t import template as row_template
-from sc12t.layout import lclayout_route, record
+from sc12t.layout import generator, lclayout_route, record
 from sc12t.layout.finish import finish_cell
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -16,21 +15,6 @@ ROOT = Path(__file__).resolve().parents[2]
 
 class BuildError(RuntimeError):
     pass
-
-
-def gdstk_generator(name, root=ROOT):
-    source = root / "cells" / f"{name}.py"
-    if not source.exists():
-        raise BuildError(f"{source}: no such file, and {name} has no other layout route")
-    spec = importlib.util.spec_from_file_location(f"sc12t_cell_{name}", source)
-    module = importlib.util.module_from_spec(spec)
-    try:
-        spec.loader.exec_module(module)
-    except (SyntaxError, ImportError) as error:
-        raise BuildError(f"{source}: cannot be loaded ({error})") from None
-    if not hasattr(module, "build"):
-        raise BuildError(f"{source}: no build(template) function")
-    return module.build
 
 
 def build(name, template, root=ROOT):
@@ -56,7 +40,10 @@ def build(name, template, root=ROOT):
                     f" `{record.TARGET} ROUTE_CELLS={name}` to try its layout again"
                 ) from None
     else:
-        generated = gdstk_generator(name, root)(template)
+        try:
+            generated = generator.load(name, root)(template)
+        except generator.GeneratorError as error:
+            raise BuildError(str(error)) from None
 
     layout, cell, sites, pins = generated
     if cell.name != name:

@@ -22,7 +22,6 @@ ORIGINAL = {
     "virtual_terminals": lclayout_router.create_virtual_terminal_nodes,
     "draw_tree": lclayout_router._draw_routing_tree,
     "cell_template": standalone.LcLayout._05_draw_cell_template,
-    "euler_place": euler_placer.EulerPlacer.place,
     "next_placement": standalone.LcLayout._03_2_next_placement,
     "draw_transistors": standalone.LcLayout._04_draw_transistors,
     "illegal_edges": lclayout_router.remove_illegal_routing_edges,
@@ -271,14 +270,16 @@ def draw_cell_template(self):
 def widen_breaks(cell):
     """The placement with two empty columns wherever one separates two diffusions of a row."""
     # A break of one column leaves 0.17 um between the two 0.75 um diffusion boxes, and difftap.3
-    # needs 0.27 um. Adding a column moves every later device of both rows, so repeat until no
-    # row has such a break.
+    # needs 0.27 um. A gap between two devices of one net is no break, because draw_transistors
+    # bridges it. Adding a column moves every later device of both rows, so repeat until no row
+    # has such a break.
     rows = [list(cell.lower), list(cell.upper)]
     while True:
         breaks = []
         for row in rows:
             used = [index for index, device in enumerate(row) if device is not None]
-            breaks += [(left, right) for left, right in zip(used, used[1:]) if right - left == 2]
+            breaks += [(left, right) for left, right in zip(used, used[1:])
+                       if right - left == 2 and row[left].drain_net != row[right].source_net]
         if not breaks:
             break
 
@@ -299,11 +300,6 @@ def widen_breaks(cell):
     for index, device in enumerate(rows[1]):
         widened.upper[index] = device
     return widened
-
-
-def euler_place(self, transistors):
-    for cell in ORIGINAL["euler_place"](self, transistors):
-        yield widen_breaks(cell)
 
 
 # Width steps two columns wide
@@ -331,9 +327,10 @@ def part_width_steps(cell):
 
 
 def next_placement(self):
-    # Part the steps here rather than in the placer, so that a placement read from a file keeps
-    # the rule too. lclayout stores the parted placement, which parts nothing when read again.
-    self._abstract_cell = part_width_steps(ORIGINAL["next_placement"](self))
+    # Widen the breaks and part the steps here rather than in the placer, so that the placement of
+    # every placer and one read from a file keep both rules. lclayout stores the result, which
+    # changes nothing when read again.
+    self._abstract_cell = part_width_steps(widen_breaks(ORIGINAL["next_placement"](self)))
     return self._abstract_cell
 
 
@@ -458,7 +455,6 @@ def patches():
         (lclayout_router, "create_virtual_terminal_nodes", "virtual_terminals", virtual_terminals),
         (lclayout_router, "_draw_routing_tree", "draw_tree", draw_routing_tree),
         (standalone.LcLayout, "_05_draw_cell_template", "cell_template", draw_cell_template),
-        (euler_placer.EulerPlacer, "place", "euler_place", euler_place),
         (standalone.LcLayout, "_03_2_next_placement", "next_placement", next_placement),
         (standalone.LcLayout, "_04_draw_transistors", "draw_transistors", draw_transistors),
         (lclayout_router, "remove_illegal_routing_edges", "illegal_edges", remove_illegal_routing_edges),

@@ -25,10 +25,11 @@ SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
 
 class LclayoutError(RuntimeError):
-    def __init__(self, message, fault=None, seconds=None):
+    def __init__(self, message, fault=None, seconds=None, iterations=None):
         super().__init__(message)
         self.fault = fault
         self.seconds = seconds
+        self.iterations = iterations
 
 
 def lclayout_netlist(name, directory, source=None):
@@ -106,7 +107,16 @@ def fault(log_text):
     return ", ".join(parts) or "lclayout gave no warning, error or traceback"
 
 
-def run_lclayout(name, netlist, output_dir, placement, iterations=ROUTE_ITERATIONS):
+ITERATION_LINE = re.compile(r"pathfinder\s+INFO: Routing iteration (\d+)$", re.M)
+
+
+def iterations_run(log_text):
+    """How many routing iterations the log shows begun, None where routing never started."""
+    found = ITERATION_LINE.findall(log_text)
+    return int(found[-1]) + 1 if found else None
+
+
+def run_lclayout(name, netlist, output_dir, placement, iterations=ROUTE_ITERATIONS, placer=PLACER):
     """Run lclayout once; return its GDS, the routing iteration count and the CPU seconds it took."""
     placement.parent.mkdir(parents=True, exist_ok=True)
     log = Path(output_dir) / f"{name}.log"
@@ -117,7 +127,7 @@ def run_lclayout(name, netlist, output_dir, placement, iterations=ROUTE_ITERATIO
     command = [
         "setarch", "-R", sys.executable, "-m", "sc12t.layout.lclayout_fixes",
         "--cell", name, "--netlist", str(netlist), "--tech", str(TECH), "--output-dir", str(output_dir),
-        "--placer", PLACER, "--signal-router", SIGNAL_ROUTER, "--route-max-iter", str(iterations),
+        "--placer", placer, "--signal-router", SIGNAL_ROUTER, "--route-max-iter", str(iterations),
         "--placement-file", str(placement), "--log", str(log),
     ]
 
@@ -138,7 +148,7 @@ def run_lclayout(name, netlist, output_dir, placement, iterations=ROUTE_ITERATIO
             message = f"lclayout's own LVS refused {name}"
         else:
             message = f"lclayout exited with {process.returncode} on {name}: {last_error(log_text)}"
-        raise LclayoutError(message, fault=fault(log_text), seconds=seconds)
+        raise LclayoutError(message, fault=fault(log_text), seconds=seconds, iterations=iterations_run(log_text))
     gds = Path(output_dir) / f"{name}.gds"
     if not gds.exists():
         raise LclayoutError(f"lclayout exited with 0 on {name} but wrote no GDS", seconds=seconds)
@@ -282,11 +292,13 @@ def widen_pins(layout, cell, pins, width, template, rules):
         li1 = (li1 + db.Region(stub)).merged()
 
 
-def route(name, template=None, schematic=None, placement=None, work_dir=None, record=None, iterations=ROUTE_ITERATIONS):
+def route(name, template=None, schematic=None, placement=None, work_dir=None, record=None, iterations=ROUTE_ITERATIONS,
+          placer=PLACER):
     """Run lclayout on one cell and return (layout, cell, sites, pins) for finish_cell.
 
-    lclayout reads the placement file where it exists and writes its own placement there where it
-    doesn't. The routing iteration count and the CPU seconds go into record when one is given."""
+    lclayout reads the placement file where it exists and writes the placement of its placer there
+    where it doesn't. The routing iteration count and the CPU seconds go into record when one is
+    given."""
     template = template or row_template.load()
     placement = Path(placement) if placement else PLACEMENTS / f"{name}.json"
 
@@ -294,7 +306,7 @@ def route(name, template=None, schematic=None, placement=None, work_dir=None, re
     with tempfile.TemporaryDirectory(dir=work_dir) as output_dir:
         netlist = lclayout_netlist(name, output_dir, schematic)
         signal_pins = check_netlist(name, netlist)
-        gds, count, seconds = run_lclayout(name, netlist, output_dir, placement, iterations)
+        gds, count, seconds = run_lclayout(name, netlist, output_dir, placement, iterations, placer)
         if record is not None:
             record["iterations"], record["seconds"] = count, seconds
         layout = db.Layout()

@@ -7,12 +7,14 @@ import shutil
 import sys
 import tempfile
 import tomllib
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from importlib import metadata
 from pathlib import Path
 
 import klayout.db as db
 
+from sc12t.layout import generator, lclayout_route, placers
 from sc12t.layout.finish import finish_cell
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -45,13 +47,16 @@ class RecordError(RuntimeError):
     pass
 
 
+Device = namedtuple("Device", "gate ends width channel")
+
+
 # Sources and digests
 def file_digest(path):
     return hashlib.sha256(path.read_bytes()).hexdigest()[:16]
 
 
 def transistors(name, root=ROOT):
-    """The MOS devices of the cell's schematic as {NAME: (gate, {source, drain}, width)}, names as lclayout spells them."""
+    """The MOS devices of the cell's schematic as {NAME: Device}, names as lclayout spells them."""
     source = root / "cells" / f"{name}.cdl"
     if not source.exists():
         raise RecordError(f"{source}: no such file")
@@ -66,21 +71,23 @@ def transistors(name, root=ROOT):
     devices = {}
     for device in circuit.each_device():
         nets = {terminal: device.net_for_terminal(terminal).name.upper() for terminal in ("S", "G", "D")}
+        model = device.device_class().name.lower()
+        channel = "n" if "nfet" in model else "p" if "pfet" in model else None
+        if channel is None:
+            raise RecordError(f"{source}: {device.name} is a {model}, neither an nfet nor a pfet")
 
         # Read w in um, as CDL gives it without a unit and KLayout takes the bare number for metres
         width = round(device.parameter("W") / 1e6, 3)
-        devices[device.name.upper()] = (nets["G"], frozenset((nets["S"], nets["D"])), width)
+        devices[device.name.upper()] = Device(nets["G"], frozenset((nets["S"], nets["D"])), width, channel)
     return devices
 
 
 def sources(name, root=ROOT):
     """Label and digest of everything that the cell's route attempt reads."""
-    from sc12t.layout import lclayout_route
-
     found = {f"cells/{name}.cdl": file_digest(root / "cells" / f"{name}.cdl")}
-    generator = root / "cells" / f"{name}.py"
-    if generator.exists():
-        found[f"cells/{name}.py"] = file_digest(generator)
+    source = root / "cells" / f"{name}.py"
+    if source.exists():
+        found[f"cells/{name}.py"] = file_digest(source)
     if transistors(name, root):
         for path in LCLAYOUT_SOURCES:
             found[path] = file_digest(root / path)
@@ -156,7 +163,7 @@ def placement_problems(name, path, root=ROOT):
         located = set(data["transistor_locations"])
     except (OSError, ValueError, KeyError, IndexError, TypeError) as error:
         return [f"it cannot be read ({error})"]
-    wanted = {device: (gate, ends) for device, (gate, ends, _) in transistors(name, root).items()}
+    wanted = {label: (device.gate, device.ends) for label, device in transistors(name, root).items()}
     problems = []
     for device in sorted(set(wanted) - set(stored)):
         problems.append(f"{device} is not placed")
@@ -177,10 +184,8 @@ def best(attempts):
 
 
 # Route attempts
-def attempt(name, template, placement, label, root=ROOT):
+def attempt(name, template, placement, label, placer, root=ROOT):
     """Route the cell with lclayout on its own run folder; return what happened."""
-    from sc12t.layout import lclayout_route
-
     work = Path(tempfile.mkdtemp(prefix=f"{name}-{label}-", dir=root / "build" / "routes"))
     copy = work / "placement.json"
     if placement is not None:
@@ -188,23 +193,50 @@ def attempt(name, template, placement, label, root=ROOT):
     result = {"placement": label, "run_folder": str(work.relative_to(root))}
     record = {}
     try:
-        _, _, sites, _ = lclayout_route.route(name, template, placement=copy, work_dir=work, record=record)
+        _, _, sites, _ = lclayout_route.route(name, template, placement=copy, work_dir=work, record=record, placer=placer)
         result.update(routed=True, iterations=record["iterations"], seconds=record["seconds"], sites=sites)
     except lclayout_route.LclayoutError as error:
         result.update(routed=False, message=str(error), fault=error.fault or "none given", seconds=error.seconds or 0.0)
+        if error.iterations is not None:
+            result["iterations"] = error.iterations
+        sites = stored_sites(copy)
+        if sites is not None:
+            result["sites"] = sites
     result["placement_file"] = copy
     return result
 
 
+def stored_sites(path):
+    """The width in sites of the placement that lclayout stored, None where it stored none."""
+    try:
+        return placers.placement_sites(json.loads(Path(path).read_text())["transistor_locations"])
+    except (OSError, ValueError, KeyError, TypeError):
+        return None
+
+
+def plan(name, devices, stored):
+    """The placements to route as (file, label, placer), and the placers left out with their reasons."""
+    tries = [(stored, "stored", lclayout_route.PLACER)] if stored else []
+    skipped = []
+    for placer in placers.PLACERS:
+        if stored and placer == "hierarchical":
+            reason = "skipped: the hierarchical placer runs only for a cell with no stored placement"
+        else:
+            reason = placers.skip_reason(placer, devices)
+        if reason:
+            skipped.append({"placement": placer, "routed": False, "skipped": True, "message": reason, "seconds": 0.0})
+        else:
+            tries.append((None, placer, placer))
+    return tries, skipped
+
+
 def try_cell(name, template, jobs, root=ROOT):
     """Try every route of one cell and return its new record entry."""
-    from sc12t.layout import build
-
     devices = transistors(name, root)
-    generator = root / "cells" / f"{name}.py"
+    source = root / "cells" / f"{name}.py"
     sites = {}
-    if generator.exists():
-        layout, cell, count, pins = build.gdstk_generator(name, root)(template)
+    if source.exists():
+        layout, cell, count, pins = generator.load(name, root)(template)
         finish_cell(layout, cell, count, pins, template)
         sites["gdstk"] = count
     if not devices:
@@ -213,31 +245,33 @@ def try_cell(name, template, jobs, root=ROOT):
 
     # Drop a stored placement that no longer fits the schematic
     stored = root / "cells" / "placement" / f"{name}.json"
-    tries = []
     if stored.exists():
         problems = placement_problems(name, stored, root)
         if problems:
             print(f"{name}: dropped {stored.relative_to(root)}, because {'; '.join(problems)}")
             stored.unlink()
-        else:
-            tries.append((stored, "stored"))
-    tries.append((None, "lclayout"))
+    tries, skipped = plan(name, devices, stored if stored.exists() else None)
+    for result in skipped:
+        print(f"{name}: {result['placement']} placer {result['message']}")
 
     # Route each placement on its own run folder
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        attempts = list(pool.map(lambda item: attempt(name, template, item[0], item[1], root), tries))
+        attempts = list(pool.map(lambda item: attempt(name, template, *item, root), tries))
     for result in attempts:
-        sites_text = f", {result['sites']} sites" if result["routed"] else ""
+        sites_text = f", {result['sites']} sites" if "sites" in result else ""
         outcome = f"routed in {plural(result['iterations'], 'iteration')}" if result["routed"] else f"failed: {result['message']}"
         print(f"{name}: {result['placement']} placement {outcome}{sites_text}, {result['seconds']} s of CPU")
 
     # Keep the best routed placement, or fall back to gdstk
     chosen = best(attempts)
     if chosen is None:
-        first = attempts[0]
-        entry = {"route": "gdstk", "message": first["message"], "fault": first["fault"]}
+        if attempts:
+            entry = {"route": "gdstk", "message": attempts[0]["message"], "fault": attempts[0]["fault"]}
+        else:
+            entry = {"route": "gdstk", "message": "; ".join(result["message"] for result in skipped),
+                     "fault": "none, since no placer was run"}
     else:
-        if chosen["placement"] == "lclayout":
+        if chosen["placement"] != "stored":
             stored.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(chosen["placement_file"], stored)
         count = chosen["iterations"]
@@ -246,7 +280,10 @@ def try_cell(name, template, jobs, root=ROOT):
             "message": f"lclayout placed and routed the cell in {plural(count, 'routing iteration')}",
         }
         sites["lclayout"] = chosen["sites"]
-    return finish_entry(name, entry, sites, attempts, root)
+    return finish_entry(name, entry, sites, attempts + skipped, root)
+
+
+ATTEMPT_KEYS = ("placement", "routed", "skipped", "seconds", "iterations", "sites", "message")
 
 
 def finish_entry(name, entry, sites, attempts, root):
@@ -254,8 +291,7 @@ def finish_entry(name, entry, sites, attempts, root):
     entry["sites"] = sites.get(entry["route"], 0)
     entry["sites_by_route"] = sites
     entry["attempts"] = [
-        {"placement": result["placement"], "routed": result["routed"], "seconds": result["seconds"],
-         **({"iterations": result["iterations"], "sites": result["sites"]} if result["routed"] else {"message": result["message"]})}
+        {key: result[key] for key in ATTEMPT_KEYS if key in result and not (result["routed"] and key == "message")}
         for result in attempts
     ]
     entry["digest"] = digest(found)
@@ -308,7 +344,6 @@ def budget_lines(data):
 
 def main(argv=None):
     from sc12t import template as row_template
-    from sc12t.layout import build
 
     parser = argparse.ArgumentParser(description="Try the layout routes of cells and write the route record")
     parser.add_argument("cells", nargs="+")
@@ -323,7 +358,7 @@ def main(argv=None):
         changes = {}
         for name in arguments.cells:
             changes[name] = try_cell(name, template, arguments.jobs)
-    except (RecordError, build.BuildError, row_template.TemplateError) as error:
+    except (RecordError, generator.GeneratorError, lclayout_route.LclayoutError, row_template.TemplateError) as error:
         sys.exit(f"error: {error}")
 
     # Print the new counts against the old ones and the budget, then write the record
