@@ -9,9 +9,10 @@ step and all its child processes, and a last line for the whole run.
 Measured cost
 -------------
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit 5ccd625, on this
-8-core machine, with an empty home folder and ``CI=true``. The run took 478 s of wall time and
-540 s of CPU time (9.0 core-minutes) from start to end.
+The figures below come from one run of ``.ci/run`` on a clean clone of commit 93cebff, on this
+8-core machine, with an empty home folder and ``CI=true``. The run took 485 s of wall time and
+543 s of CPU time (9.0 core-minutes) from start to end. Where a step runs several commands, the
+wall time is the sum of theirs, although make runs some of them at once.
 
 .. list-table::
    :header-rows: 1
@@ -28,39 +29,39 @@ The figures below come from one run of ``.ci/run`` on a clean clone of commit 5c
      - not measured
      - part of set-up
    * - Python set-up (venv and pinned packages)
-     - 53.1
-     - 52.3
-     - 0.87
+     - 59.7
+     - 57.7
+     - 0.96
      - 5, with the unit tests
-   * - unit tests (477 tests)
-     - 139.0
-     - 145.6
-     - 2.43
+   * - unit tests (505 tests)
+     - 104.8
+     - 112.9
+     - 1.88
      - 5, with the set-up
-   * - cell layouts (5 cells, inv_1 and dlxtp_1 by lclayout)
-     - 239.9
-     - 245.6
-     - 4.09
+   * - cell layouts (6 cells, inv_1, dlxtp_1 and dfxtp_1 by lclayout)
+     - 283.2
+     - 291.5
+     - 4.86
      - 10
    * - LEF views and the route page
      - 2.8
-     - 3.6
+     - 3.7
      - 0.06
      - 10, with the layouts
-   * - extraction (``signoff extract``, 5 cells)
-     - 11.0
-     - 14.6
-     - 0.24
+   * - extraction (``signoff extract``, 6 cells)
+     - 9.7
+     - 14.9
+     - 0.25
      - 60, with the characterisation
    * - characterisation (inv_1 at 3 corners)
-     - 12.9
-     - 36.1
-     - 0.60
+     - 9.0
+     - 25.0
+     - 0.42
      - 60
    * - ``signoff run signoff/cells.toml`` (no faults yet)
-     - 13.8
-     - 37.3
-     - 0.62
+     - 10.5
+     - 32.0
+     - 0.53
      - 60
 
 The apt step installed nothing on this machine, because its packages were already there, so its
@@ -70,26 +71,29 @@ clock. The unit tests now run after the layouts, because some of them read the f
 Where the time goes
 -------------------
 
-dlxtp_1 takes 236 of the layouts' 246 CPU seconds. CI routes it with lclayout from its stored
-placement, with a limit of its recorded count (153 iterations) plus 10, at about 1.5 s an
-iteration. inv_1 takes 4.9 s with a limit of one iteration plus 10, and the three cells without
-transistors about 1.5 s each, mostly in starting Python. ``make routes``, which is never run in CI,
-prints the CPU of every recorded lclayout route against the 10 core-minute layout budget. The record
-at this commit gives 4.37 core-minutes for the two lclayout cells, close to what CI spent.
+dlxtp_1 and dfxtp_1 take 185 and 97 of the layouts' 292 CPU seconds. CI routes each with lclayout
+from its stored placement, with a limit of its recorded count plus 10: 153 iterations for
+dlxtp_1, at about 1.2 s an iteration, and 41 for dfxtp_1, at about 2.4 s. inv_1 takes 5.0 s with a
+limit of one iteration plus 10, and the three cells without transistors about 1.6 s each, mostly
+in starting Python. ``make routes``, which is never run in CI, prints the CPU of every recorded
+lclayout route against the 10 core-minute layout budget. The record at this commit gives 5.50
+core-minutes for the three lclayout cells, close to the 4.78 that CI spent on them.
 
-``make routes`` itself costs far more than CI's repeat of the record, because it also routes
-lclayout's own placement, and a route that does not converge costs the whole limit of 1000
-iterations. For dlxtp_1 that attempt ran for 1871 s of CPU and did not route, beside 260 s for the
-stored placement.
+``make routes`` itself costs far more than CI's repeat of the record, because it also routes the
+placement of lclayout's flat placer, and a route that does not converge costs the whole limit of
+1000 iterations. For dlxtp_1 that attempt ran for 1406 s of CPU and did not route, beside 203 s
+for the stored placement. For dfxtp_1 it ran for 2573 s and did not route, beside 124 s for the
+stored placement, so one ``make routes`` of dfxtp_1 takes about 43 minutes of wall time with two
+jobs. The hierarchical placer is skipped for both, because each has a stored placement.
 
 The unit tests route the xor2_1 test case twice, once with the kept met1 tracks and once without,
-and the nand2_step test case once. In the run above these took 62.4 s, 27.0 s and 4.5 s of the unit
-tests' 139 s. On the moved template and with the contact band, the xor2_1 test case needs 82 routing
-iterations with the kept tracks and 22 without. Two unit tests run ngspice once each (8.3 s and
-8.3 s in the run above), almost all of it in loading the models. The unit tests print their six
+and the nand2_step test case once. In the run above their set-up took 48.7 s, 20.2 s and 3.0 s of the
+unit tests' 105 s. On the moved template and with the contact band, the xor2_1 test case needs 82 routing
+iterations with the kept tracks and 22 without. Two unit tests run ngspice once each (5.7 s and
+5.2 s in the run above), almost all of it in loading the models. The unit tests print their six
 slowest steps in every CI run.
 
-The sign-off of five cells spends most of its time in the two DRC engines and in the abutment
+The sign-off of six cells spends most of its time in the two DRC engines and in the abutment
 array. The abutment check grows with the number of junctions, up to 500 for the full library, so
 it is expected to grow several times. That estimate scales the measured time and was not run.
 
@@ -99,7 +103,7 @@ Characterisation
 The characteriser runs one ngspice deck for each cell with logic at each corner. In the run of
 commit ca9c1ea, the three inv_1 decks (27 instances of a two-transistor cell each) took 6.9 to
 7.9 s of CPU each, 21.9 s in all, in 8.0 s of wall time. Run alone, one such deck takes 5.8 to 6.4 s.
-dlxtp_1 is not characterised yet, so it has no deck.
+dlxtp_1 and dfxtp_1 are not characterised yet, so they have no deck.
 
 A deck's cost is the model loading plus the transient, and the transient grows with the number of
 instances times the transistors in each. The xor2_1 test case of the layout route (10 transistors,

@@ -355,8 +355,9 @@ the two-crossing pin rule.
      - high
      - Each entry of ``cells/routes.toml`` keeps a digest of every source its attempt read, and
        ``make cells`` stops, naming ``make routes``, when one no longer matches. ``make routes``
-       routes lclayout's own placement beside the stored one and deletes a stored placement whose
-       devices or nets no longer match the CDL.
+       routes the placement of lclayout's flat placer beside the stored one, and that of its
+       hierarchical placer where none is stored, and deletes a stored placement whose devices or
+       nets no longer match the CDL.
      - ``test_stale_digest_stops_make_cells``, ``test_changed_source_is_stale``,
        ``test_unfit_placement_is_dropped_before_routing`` and
        ``test_own_placement_replaces_the_stored_one`` in ``tests/test_route_record.py``.

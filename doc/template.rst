@@ -379,7 +379,9 @@ measured it at 12.8% to 13.6% of an inverter's rise delay, flat from -40 to 125 
 The runs of this repository bear the move out. In the unit tests the xor2_1 test case routes in
 the band from its stored placement, at 9 sites in 82 iterations, and ``make routes`` routes dlxtp_1
 at 13 sites from a placement drawn for it (see Layout routes). lclayout's own placement of
-dlxtp_1, at 14 sites, did not route in 1000 iterations.
+dlxtp_1, at 14 sites, did not route in 1000 iterations. The flip-flop dfxtp_1 routes at 21 sites,
+against the kit's 16, from a placement with three empty columns where its nets cross the band.
+Its drawn placements of 18 to 20 sites did not route in 1000 iterations.
 
 Side edges
 ----------
