@@ -319,18 +319,17 @@ with the route of this page and a limit of 1000 iterations:
      - 18
      - not routed in 1000 iterations, each
    * - one empty column after the second clock inverter, after the master keeper or after the
-       slave keeper, the first also with the other stagger, and the mirrored order with one
-       empty column beside the input inverter
+       slave keeper, the first also with both clocked groups staggered the other way, and the
+       mirrored order with one empty column beside the input inverter
      - 19
-     - not routed in 1000 iterations, each, but the one after the master keeper, which was
-       stopped at 625
+     - not routed in 1000 iterations, each
    * - one empty column between the master and the slave, which breaks the p diffusion of master
      - 19
      - not routed in 1000 iterations
-   * - two of the three empty columns
+   * - two of the three empty columns, each of the three pairs, and the two pairs with the second
+       clock inverter's column again with the other latch's clocked group staggered the other way
      - 20
-     - not routed in 1000 iterations with the second clock inverter's column and either keeper's;
-       stopped at 692 without it
+     - not routed in 1000 iterations, each
    * - all three empty columns (the stored placement)
      - 21
      - routed in 41 iterations
@@ -338,8 +337,8 @@ with the route of this page and a limit of 1000 iterations:
 Two of these runs were repeated with a probe that logged PathFinder's collisions. The 18-site
 placement kept 139 to 388 at every tenth iteration from 10 to 160, and the 20-site one 64 to 151
 at every 25th from 25 to 125, on li1, met1 and poly, shared among all the signal nets and the
-supplies. No net stood out, so the cell is short of room where nets cross the band rather than
-blocked in one place. lclayout's own placement
+supplies. No net stood out, which points to a shortage of room where nets cross the band rather
+than to one blocked place. lclayout's own placement
 of dfxtp_1 is 16 sites wide but puts four split columns in two adjacent pairs, which the contact
 band can't contact (see Row template, Poly contact band).
 

@@ -116,3 +116,12 @@ def test_failed_attempt_keeps_its_width_and_iterations(tmp_path, monkeypatch):
     monkeypatch.setattr(lclayout_route, "route", fail)
     result = record.attempt("dlxtp_1", {}, None, "flat", "flat", tmp_path)
     assert not result["routed"] and result["iterations"] == 1000 and result["sites"] == 13
+
+
+def test_hierarchical_placer_routes_the_inverter(tmp_path):
+    placement = tmp_path / "placement.json"
+    record_of_run = {}
+    _, _, sites, _ = lclayout_route.route("inv_1", placement=placement, work_dir=tmp_path, record=record_of_run,
+                                          placer="hierarchical")
+    assert sites == 3 and record_of_run["iterations"] == 1
+    assert json.loads(placement.read_text())["transistor_locations"] == {"PULL_DOWN": [0, 0], "PULL_UP": [0, 1]}
