@@ -7,8 +7,10 @@ TIME := /usr/bin/time -f "time: %C: %e s wall, %U s user, %S s system"
 
 CELLS := inv_1 tap_1 fill_1 fill_2 dlxtp_1 dfxtp_1
 
-# Cells that wait for the sequential characterisation, and those that the characteriser takes
-UNCHARACTERISED := dlxtp_1 dfxtp_1
+# Cells that wait for the sequential characterisation (role latch or flip-flop in cells/library.toml),
+# and those that the characteriser takes
+UNCHARACTERISED := $(shell awk '/^\[/ { name = substr($$0, 2, length($$0) - 2) } \
+	/^role *= *"(latch|flip-flop)"/ { print name }' cells/library.toml)
 CHARZ_CELLS := $(filter-out $(UNCHARACTERISED),$(CELLS))
 
 GDS := $(CELLS:%=build/gds/%.gds)
