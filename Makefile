@@ -5,13 +5,20 @@ VENV := .venv
 PY := $(VENV)/bin/python
 TIME := /usr/bin/time -f "time: %C: %e s wall, %U s user, %S s system"
 
-CELLS := inv_1 tap_1 fill_1 fill_2 dlxtp_1 dfxtp_1
+CELLS := inv_1 xor2_1 mux2_1 tap_1 fill_1 fill_2 dlxtp_1 dfxtp_1
 
 # Cells that wait for the sequential characterisation (role latch or flip-flop in cells/library.toml),
 # and those that the characteriser takes
 UNCHARACTERISED := $(shell awk '/^\[/ { name = substr($$0, 2, length($$0) - 2) } \
 	/^role *= *"(latch|flip-flop)"/ { print name }' cells/library.toml)
 CHARZ_CELLS := $(filter-out $(UNCHARACTERISED),$(CELLS))
+
+# Cells with logic and no other role, which the cell_compare bench sets beside their kit cells
+COMPARE_CELLS := $(filter $(shell awk '/^\[/ { if (name != "" && !role) print name; name = substr($$0, 2, length($$0) - 2); role = 0 } \
+	/^role *=/ { role = 1 } END { if (name != "" && !role) print name }' cells/library.toml),$(CELLS))
+KIT_NETLISTS := $(shell awk '/^\[/ { if (kit != "" && !role) print "build/extracted/" kit ".spice"; kit = ""; role = 0 } \
+	/^role *=/ { role = 1 } /^kit *=/ { kit = $$3; gsub(/"/, "", kit) } \
+	END { if (kit != "" && !role) print "build/extracted/" kit ".spice" }' cells/library.toml)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/sc12t_site.lef
@@ -30,13 +37,13 @@ JOBS ?= 2
 # ngspice runs that the characteriser starts at once, each on one thread
 CHARZ_JOBS ?= $(shell nproc)
 
-.PHONY: all test venv cells routes lef charz lib unit signoff pending clean
+.PHONY: all test venv cells routes lef charz lib compare results unit signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: cells charz signoff
+all: cells charz compare signoff
 
-test: unit cells charz signoff
+test: unit cells charz compare signoff
 
 # Python environment
 venv: $(VENV)/.done
@@ -85,6 +92,23 @@ $(BUILT_LIB) $(BUILT_VERILOG) &: $(EXTRACTED) $(BUILT_LEF) $(CHARZ_SOURCES) | ve
 lib: $(BUILT_LIB) $(BUILT_VERILOG)
 	cp $(BUILT_LIB) lib/
 	cp $(BUILT_VERILOG) verilog/
+
+# The cell_compare bench, held to the committed results
+compare: build/compare/cell_compare.json
+
+build/extracted/sky130_fd_sc_hd__%.spice: signoff/cells.toml
+	$(TIME) signoff extract signoff/cells.toml sky130_fd_sc_hd__$*
+
+COMPARE_INPUTS := $(COMPARE_CELLS:%=build/extracted/%.spice) $(KIT_NETLISTS) $(BUILT_LEF) $(BUILT_LIB) sc12t/compare.py
+
+build/compare/cell_compare.json: $(COMPARE_INPUTS) doc/cell_compare.json | venv
+	$(TIME) $(PY) -m sc12t.compare $(COMPARE_CELLS) --jobs $(CHARZ_JOBS) --against doc/cell_compare.json
+
+# Run the bench again and write the results page and the datasheets from it and the committed views
+results: $(COMPARE_INPUTS) | venv
+	$(TIME) $(PY) -m sc12t.compare $(COMPARE_CELLS) --jobs $(CHARZ_JOBS) --out doc/cell_compare.json
+	$(TIME) $(PY) -m sc12t.compare --render doc/cell_compare.json --rst doc/results.rst
+	$(TIME) $(PY) -m sc12t.datasheet $(CELLS) --out doc/datasheets
 
 # Unit tests, some of which read the finished layouts
 unit: venv $(GDS)

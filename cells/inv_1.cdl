@@ -1,4 +1,7 @@
 * inv_1
+* Inverter.
+* Sizing: the pfet is 1.20 um, the widest that the p band holds, and the nfet 0.65 um, as in the
+* kit's inv_1. Every other cell's output stage uses this pair, so a drive of 1 means inv_1's drive.
 .SUBCKT inv_1 A VGND VNB VPB VPWR Y
 *.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O
 Mpull_down Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

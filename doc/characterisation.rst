@@ -149,5 +149,10 @@ and ``tests/test_charz_second_method.py`` characterises an ideal inverter (a con
 10 kOhm, 5 fF of input capacitance and 1 GOhm of leakage) and compares its delay, slew, input
 capacitance, internal energy and leakage with an analytic calculation within 1%.
 
+The cell_compare bench (see Results) also calculates inv_1's delays and energy at a fan-out of four
+from the gate oxide and extracted wiring of its load and the typical library's tables, and stops
+when its own simulation differs by more than 12% in a delay or 15% in the energy, or when the
+slower output edge differs.
+
 The cost of the characterisation and its projection to the full library are given in the CI
 budget, under Characterisation.

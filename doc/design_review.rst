@@ -5,8 +5,8 @@ This table holds every failing case that a review of the design has found. Each 
 case, its severity, the fix that the project adopted (or the reason for none) and the test or run
 that covers it. A row names its covering test only once that test runs in CI and catches the case.
 Until then it says "not built yet" and names the stage of the work that will build the test. The
-library so far holds the row template and the cells inv_1, tap_1, fill_1 and fill_2, with their
-Liberty and Verilog views, and the layouts of dlxtp_1 and dfxtp_1. Rows C5 to C10, C13 and P1, on
+library so far holds the row template and the cells inv_1, xor2_1, mux2_1, tap_1, fill_1 and
+fill_2, with their Liberty and Verilog views, and the layouts of dlxtp_1 and dfxtp_1. Rows C5 to C10, C13 and P1, on
 the layout routes and the row template, have their fixes and tests. C11, C12, C15 and C16 are
 covered on the lclayout route, and C14 by the template page, and all five wait for the stick
 generator, which no cell has needed yet. R13 has its measurements but an open

@@ -376,9 +376,10 @@ xor2_1 then routed at 9 sites in 188 iterations and passed drc, lvs and abutment
 routed at 15 sites in 65 iterations. The cost is a pfet limit of 1.20 (1.38 before). A review
 measured it at 12.8% to 13.6% of an inverter's rise delay, flat from -40 to 125 C.
 
-The runs of this repository bear the move out. In the unit tests the xor2_1 test case routes in
-the band from its stored placement, at 9 sites in 82 iterations, and ``make routes`` routes dlxtp_1
-at 13 sites from a placement drawn for it (see Layout routes). lclayout's own placement of
+The runs of this repository bear the move out. ``make routes`` routes xor2_1 at 9 sites in 14
+iterations from the placement of lclayout's hierarchical placer, mux2_1 at 10 sites in 9 iterations
+from a placement drawn for it with no split column, and dlxtp_1 at 13 sites from a placement drawn
+for it (see Layout routes). lclayout's own placement of
 dlxtp_1, at 14 sites, did not route in 1000 iterations. The flip-flop dfxtp_1 routes at 21 sites,
 against the kit's 16, from a placement with three empty columns where its nets cross the band.
 Its drawn placements of 18 to 20 sites did not route in 1000 iterations.

@@ -273,6 +273,27 @@ than to one blocked place. lclayout's own placement
 of dfxtp_1 is 16 sites wide but puts four split columns in two adjacent pairs, which the contact
 band can't contact (see Row template, Poly contact band).
 
+mux2_1 is two clocked inverters into an output inverter, with a select inverter (12 devices). Its
+select devices sit at the rails and its data devices at mid, so in both rows A0 and A1 take the two
+middle columns with mid between them, and each select device takes a column of its own beside a
+bridged slot of the other row. No column is split. The placement drawn for it
+(``cells/placement/mux2_1.json``) was worked through the contact band first. Seven neighbouring
+columns hold gates of different nets, so their contacts alternate between rows 6 and 4, and every n
+device under a row-4 contact is 0.42 or 0.65 um wide, below the 0.905 um that row 4 allows. Three
+nets join n and p diffusion: sel_n at the left edge, X at the right edge and mid, which crosses
+the band in the output stage's gate column, where the band contact is its own. The select pfets
+are 1.20 um, so each width step to the 0.64 um data pfets lies two columns from the narrower gate.
+It routes at 10 sites in 9 iterations, against the kit's 9, and lclayout's flat placement of the
+same schematic routes at 11 sites. A first schematic, with the data devices at the rails and the
+select devices at mid, needed its data gates staggered and 11 sites. A scratch run of it on
+2026-12-20 had not routed after 550 iterations when it was stopped, and its collisions were not
+probed.
+
+xor2_1 is a nor2 into an and-or-invert (10 devices), with every device at inv_1's widths and no
+split column. Its stored placement is the one that lclayout's hierarchical placer gave it in
+``make routes``, which routes at 9 sites in 14 iterations, against the kit's 7. The flat placer's
+placement routes at the same width in 49.
+
 A gdstk generator draws diffusion shared by several gates with ``Drawing.strip``, which puts the
 gates on pin columns and refuses neighbouring gates of different widths fewer than two columns
 apart, naming poly.7 and poly.4.

@@ -1,0 +1,138 @@
+# Datasheet tests
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from sc12t import datasheet
+
+CASES = Path(__file__).parent / "cases" / "datasheet"
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ("xor2_1", "dlxtp_1", "tap_1")
+
+
+def arguments(case, out, *names):
+    return [*names, "--out", str(out), "--lib", str(case / "lib"), "--lef", str(case / "lef"),
+            "--library", str(case / "library.toml"), "--cells", str(case / "cells"),
+            "--routes", str(case / "routes.toml"), "--compare", str(case / "cell_compare.json")]
+
+
+def written(case, out, *names):
+    assert datasheet.main(arguments(case, out, *names)) == 0
+    return {name: (out / f"{name}.md").read_text() for name in names}
+
+
+def edited(path, old, new):
+    text = path.read_text()
+    assert old in text, f"{old!r} is not in {path}"
+    path.write_text(text.replace(old, new))
+
+
+@pytest.fixture
+def case(tmp_path):
+    """A copy of the test inputs that a test can spoil."""
+    return Path(shutil.copytree(CASES, tmp_path / "case"))
+
+
+def test_page_figures(tmp_path):
+    page = written(CASES, tmp_path, "xor2_1")["xor2_1"]
+    print(page)
+    lines = page.splitlines()
+    assert lines[0] == datasheet.HEADER and "python -m sc12t.datasheet" in lines[0]
+    assert lines[1] == "# xor2_1"
+    assert "Two-input exclusive OR with drive strength 1, `X = A ^ B`." in page
+
+    # Check the tt pin capacitance, and the ss delays of the group with when from a library in ps
+    assert "| A | input | 4.56 |  |  |" in page
+    assert "| X | B | `!A` | positive unate | 111.1 | 77.7 | 211.1 | 155.5 | 55.5 | 39.9 |" in page
+    assert "input slew of 0.1225 ns and a load of 8 fF (entry 2, 2" in page
+    assert "| Width in sites | 6 of sc12t_site (0.46 um) |" in page
+    assert "| Layout route | lclayout, 7 routing iterations |" in page
+    assert "| ss_125C_1v60 | ss | 1.6 | 125 | 12.3 |" in page
+    assert "Sizing: every nfet is 0.65 um" in page
+
+
+def test_ratio_is_sc12t_over_kit(tmp_path):
+    page = written(CASES, tmp_path, "xor2_1")["xor2_1"]
+    rise = next(line for line in page.splitlines() if line.startswith("| FO4 delay, rise (ps) |"))
+    print(rise)
+    assert rise == "| FO4 delay, rise (ps) | 150.0 | 100.0 | 1.50 |"
+    assert "| FO4 delay, fall (ps) | 120.0 | 160.0 | 0.75 |" in page
+    assert "make compare on 2026-12-20, sources at 16d2dd4-dirty" in page and "corner tt_027C_1v80" in page
+
+
+def test_latch_without_liberty(tmp_path):
+    page = written(CASES, tmp_path, "dlxtp_1")["dlxtp_1"]
+    print(page)
+    assert "This cell is not characterised yet." in page
+    assert "Latch with inputs D and GATE and output Q." in page
+    assert "| Transistors | 4 |" in page
+    assert "## Timing" not in page and "## Leakage" not in page
+    assert "has not been run for this cell" in page
+
+
+def test_tap_page(tmp_path):
+    page = written(CASES, tmp_path, "tap_1")["tap_1"]
+    print(page)
+    assert "ties the n-well and the substrate" in page
+    assert "| Layout route | gdstk |" in page and "| Transistors | 0 |" in page
+    assert "## Pins" not in page and "## Comparison" not in page
+
+
+# Each fault with the words that its error must hold
+FAULTS = {"missing Liberty": "no Liberty file", "garbled Liberty": "does not parse as Liberty",
+          "LEF without SIZE": "gives no SIZE", "garbled JSON": "is no JSON", "CDL without sizing": "no '* Sizing:' paragraph",
+          "cell missing from a Liberty": "has no cell xor2_1", "cell missing from the routes": "has no entry for xor2_1"}
+
+
+@pytest.mark.parametrize("fault", FAULTS)
+def test_faulty_input_fails(case, tmp_path, capsys, fault):
+    # Spoil one input
+    if fault == "missing Liberty":
+        (case / "lib" / "sc12t__ss_125C_1v60.lib").unlink()
+    elif fault == "garbled Liberty":
+        text = (case / "lib" / "sc12t__ff_n40C_1v95.lib").read_text()
+        (case / "lib" / "sc12t__ff_n40C_1v95.lib").write_text(text[:len(text) // 2])
+    elif fault == "LEF without SIZE":
+        edited(case / "lef" / "xor2_1.lef", "  SIZE 2.760 BY 4.080 ;\n", "")
+    elif fault == "garbled JSON":
+        edited(case / "cell_compare.json", '"cells": [', '"cells": [[')
+    elif fault == "CDL without sizing":
+        edited(case / "cells" / "xor2_1.cdl", "* Sizing:", "* Widths:")
+    elif fault == "cell missing from a Liberty":
+        edited(case / "lib" / "sc12t__tt_027C_1v80.lib", "cell (xor2_1)", "cell (xor2_2)")
+    else:
+        edited(case / "routes.toml", "[xor2_1]", "[xor2_2]")
+
+    # Expect one line of error and no pages
+    out = tmp_path / "out"
+    assert datasheet.main(arguments(case, out, *CELLS)) == 1
+    error = capsys.readouterr().err
+    print(f"{fault}: {error.strip()}")
+    assert error.startswith("datasheet: error: ") and error.count("\n") == 1
+    assert FAULTS[fault] in error
+    assert not out.exists() or not any(out.iterdir())
+
+
+def test_same_pages_twice(tmp_path):
+    command = [sys.executable, "-m", "sc12t.datasheet", *arguments(CASES, tmp_path / "first", *CELLS)]
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(run.stdout, run.stderr)
+    assert run.returncode == 0 and len(run.stdout.splitlines()) == len(CELLS)
+    second = written(CASES, tmp_path / "second", *CELLS)
+    for name in CELLS:
+        assert (tmp_path / "first" / f"{name}.md").read_bytes() == second[name].encode()
+
+
+def test_committed_pages_match_the_committed_views():
+    names = list(datasheet.config.read_toml(ROOT / "cells" / "library.toml"))
+    found = datasheet.pages(names, ROOT / "lib", ROOT / "lef", ROOT / "cells" / "library.toml", ROOT / "cells",
+                            ROOT / "cells" / "routes.toml", ROOT / "doc" / "cell_compare.json")
+    committed = sorted(path.stem for path in (ROOT / "doc" / "datasheets").glob("*.md"))
+    print(f"{len(found)} pages regenerated, {len(committed)} committed")
+    assert committed == sorted(found)
+    for name, text in found.items():
+        assert (ROOT / "doc" / "datasheets" / f"{name}.md").read_text() == text, f"doc/datasheets/{name}.md is stale; run make results"
