@@ -394,7 +394,7 @@ def run_label():
                                 check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit = "no git checkout"
-    return f"make compare on {datetime.date.today().isoformat()}, sources at {commit}"
+    return f"python -m sc12t.compare on {datetime.date.today().isoformat()}, sources at {commit}"
 
 
 def rebuilt_differences(committed, built, tolerance=REBUILT_TOLERANCE):
