@@ -446,6 +446,15 @@ def simulate(items, corner, runs, jobs):
         return list(pool.map(one, items))
 
 
+def committed_differences(path, results):
+    """rebuilt_differences against a committed results file, which must read as JSON."""
+    try:
+        old = json.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise CompareError(f"{path} cannot be read: {error}") from None
+    return rebuilt_differences(old, results)
+
+
 def table(header, rows):
     """An RST list-table."""
     lines = [".. list-table::", "   :header-rows: 1", ""]
@@ -565,11 +574,7 @@ def main(argv=None):
         # Hold the committed results to the rebuilt ones
         if args.against:
             committed = Path(args.against)
-            try:
-                old = json.loads(committed.read_text())
-            except (OSError, json.JSONDecodeError) as error:
-                raise CompareError(f"{committed} cannot be read: {error}") from None
-            differences = rebuilt_differences(old, results)
+            differences = committed_differences(committed, results)
             for line in differences:
                 print(f"compare: {committed} differs: {line}", flush=True)
             if differences:

@@ -5,7 +5,7 @@ import json
 import pytest
 
 from sc12t import compare
-from sc12t.charz import config
+from sc12t.charz import config, ngspice
 from sc12t.charz.logic import CellLogic
 
 CASES = config.ROOT / "tests" / "cases" / "compare"
@@ -111,29 +111,30 @@ def test_deck_measures_every_arc_of_both_cells(corner):
     assert sum(line.startswith("xside_") for line in lines) == arcs * 2 * (compare.FANOUT - 1)
 
 
-def test_figures_of_a_settled_run(corner):
+@pytest.fixture
+def settled(corner):
+    """A pair, its measurement names and the values of a well-behaved run."""
     pair_ = mux_pair()
     _, names = compare.deck(pair_, corner)
-    found = compare.figures(pair_, corner, settled_values(pair_, corner, names))
-    item = found["sc12t"][0]
+    return pair_, names, settled_values(pair_, corner, names)
+
+
+def test_figures_of_a_settled_run(corner, settled):
+    pair_, _, values = settled
+    item = compare.figures(pair_, corner, values)["sc12t"][0]
     assert item.delay == {"rise": 50e-12, "fall": 50e-12}
-    window = compare.EDGE_TIME
-    assert item.energy == pytest.approx(corner.vdd * (10e-15 - 1e-12 * window))
+    assert item.energy == pytest.approx(corner.vdd * (10e-15 - 1e-12 * compare.EDGE_TIME))
 
 
-def test_figures_refuse_a_missing_measurement(corner):
-    pair_ = mux_pair()
-    _, names = compare.deck(pair_, corner)
-    values = settled_values(pair_, corner, names)
+def test_figures_refuse_a_missing_measurement(corner, settled):
+    pair_, names, values = settled
     del values[names[3]]
     with pytest.raises(compare.CompareError, match="no measurement"):
         compare.figures(pair_, corner, values)
 
 
-def test_figures_refuse_an_output_just_past_its_rail(corner):
-    pair_ = mux_pair()
-    _, names = compare.deck(pair_, corner)
-    values = settled_values(pair_, corner, names)
+def test_figures_refuse_an_output_just_past_its_rail(corner, settled):
+    pair_, names, values = settled
     high = next(name for name in names if name.startswith("v_") and name.endswith("_rise"))
     values[high] = corner.vdd * (1 - compare.SETTLED_SHARE * 0.99)
     compare.figures(pair_, corner, values)
@@ -142,13 +143,20 @@ def test_figures_refuse_an_output_just_past_its_rail(corner):
         compare.figures(pair_, corner, values)
 
 
-def test_figures_refuse_a_negative_delay(corner):
-    pair_ = mux_pair()
-    _, names = compare.deck(pair_, corner)
-    values = settled_values(pair_, corner, names)
+def test_figures_refuse_a_negative_delay(corner, settled):
+    pair_, names, values = settled
     values[next(name for name in names if name.startswith("d_"))] = -1e-12
     with pytest.raises(compare.CompareError, match="delay"):
         compare.figures(pair_, corner, values)
+
+
+def test_garbled_simulator_output_fails(settled):
+    _, names, _ = settled
+    text = "\n".join(f"{name} = 1.0e-12" for name in names[1:]) + f"\n{names[0]} = 5.2e-1x\n"
+    with pytest.raises(ngspice.SimulationError, match="no number"):
+        ngspice.read_measurements(text, names)
+    with pytest.raises(ngspice.SimulationError, match="no value"):
+        ngspice.read_measurements("\n".join(f"{name} = 1.0e-12" for name in names[1:]), names)
 
 
 # Extracted capacitance and gate area
@@ -213,6 +221,16 @@ def test_rebuilt_results_refuse_missing_and_garbled_figures():
     found = compare.rebuilt_differences(committed, built)
     print(found)
     assert len(found) == 2
+
+
+def test_committed_results_that_are_missing_or_garbled_fail(tmp_path):
+    results = json.loads((CASES / "results.json").read_text())
+    garbled = tmp_path / "cell_compare.json"
+    garbled.write_text('{"cells": [')
+    for path in (garbled, tmp_path / "absent.json"):
+        with pytest.raises(compare.CompareError, match="cannot be read"):
+            compare.committed_differences(path, results)
+    assert compare.committed_differences(CASES / "results.json", results) == []
 
 
 def test_render_refuses_incomplete_results():

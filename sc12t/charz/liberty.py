@@ -20,16 +20,21 @@ def row(values, scale):
     return ", ".join(number(value / scale) for value in values)
 
 
-def lef_area(path, name):
+def lef_size(path, name, kind="MACRO"):
+    """(width, height, body) of a MACRO or SITE of a LEF file."""
     path = Path(path)
     if not path.is_file():
-        raise LibertyError(f"there is no LEF view {path} for the area of {name}")
-    text = path.read_text()
-    macro = re.search(rf"^\s*MACRO\s+{re.escape(name)}\b(.*?)^\s*END\s+{re.escape(name)}\b", text, re.S | re.M)
-    size = macro and re.search(r"^\s*SIZE\s+(\d+(?:\.\d+)?)\s+BY\s+(\d+(?:\.\d+)?)\s*;", macro[1], re.M)
+        raise LibertyError(f"there is no LEF view {path} for {name}")
+    block = re.search(rf"^\s*{kind}\s+{re.escape(name)}\b(.*?)^\s*END\s+{re.escape(name)}\b", path.read_text(), re.S | re.M)
+    size = block and re.search(r"^\s*SIZE\s+(\d+(?:\.\d+)?)\s+BY\s+(\d+(?:\.\d+)?)\s*;", block[1], re.M)
     if not size:
-        raise LibertyError(f"{path} gives no SIZE for MACRO {name}")
-    return float(size[1]) * float(size[2])
+        raise LibertyError(f"{path} gives no SIZE for {kind} {name}")
+    return float(size[1]), float(size[2]), block[1]
+
+
+def lef_area(path, name):
+    width, height, _ = lef_size(path, name)
+    return width * height
 
 
 class Writer:
