@@ -369,7 +369,7 @@ def hand_check(measured, calculated):
             failed.append(f"{figure} is {100 * difference:+.1f}% from the hand value")
     bench_edge, hand_edge = slower_edge(measured.delay), slower_edge(calculated["delay"])
     if bench_edge != hand_edge:
-        failed.append(f"the slower output edge is {bench_edge} in the bench and {hand_edge} by hand")
+        failed.append(f"the slower output edge is {bench_edge} in the bench and {hand_edge} in the hand calculation")
     return rows, failed
 
 
@@ -494,7 +494,7 @@ def render(results):
              *table(["cell", "kit cell", "area sc12t (um2)", "area kit (um2)", "FO4 delay sc12t (ps)", "FO4 delay kit (ps)",
                      "energy sc12t (fJ)", "energy kit (fJ)"], rows),
              "", "Hand calculation", "~~~~~~~~~~~~~~~~", "",
-             f"The bench also calculates {check['cell']}'s delays and energy at the same fan-out by hand. The load is",
+             f"The bench's own code also makes a hand calculation of {check['cell']}'s delays and energy at the same fan-out. The load is",
              f"{fanout} times the input capacitance, taken as the gate oxide capacitance of the input's devices (toxe",
              "4.148 nm and epsrox 3.9 of the kit's 1.8 V devices, times W L) plus the input's extracted wiring, which",
              f"gives {check['load_fF']:.2f} fF. The driver's output slew and then the cell's delay are looked up in the",
@@ -511,7 +511,7 @@ def main(argv=None):
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--lef", default="build/lef")
     parser.add_argument("--lib", default="build/lib", help="folder of the rebuilt libraries, for the hand calculation")
-    parser.add_argument("--hand", default="inv_1", help="cell whose delay and energy are also calculated by hand")
+    parser.add_argument("--hand", default="inv_1", help="cell whose delays and energy also get a hand calculation")
     parser.add_argument("--runs", default="build/compare", help="folder of the workers' run folders")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once, each on one thread")
     parser.add_argument("--out", default="build/compare/cell_compare.json")

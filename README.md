@@ -89,5 +89,5 @@ prints it at the end of every run.
 
 Build results land in `build/gds/NAME.gds`, `build/lef/NAME.lef`, `build/extracted/NAME.spice`,
 `build/lib/sc12t__CORNER.lib`, `build/verilog/NAME.v` and `build/compare/cell_compare.json`. The
-bench's decks stand alone and can be run by hand with ngspice (`build/compare/workerN/`). Sign-off reports land in
+bench's decks stand alone, and you can run one with ngspice in its run folder (`build/compare/workerN/`). Sign-off reports land in
 `build/signoff/cells/`, with `report.json` holding the verdict and the figures.
