@@ -402,9 +402,13 @@ the band in the output stage's gate column, where the band contact is its own. T
 are 1.20 um, so each width step to the 0.64 um data pfets lies two columns from the narrower gate.
 It routes at 10 sites in 9 iterations, against the kit's 9, and lclayout's flat placement of the
 same schematic routes at 11 sites. A first schematic, with the data devices at the rails and the
-select devices at mid, needed its data gates staggered and 11 sites. A scratch run of it on
-2026-12-20 had not routed after 550 iterations when it was stopped, and its collisions were not
-probed.
+select devices at mid, needed its data gates staggered and 11 sites, and did not route in 1000
+iterations in a scratch run of 2026-12-20 with a probe that logged PathFinder's history cost
+(``graphrouter/pathfinder.py``, ``_route``) every 100 iterations. The cost grew most on the poly
+of A0's n-only gate at rows 3 and 4 (233 collisions by iteration 900), which A0, A1, S and sel_n
+took in turn, and on met1 near the ground rail where A0's two half gates were joined. The stagger
+gave A0 and A1 each two gates on opposite rows to join across the cell, beside six neighbouring
+contacted columns of four nets.
 
 xor2_1 is a nor2 into an and-or-invert (10 devices), with every device at inv_1's widths and no
 split column. Its stored placement is the one that lclayout's hierarchical placer gave it in
