@@ -24,7 +24,6 @@ from sc12t.charz.logic import CellLogic
 
 ROOT = config.ROOT
 KIT_LEF = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
-LIBRARIES = ("sc12t", "kit")
 NS, FF, FJ, PS = 1e-9, 1e-15, 1e-15, 1e-12
 
 # Stimulus: the source ramp feeds a driver of the same cell, which drives the cell under test and
@@ -116,10 +115,7 @@ def pair(name, netlists, lefs, library=config.LIBRARY):
 
 
 def typical_corner(path=config.CORNERS):
-    found = [corner for corner in config.corners(path) if corner.process == "tt"]
-    if len(found) != 1:
-        raise CompareError(f"{len(found)} corners have process tt; the bench runs at exactly one typical corner")
-    return found[0]
+    return config.typical(config.corners(path))
 
 
 # The deck

@@ -462,10 +462,8 @@ def pages(names, lib, lef, library_path, cells, routes_path, compare_path):
 
     # Put the typical corner first
     corners = config.corners()
-    typical = [corner for corner in corners if corner.process == "tt"]
-    if len(typical) != 1:
-        raise DatasheetError(f"{len(typical)} corners have process tt; the pin capacitances need exactly one typical corner")
-    corners = typical + [corner for corner in corners if corner.process != "tt"]
+    typical = config.typical(corners)
+    corners = [typical] + [corner for corner in corners if corner is not typical]
 
     for name in names:
         if not isinstance(entries.get(name), dict):

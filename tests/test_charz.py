@@ -13,7 +13,6 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from sc12t.charz import __main__ as charz
 from sc12t.charz import config, deck, liberty, logic, ngspice, results, verilog
 from sc12t.charz.logic import CellLogic, LogicError
 
@@ -300,15 +299,14 @@ def test_cell_read(tmp_path):
     assert config.cell("inv_1", NETLIST).inputs == ["A"]
 
 
-# __main__.py
 @pytest.mark.parametrize("processes, fails", [(["tt", "ss"], False), (["ss", "tt"], False), (["ss", "ff"], True), (["tt", "tt"], True)])
 def test_typical_corner_is_the_one_tt(processes, fails):
     corners = [config.Corner(f"c{number}", process, 1.8, 27) for number, process in enumerate(processes)]
     if fails:
-        with pytest.raises(charz.CharzError):
-            charz.typical(corners)
+        with pytest.raises(config.ConfigError):
+            config.typical(corners)
     else:
-        assert charz.typical(corners).process == "tt"
+        assert config.typical(corners).process == "tt"
 
 
 # deck.py

@@ -12,19 +12,8 @@ from sc12t.charz import config, deck, liberty, ngspice, results, verilog
 from sc12t.charz.logic import LogicError
 
 
-class CharzError(RuntimeError):
-    pass
-
-
 def library_name(corner):
     return f"sc12t__{corner.name}"
-
-
-def typical(corners):
-    found = [corner for corner in corners if corner.process == "tt"]
-    if len(found) != 1:
-        raise CharzError(f"{len(found)} corners have process tt; the Verilog delays need exactly one typical corner")
-    return found[0]
 
 
 def simulate(decks, runs, jobs):
@@ -85,10 +74,10 @@ def main(argv=None):
             print(f"charz: wrote {paths[corner.name]}", flush=True)
 
         # Write the Verilog models from the typical library
-        for path in verilog.write(paths[typical(corners).name], args.verilog, settings["tables"]["specify_entry"]):
+        for path in verilog.write(paths[config.typical(corners).name], args.verilog, settings["tables"]["specify_entry"]):
             print(f"charz: wrote {path}", flush=True)
     except (config.ConfigError, LogicError, deck.DeckError, ngspice.SimulationError, results.ResultError,
-            liberty.LibertyError, verilog.VerilogError, CharzError) as error:
+            liberty.LibertyError, verilog.VerilogError) as error:
         print(f"charz: error: {error}", file=sys.stderr)
         return 1
 

@@ -79,6 +79,15 @@ def corners(path=CORNERS):
     return found
 
 
+def typical(found):
+    """The one corner with process tt, which gives the Verilog delays, the pin capacitances of the
+    datasheets and the corner of the cell_compare bench."""
+    typical_ = [corner for corner in found if corner.process == "tt"]
+    if len(typical_) != 1:
+        raise ConfigError(f"{len(typical_)} corners have process tt; exactly one typical corner is needed")
+    return typical_[0]
+
+
 def settings(path=SETTINGS):
     data = read_toml(path)
     try:
