@@ -151,7 +151,7 @@ capacitance, internal energy and leakage with an analytic calculation within 1%.
 
 The cell_compare bench (see Results) also calculates inv_1's delays and energy at a fan-out of four
 from the gate oxide and extracted wiring of its load and the typical library's tables, and stops
-when its own simulation differs by more than 12% in a delay or 15% in the energy, or when the
+when its own simulation differs by more than 10% in a delay or 15% in the energy, or when the
 slower output edge differs.
 
 The cost of the characterisation and its projection to the full library are given in the CI
