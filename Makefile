@@ -1,6 +1,7 @@
 # sc12t build
 
-PYTHON_BASE ?= python3
+# Debian's python3, which the route record names; lclayout's routes follow the interpreter
+PYTHON_BASE := /usr/bin/python3
 VENV := .venv
 PY := $(VENV)/bin/python
 TIME := /usr/bin/time -f "time: %C: %e s wall, %U s user, %S s system"

@@ -6,8 +6,9 @@ case, its severity, the fix that the project adopted (or the reason for none) an
 that covers it. A row names its covering test only once that test runs in CI and catches the case.
 Until then it says "not built yet" and names the stage of the work that will build the test. The
 library so far holds the row template and the cells inv_1, xor2_1, mux2_1, tap_1, fill_1 and
-fill_2, with their Liberty and Verilog views, and the layouts of dlxtp_1 and dfxtp_1. Rows C5 to C10, C13 and P1, on
-the layout routes and the row template, have their fixes and tests. C11, C12, C15 and C16 are
+fill_2, with their Liberty and Verilog views, and the layouts of dlxtp_1 and dfxtp_1. Rows C5 to
+C10, C13, C17, C19, C20 and P1, on the layout routes and the row template, have their fixes and
+tests. C11, C12, C15 and C16 are
 covered on the lclayout route, and C14 by the template page, and all five wait for the stick
 generator, which no cell has needed yet. R13 has its measurements but an open
 projection, and every other row is still open.
@@ -30,8 +31,9 @@ cases by reading the plan and lclayout's code, and rows C6 to C9 from the review
 route change, made the same way. Rows C10 to C16 come from the review of the poly contact change:
 C10 from a measurement that started it, C11 to C14 from a reviewer who worked cases through small
 test layouts in Magic, and C15 and C16 from a second review of the template move, made with small
-test layouts through the kit's KLayout deck and Magic. Row P1 comes from a routed block reported with the task that set
-the two-crossing pin rule.
+test layouts through the kit's KLayout deck and Magic. Rows C17, C19 and C20 come from the fourth
+review, which built clean clones under both interpreters and ran short lclayout routes under each.
+Row P1 comes from a routed block reported with the task that set the two-crossing pin rule.
 
 .. list-table::
    :header-rows: 1
@@ -492,3 +494,52 @@ the two-crossing pin rule.
      - ``test_via_clash`` cases for one column on rows 5 and 6 and on rows 4 and 6 in
        ``tests/test_lclayout_fixes.py``. No built cell has a split column (C11). The generator
        refusal test is not built, because no cell has needed the generator.
+   * - C17
+     - A route follows the interpreter. lclayout iterates a set that holds None in its HV router,
+       seeds its signal router from a set of nodes whose hashes hold hash(None), and sums tree
+       weights with the built-in sum(), which Python 3.12 made compensated. Python 3.11 hashes None
+       by its address and 3.12 and later by a constant. A clean clone built with Debian's Python
+       3.13 in place of the pyenv 3.11.7 that made the record routed xor2_1 in 15 iterations
+       (record 14), mux2_1 in 16 (9), dlxtp_1 in 88 (153) and dfxtp_1 in 339 (41), so CI stopped at
+       dfxtp_1's limit of 51.
+     - high
+     - The project uses Debian's python3. ``.ci/run`` installs python3 and python3-venv with apt,
+       the Makefile makes the venv from ``/usr/bin/python3``, and every route was recorded again
+       under it by ``make routes``. ``setarch -R`` and the fixed hash seed stay, because lclayout
+       also iterates sets of objects that hash by their address. Sorting the orientation set alone
+       was set aside at review, because xor2_1 then still took 18 iterations under 3.11 and 15
+       under 3.13.
+     - The route page's table of counts under Python 3.13.5 (doc/layout_routes.rst), and every CI
+       run, whose ``make cells`` stops where a count differs from the record.
+       ``test_hash_of_none_is_a_constant`` and ``test_setarch_fixes_the_hash_of_an_object`` in
+       ``tests/test_lclayout_fixes.py``.
+   * - C19
+     - The record does not name the interpreter. The digest covers the lclayout version and the
+       workarounds but not the Python that ran them, so a venv on another Python passes the digest
+       check and stops only at the recorded count plus 10, and whoever records last breaks the
+       other interpreter's CI. Re-recording dfxtp_1 under 3.13 from the 21-site placement gives 339
+       iterations, which would take the layouts past their 10 core-minutes.
+     - high
+     - Every lclayout entry's digest holds the Python version, and the versions of the packages
+       that lclayout requires. Before it routes, the build refuses a venv whose version differs
+       from the entry's, naming both versions and ``make routes``, and ``make routes`` refuses to
+       record under any Python but ``/usr/bin/python3``'s. The build also stops where a route
+       converges in another count than the record's. Before its count was adopted, dfxtp_1 was
+       given another placement, one site narrower, which routes in 71 iterations. The layouts'
+       lclayout routes then come to 3.56 core-minutes in the record.
+     - ``test_venv_one_micro_version_off_is_refused`` (a micro version above and below),
+       ``test_other_interpreter_is_refused_before_routing``, ``test_other_interpreter_stops_make_cells``,
+       ``test_garbled_interpreter_version_fails``, ``test_entry_without_interpreter_fails``,
+       ``test_recording_under_another_interpreter_is_refused`` and
+       ``test_other_count_than_recorded_fails`` in ``tests/test_route_record.py``.
+   * - C20
+     - A test that compares GDS bytes across interpreters proves nothing. Two routes with equal
+       geometry differ at byte 20, the header's time stamp, and inv_1 matched before any fix.
+     - medium
+     - With one interpreter pinned, the refusal of another is tested (C19), and a unit test routes
+       xor2_1 and mux2_1 again in a copy of the sources in another folder and compares their layers
+       by XOR and their labels with the cells that ``make cells`` built, and their counts with the
+       record.
+     - ``test_route_repeats_in_another_folder`` in ``tests/test_route_repeat.py``, with
+       ``test_one_grid_step_is_a_difference`` (in both orders), ``test_moved_label_is_a_difference``
+       and the missing and garbled GDS cases for the comparison itself.

@@ -886,21 +886,23 @@ def test_notch_fill_never_joins_two_polygons():
 
 # Route order
 HASH_OF_NONE = [sys.executable, "-c", "print(hash(None))"]
+HASH_OF_OBJECT = [sys.executable, "-c", "print(hash(object()))"]
 
 
-def test_hash_of_none_is_its_address():
-    # CPython 3.11 hashes None as its address rotated right by four bits, so the hash follows the
-    # address layout of each run where that layout is randomised
-    address = id(None)
-    rotated = ((address >> 4) | (address << 60)) & (2 ** 64 - 1)
-    signed = rotated - 2 ** 64 if rotated >= 2 ** 63 else rotated
-    print(f"hash(None) = {hash(None)}, address {address:#x}")
-    assert hash(None) == signed
+def test_hash_of_none_is_a_constant():
+    # CPython 3.11 hashed None by its address, and the project's interpreter hashes it by a constant,
+    # so the HV router's orientation sets come out in one order without address randomisation off
+    runs = {subprocess.run(HASH_OF_NONE, capture_output=True, text=True, check=True).stdout for _ in range(3)}
+    print(f"hash(None) in three runs: {sorted(runs)}, address {id(None):#x}")
+    assert runs == {f"{hash(None)}\n"}
+    assert hash(None) != id(None) and hash(None) != id(None) >> 4
 
 
-def test_setarch_fixes_the_hash_of_none():
-    runs = {subprocess.run(["setarch", "-R"] + HASH_OF_NONE, capture_output=True, text=True, check=True).stdout
+def test_setarch_fixes_the_hash_of_an_object():
+    # lclayout also iterates sets of objects that hash by their address, which setarch -R fixes
+    runs = {subprocess.run(["setarch", "-R"] + HASH_OF_OBJECT, capture_output=True, text=True, check=True).stdout
             for _ in range(3)}
+    print(f"hash(object()) in three runs under setarch -R: {sorted(runs)}")
     assert len(runs) == 1
 
 

@@ -55,9 +55,11 @@ def test_changed_source_is_stale(project, path):
         record.entry("inv_1", project)
 
 
-def test_new_lclayout_version_is_stale(project, monkeypatch):
-    monkeypatch.setattr(record.metadata, "version", lambda package: "0.0.19")
-    with pytest.raises(record.RecordError, match=r"lclayout version changed"):
+@pytest.mark.parametrize("package", ["lclayout", "networkx"])
+def test_new_package_version_is_stale(project, monkeypatch, package):
+    installed = record.metadata.version
+    monkeypatch.setattr(record.metadata, "version", lambda name: "99.0" if name == package else installed(name))
+    with pytest.raises(record.RecordError, match=rf"\({package} version changed\)"):
         record.entry("inv_1", project)
 
 
@@ -136,6 +138,120 @@ def test_record_text_reads_back():
     assert tomllib.loads(record.dumps(data)) == data
 
 
+# Interpreter
+def recorded_python(root, name="inv_1"):
+    return entries(root)[name]["sources"][record.PYTHON]
+
+
+def micro_step(version, step):
+    major, minor, micro = (int(part) for part in version.split("."))
+    return f"{major}.{minor}.{micro + step}"
+
+
+def test_committed_record_names_the_interpreter_of_every_lclayout_entry():
+    running = record.platform.python_version()
+    for name, entry in entries(ROOT).items():
+        if entry["route"] == "lclayout":
+            print(f"{name}: routed under Python {entry['sources'][record.PYTHON]}")
+            assert entry["sources"][record.PYTHON] == running
+
+
+@pytest.mark.parametrize("step", [1, -1])
+def test_venv_one_micro_version_off_is_refused(project, monkeypatch, step):
+    version = recorded_python(project)
+    other = micro_step(version, step)
+    monkeypatch.setattr(record.platform, "python_version", lambda: other)
+    with pytest.raises(record.RecordError) as caught:
+        record.entry("inv_1", project)
+    print(caught.value)
+    message = str(caught.value)
+    assert f"routed under Python {version}" in message and f"runs Python {other}" in message
+    assert "`make routes`" in message and record.INTERPRETER in message
+
+
+def test_venv_on_the_recorded_interpreter_is_taken(project):
+    assert record.entry("inv_1", project)["route"] == "lclayout"
+
+
+def test_other_interpreter_is_refused_before_routing(template, monkeypatch):
+    other = micro_step(recorded_python(ROOT), 1)
+    monkeypatch.setattr(record.platform, "python_version", lambda: other)
+
+    def route(*arguments, **keywords):
+        raise AssertionError("lclayout was started under another interpreter")
+
+    monkeypatch.setattr(lclayout_route, "route", route)
+    with pytest.raises(build.BuildError, match=rf"routed under Python .* runs Python {re.escape(other)}"):
+        build.build("inv_1", template)
+
+
+def test_other_interpreter_stops_make_cells(project):
+    data = entries(project)
+    other = micro_step(data["inv_1"]["sources"][record.PYTHON], 1)
+    data["inv_1"]["sources"][record.PYTHON] = other
+    write(project, data)
+    (project / "Makefile").write_text((ROOT / "Makefile").read_text())
+    (project / ".venv").symlink_to(ROOT / ".venv")
+    assert (project / ".venv" / ".done").exists(), "the test needs the project's .venv"
+    result = subprocess.run(["make", "--no-print-directory", "-o", ".venv/.done", "build/gds/inv_1.gds"], cwd=project,
+                            capture_output=True, text=True, env=dict(os.environ, MAKEFLAGS=""))
+    print(result.stderr.strip().splitlines()[-1:])
+    assert result.returncode != 0
+    assert f"inv_1 was routed under Python {other}, and this venv runs Python {record.platform.python_version()}" in result.stderr
+    assert not (project / "build" / "gds" / "inv_1.gds").exists()
+
+
+@pytest.mark.parametrize("version", ["3.13", "3.13.x", "", "Python 3.13.5", "3.13.5 ", 3.135])
+def test_garbled_interpreter_version_fails(project, version):
+    data = entries(project)
+    data["inv_1"]["sources"][record.PYTHON] = version
+    write(project, data)
+    with pytest.raises(record.RecordError, match="gives the interpreter as .*, not a version"):
+        record.load(project)
+
+
+def test_entry_without_interpreter_fails(project):
+    data = entries(project)
+    del data["inv_1"]["sources"][record.PYTHON]
+    write(project, data)
+    with pytest.raises(record.RecordError, match=r"lclayout entry of inv_1 names no interpreter"):
+        record.load(project)
+
+
+def test_gdstk_entry_needs_no_interpreter(project):
+    assert record.PYTHON not in entries(project)["tap_1"]["sources"]
+    assert record.entry("tap_1", project)["route"] == "gdstk"
+
+
+def fake_interpreter(tmp_path, version):
+    path = tmp_path / "python3"
+    path.write_text(f"#!/bin/sh\necho {version}\n")
+    path.chmod(0o755)
+    return str(path)
+
+
+def test_recording_under_another_interpreter_is_refused(tmp_path):
+    other = micro_step(record.platform.python_version(), 1)
+    with pytest.raises(record.RecordError, match=rf"runs Python .* is Python {re.escape(other)}"):
+        record.check_interpreter(fake_interpreter(tmp_path, other))
+
+
+def test_recording_under_the_same_interpreter_is_taken(tmp_path):
+    running = record.platform.python_version()
+    assert record.check_interpreter(fake_interpreter(tmp_path, running)) == running
+
+
+def test_recording_without_the_interpreter_fails(tmp_path):
+    with pytest.raises(record.RecordError, match="cannot be run"):
+        record.check_interpreter(str(tmp_path / "python3"))
+
+
+def test_lclayout_packages_are_in_the_digest():
+    found = record.sources("inv_1")
+    for package in ("networkx", "numpy", "scipy", "klayout"):
+        assert f"{package} version" in found
+
+
 # CI limit
 @pytest.mark.parametrize("recorded, routes", [(0, False), (1, True)])
 def test_ci_limit_is_recorded_count_plus_margin(template, monkeypatch, recorded, routes):
@@ -149,6 +265,17 @@ def test_ci_limit_is_recorded_count_plus_margin(template, monkeypatch, recorded,
     else:
         with pytest.raises(build.BuildError, match=r"within 1 iterations, its recorded count of 0 plus a margin of 1.*`make routes ROUTE_CELLS=inv_1`"):
             build.build("inv_1", template)
+
+
+@pytest.mark.parametrize("recorded", [2, 0])
+def test_other_count_than_recorded_fails(template, monkeypatch, recorded):
+    # inv_1 routes in one iteration, within the limit of either count plus the margin
+    entry = dict(record.entry("inv_1"), iterations=recorded)
+    monkeypatch.setattr(record, "entry", lambda name, root: entry)
+    monkeypatch.setattr(record, "MARGIN", 10)
+    with pytest.raises(build.BuildError, match=rf"routed inv_1 in 1 iterations where the route record gives {recorded}.*"
+                                               r"`make routes ROUTE_CELLS=inv_1`"):
+        build.build("inv_1", template)
 
 
 def test_other_width_than_recorded_fails(template, monkeypatch):
@@ -324,8 +451,9 @@ def test_budget_line_flags_a_route_past_the_budget(seconds, over):
 def test_route_page_lists_each_cell(tmp_path):
     routes.main([str(ROOT / record.RECORD), "--out", str(tmp_path / "routes.rst")])
     text = (tmp_path / "routes.rst").read_text()
-    assert "   * - inv_1\n     - lclayout\n     - gdstk 3, lclayout 3\n     - 3\n     - 1\n" in text
-    assert "   * - fill_1\n     - gdstk\n     - gdstk 1\n     - 1\n     - none\n" in text
+    python = record.platform.python_version()
+    assert f"   * - inv_1\n     - lclayout\n     - gdstk 3, lclayout 3\n     - 3\n     - 1\n     - {python}\n" in text
+    assert "   * - fill_1\n     - gdstk\n     - gdstk 1\n     - 1\n     - none\n     - none\n" in text
     assert "recorded count plus 10 iterations" in text
 
 

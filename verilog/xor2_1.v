@@ -18,10 +18,10 @@ module xor2_1 (X, A, B
 `endif
     assign X = (A ^ B);
     specify
-        if (~B) (A => X) = (0.1868, 0.1738);
-        if (B) (A => X) = (0.1608, 0.1176);
-        if (~A) (B => X) = (0.1672, 0.1623);
-        if (A) (B => X) = (0.1732, 0.1164);
+        if (~B) (A => X) = (0.1860, 0.1735);
+        if (B) (A => X) = (0.1619, 0.1181);
+        if (~A) (B => X) = (0.1666, 0.1624);
+        if (A) (B => X) = (0.1736, 0.1165);
     endspecify
 endmodule
 `endcelldefine

@@ -39,6 +39,14 @@ def build(name, template, root=ROOT):
                     f" {entry['iterations']} plus a margin of {record.MARGIN} ({error}); run"
                     f" `{record.TARGET} ROUTE_CELLS={name}` to try its layout again"
                 ) from None
+
+        # Stop on any other count, since the route is fixed by its sources and the interpreter
+        if run["iterations"] != entry["iterations"]:
+            raise BuildError(
+                f"lclayout routed {name} in {run['iterations']} iterations where the route record gives"
+                f" {entry['iterations']}, so the route does not repeat on this machine; run"
+                f" `{record.TARGET} ROUTE_CELLS={name}` to record it again"
+            )
     else:
         try:
             generated = generator.load(name, root)(template)

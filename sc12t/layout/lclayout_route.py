@@ -121,9 +121,9 @@ def run_lclayout(name, netlist, output_dir, placement, iterations=ROUTE_ITERATIO
     placement.parent.mkdir(parents=True, exist_ok=True)
     log = Path(output_dir) / f"{name}.log"
 
-    # Run lclayout with the workarounds and with address randomisation off. Python 3.11 hashes None
-    # by its address, and lclayout's HV router iterates sets that hold None, so the route would
-    # otherwise follow the address layout of each run.
+    # Run lclayout with the workarounds and with address randomisation off. lclayout iterates sets of
+    # nodes and orientations whose order follows their hashes, so a route repeats only with one
+    # address layout, one hash seed and the one interpreter that the route record names.
     command = [
         "setarch", "-R", sys.executable, "-m", "sc12t.layout.lclayout_fixes",
         "--cell", name, "--netlist", str(netlist), "--tech", str(TECH), "--output-dir", str(output_dir),

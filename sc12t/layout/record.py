@@ -3,7 +3,10 @@
 import argparse
 import hashlib
 import json
+import platform
+import re
 import shutil
+import subprocess
 import sys
 import tempfile
 import tomllib
@@ -22,9 +25,15 @@ RECORD = Path("cells") / "routes.toml"
 TARGET = "make routes"
 ROUTES = ("lclayout", "gdstk")
 
-# CI routes a cell with its recorded count plus this many iterations. The route is deterministic,
-# so the margin only absorbs a change that the digest does not see, such as a new Python.
+# CI routes a cell with its recorded count plus this many iterations, and stops where the count
+# differs from the record
 MARGIN = 10
+
+# The interpreter that the route record is made with. lclayout's route follows the interpreter's
+# hashing and summing, so the build refuses a venv on any other.
+INTERPRETER = "/usr/bin/python3"
+PYTHON = "python version"
+VERSION = re.compile(r"\d+\.\d+\.\d+")
 
 # Core-minutes that the architecture gives to the cell layouts of one CI run
 LAYOUT_BUDGET = 10.0
@@ -94,8 +103,17 @@ def sources(name, root=ROOT):
         placement = root / "cells" / "placement" / f"{name}.json"
         found[f"cells/placement/{name}.json"] = file_digest(placement) if placement.exists() else "none"
         found["lclayout version"] = metadata.version("lclayout")
+        for package in lclayout_packages():
+            found[f"{package} version"] = metadata.version(package)
+        found[PYTHON] = platform.python_version()
         found["iteration limit"] = str(lclayout_route.ROUTE_ITERATIONS)
     return found
+
+
+def lclayout_packages():
+    """The packages that lclayout requires, by their distribution names."""
+    names = (re.match(r"[A-Za-z0-9_.-]+", requirement)[0] for requirement in metadata.requires("lclayout") or ())
+    return sorted({name.lower() for name in names})
 
 
 def digest(found):
@@ -117,6 +135,16 @@ def load(root=ROOT):
     return data
 
 
+def raw(path):
+    """The record as it stands, unchecked, for `make routes` to print against and add to."""
+    if not path.exists():
+        return {}
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise RecordError(f"{path}: not a route record ({error})") from None
+
+
 def check_entry(path, name, entry):
     if not isinstance(entry, dict):
         raise RecordError(f"{path}: {name} is not a table")
@@ -129,8 +157,20 @@ def check_entry(path, name, entry):
         count = entry.get("iterations")
         if not isinstance(count, int) or isinstance(count, bool) or count < 0:
             raise RecordError(f"{path}: the lclayout entry of {name} has no whole iteration count")
+        interpreter(path, name, entry)
     elif "fault" not in entry and transistors_in(entry):
         raise RecordError(f"{path}: the gdstk entry of {name} names no part of lclayout at fault")
+
+
+def interpreter(path, name, entry):
+    """The Python version that an lclayout entry was routed under, refused where missing or garbled."""
+    sources = entry["sources"] if isinstance(entry["sources"], dict) else {}
+    if PYTHON not in sources:
+        raise RecordError(f"{path}: the lclayout entry of {name} names no interpreter; run `{TARGET} ROUTE_CELLS={name}`")
+    version = sources[PYTHON]
+    if not isinstance(version, str) or not VERSION.fullmatch(version):
+        raise RecordError(f"{path}: the lclayout entry of {name} gives the interpreter as {version!r}, not a version such as 3.13.5")
+    return version
 
 
 def transistors_in(entry):
@@ -144,6 +184,17 @@ def entry(name, root=ROOT):
     if name not in data:
         raise RecordError(f"{path} has no entry for {name}; run `{TARGET} ROUTE_CELLS={name}` to try its layout")
     recorded = data[name]
+
+    # Refuse another interpreter before anything is routed
+    if recorded["route"] == "lclayout":
+        version = interpreter(path, name, recorded)
+        running = platform.python_version()
+        if running != version:
+            raise RecordError(
+                f"{path}: {name} was routed under Python {version}, and this venv runs Python {running};"
+                f" make the venv from {INTERPRETER} as the Makefile does, or run `{TARGET}` to record every route"
+                f" under Python {running}"
+            )
     now = sources(name, root)
     changed = sorted(label for label in set(now) | set(recorded["sources"]) if now.get(label) != recorded["sources"].get(label))
     if changed or digest(now) != recorded["digest"]:
@@ -342,6 +393,20 @@ def budget_lines(data):
         yield "this is over the layout budget"
 
 
+def check_interpreter(interpreter=INTERPRETER):
+    """Refuse to record routes under any Python but the version of the project's interpreter."""
+    try:
+        found = subprocess.run([interpreter, "-c", "import platform; print(platform.python_version())"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RecordError(f"{interpreter} cannot be run ({error}), so no route can be recorded") from None
+    running = platform.python_version()
+    if found != running:
+        raise RecordError(f"this venv runs Python {running} and {interpreter} is Python {found};"
+                          f" make the venv from {interpreter} before recording routes")
+    return found
+
+
 def main(argv=None):
     from sc12t import template as row_template
 
@@ -351,9 +416,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
+        check_interpreter()
         template = row_template.load()
         path = ROOT / RECORD
-        data = load(ROOT) if path.exists() else {}
+        data = raw(path)
         (ROOT / "build" / "routes").mkdir(parents=True, exist_ok=True)
         changes = {}
         for name in arguments.cells:
@@ -367,6 +433,10 @@ def main(argv=None):
         before = old.get("route", "none") + (f", {plural(old['iterations'], 'iteration')}" if "iterations" in old else "")
         after = new["route"] + (f", {plural(new['iterations'], 'iteration')}" if "iterations" in new else "")
         print(f"{name}: {before} before, {after} now")
+    try:
+        data = raw(path)
+    except RecordError as error:
+        sys.exit(f"error: {error}")
     data.update(changes)
     for line in budget_lines(data):
         print(line)

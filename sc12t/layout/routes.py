@@ -46,11 +46,18 @@ its count and bound.
 
 Each entry keeps a digest of everything its attempt read: the CDL, the gdstk generator, the
 technology file, the template, the kit rules, the workarounds, the drawing helpers, the finishing
-code, the lclayout version, the stored placement and the iteration limit. ``make cells`` follows
-the record and stops, naming ``make routes``, when an entry no longer matches its sources, so a
-fallback can't outlive its reason. It routes each lclayout cell with its stored placement and a
-limit of the recorded count plus {margin} iterations, so a slower route stops CI instead of
-entering it, and a failed route is never repeated in CI.
+code, the versions of lclayout and of the packages it requires, the version of the Python that ran
+it, the stored placement and the iteration limit. ``make cells`` follows the record and stops,
+naming ``make routes``, when an entry no longer matches its sources, so a fallback can't outlive its
+reason. It routes each lclayout cell with its stored placement and a limit of the
+recorded count plus {margin} iterations, so a slower route stops CI instead of entering it, and a
+failed route is never repeated in CI. It also stops where a route converges in another count than
+the record's.
+
+lclayout's route follows the interpreter (see the last workaround below), so every route is
+recorded under Debian's python3, ``/usr/bin/python3``, from which the Makefile makes the venv.
+Before it routes, ``make cells`` refuses a venv whose Python version differs from the one that the
+entry names, and ``make routes`` refuses to record under any Python but ``/usr/bin/python3``'s.
 
 This page is written from the record by ``make cells``.
 
@@ -59,13 +66,14 @@ kit's LEF, on its 2.72 um row.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 10 16 8 10 44
+   :widths: 12 10 14 7 10 9 38
 
    * - cell
      - route
      - sites by route
      - kit
      - routing iterations
+     - Python
      - reason
 """
 
@@ -190,11 +198,23 @@ found in lclayout's own code, and each workaround has a unit test in
        ``PolygonWithProperties`` to a ``Region``, which KLayout 0.30 refuses.
      - ``standalone.py``, ``_09_post_process``
      - The build fills notches narrower than poly.2, li.3 and m1.2 within one polygon.
-   * - Python 3.11 hashes None by its address, and the HV router iterates sets that hold None,
-       so the route of a cell such as the xor2_1 test case changed from run to run.
-     - ``graphrouter/hv_router.py``, ``_build_hv_routing_graph``
-     - lclayout runs under ``setarch -R``, with address randomisation off, and with a fixed hash
-       seed.
+   * - The route follows the interpreter. The HV router builds its graph from a set of
+       orientations that holds None, the signal router seeds each tree from a set of nodes whose
+       hashes hold hash(None), and the path finder adds a tree's edge costs with the built-in
+       sum(). Python 3.11 hashes None by its address, and pyenv's 3.11.7 and Debian's 3.11 differ
+       even with address randomisation off. Python 3.12 and later hash None by a constant and add
+       floats in sum() with compensation. From the same sources, xor2_1 routed in 14 iterations
+       under pyenv's 3.11.7 and in 15 under Debian's 3.13.5, and dfxtp_1 in 41 and 339.
+     - ``graphrouter/hv_router.py``, ``_build_hv_routing_graph``; ``graphrouter/signal_router.py``,
+       ``spanning_subtree``; ``graphrouter/pathfinder.py``, ``_compute_tree_weight``
+     - Every route is recorded under Debian's python3 (``/usr/bin/python3``), from which the
+       Makefile makes the venv. Each lclayout entry of the record names the interpreter's version
+       in its digest, and the build refuses a venv on any other version before it routes, naming
+       both. lclayout runs under ``setarch -R``, with address randomisation off, and with a fixed
+       hash seed, because it also iterates sets of objects that hash by their address. The build
+       stops where a route takes another iteration count than the record's. Sorting the
+       orientation set alone did not make the two interpreters agree: xor2_1 then took 18
+       iterations under 3.11 and 15 under 3.13.
 
 The build also removes lclayout's rail contacts and the net names that it writes on drawing layers,
 because the finishing code draws the rail contacts on the site grid and labels only the pins.
@@ -230,48 +250,138 @@ devices form two diffusion runs: the output and first clock inverters at inv_1's
 rest at 0.42 um, so the only width step falls at the break between them. The placement drawn for
 it (``cells/placement/dfxtp_1.json``) keeps the layout of dlxtp_1's clocked devices: in each of
 the two latches the transmission gate and the keeper's clock devices take three columns, the
-middle one shared by both rows. Eight nets join n and p diffusion, and the drawn placement leaves
-an empty column inside the shared supply diffusion after the second clock inverter, the master
-keeper and the slave keeper, where li1 can cross the contact band near them. It routes at 21
-sites, against the kit's 16.
+middle one shared by both rows and the first one holding the n device. Eight nets join n and p
+diffusion, and the placement leaves an empty column inside the shared supply diffusion after the
+second clock inverter and after the master keeper, where li1 can cross the contact band near
+them. It routes at 20 sites, against the kit's 16.
 
-Narrower placements did not route. Scratch runs of 2026-12-20, outside the record, routed each
-with the route of this page and a limit of 1000 iterations:
+The placement stored before had a third empty column, after the slave keeper. It routed at 21
+sites in 41 iterations under pyenv's Python 3.11.7, and in 339 iterations and 689 s of CPU under
+Debian's 3.13.5, which would take the layouts past their 10 core-minutes. Scratch runs of
+2026-12-20 under Python 3.13.5, outside the record, routed it and 21 other placements with the
+route of this page and a limit of 400 iterations. dfxtp_1 takes about 2 s of CPU an iteration, so
+400 iterations are about 13 CPU-minutes, more than the whole layout budget, and a placement that
+needs more can't be adopted. Six routes ran at once beside ``make routes`` on the 8-core machine,
+so their CPU times are higher than those of a route alone (the stored placement took 139.5 s
+there and 125.7 s alone).
 
 .. list-table::
    :header-rows: 1
-   :widths: 56 10 34
+   :widths: 58 8 22 12
 
    * - placement
      - sites
      - result
-   * - the drawn order with no empty column, as drawn, with both clocked groups staggered the
-       other way, and mirrored
+     - CPU (s)
+   * - no empty column, both clocked groups with their p device first
      - 18
-     - not routed in 1000 iterations, each
-   * - one empty column after the second clock inverter, after the master keeper or after the
-       slave keeper, the first also with both clocked groups staggered the other way, and the
-       mirrored order with one empty column beside the input inverter
+     - not routed in 400 iterations
+     - 687.0
+   * - no empty column, both clocked groups with their n device first
+     - 18
+     - not routed in 400 iterations
+     - 673.9
+   * - no empty column, mirrored
+     - 18
+     - not routed in 400 iterations
+     - 638.1
+   * - one empty column after the second clock inverter
      - 19
-     - not routed in 1000 iterations, each
-   * - one empty column between the master and the slave, which breaks the p diffusion of master
+     - not routed in 400 iterations
+     - 685.3
+   * - one empty column after the slave keeper
      - 19
-     - not routed in 1000 iterations
-   * - two of the three empty columns, each of the three pairs, and the two pairs with the second
-       clock inverter's column again with the other latch's clocked group staggered the other way
+     - not routed in 400 iterations
+     - 665.1
+   * - one empty column after the second clock inverter, both clocked groups with their p device
+       first
+     - 19
+     - not routed in 400 iterations
+     - 675.6
+   * - one empty column beside the input inverter, mirrored
+     - 19
+     - not routed in 400 iterations
+     - 814.0
+   * - one empty column after the master keeper
+     - 19
+     - not routed in 400 iterations
+     - 745.8
+   * - one empty column between the master and the slave, which breaks the master's p diffusion
+     - 19
+     - not routed in 400 iterations
+     - 792.9
+   * - empty columns after the second clock inverter and the slave keeper
      - 20
-     - not routed in 1000 iterations, each
-   * - all three empty columns (the stored placement)
+     - not routed in 400 iterations
+     - 665.8
+   * - empty columns after the second clock inverter and the slave keeper, the master's clocked
+       group with its p device first
+     - 20
+     - not routed in 400 iterations
+     - 708.2
+   * - empty columns after the second clock inverter and the master keeper (the stored placement)
+     - 20
+     - routed in 71 iterations
+     - 139.5
+   * - empty columns after the second clock inverter and the master keeper, the slave's clocked
+       group with its p device first
+     - 20
+     - not routed in 400 iterations
+     - 680.3
+   * - empty columns after the master keeper and the slave keeper
+     - 20
+     - not routed in 400 iterations
+     - 854.8
+   * - all three empty columns, both clocked groups with their n device first (the placement stored
+       before)
      - 21
-     - routed in 41 iterations
+     - routed in 339 iterations
+     - 688.9
+   * - all three empty columns, both clocked groups with their p device first
+     - 21
+     - routed in 52 iterations
+     - 94.2
+   * - all three empty columns, the master's clocked group with its p device first
+     - 21
+     - routed in 52 iterations
+     - 94.1
+   * - all three empty columns, both clocked groups with their n device first, mirrored
+     - 21
+     - routed in 134 iterations
+     - 211.8
+   * - all three empty columns, both clocked groups with their n device first, the output and first
+       clock inverters swapped
+     - 21
+     - not routed in 400 iterations
+     - 977.1
+   * - all three empty columns, the slave's clocked group with its p device first
+     - 21
+     - not routed in 400 iterations
+     - 908.7
+   * - all three empty columns and a fourth between the output and first clock inverters
+     - 22
+     - routed in 49 iterations
+     - 95.9
+   * - all three empty columns and a fourth between the output and first clock inverters, mirrored
+     - 22
+     - routed in 22 iterations
+     - 54.2
 
-Two of these runs were repeated with a probe that logged PathFinder's collisions. The 18-site
-placement kept 139 to 388 at every tenth iteration from 10 to 160, and the 20-site one 64 to 151
-at every 25th from 25 to 125, on li1, met1 and poly, shared among all the signal nets and the
-supplies. No net stood out, which points to a shortage of room where nets cross the band rather
-than to one blocked place. lclayout's own placement
-of dfxtp_1 is 16 sites wide but puts four split columns in two adjacent pairs, which the contact
-band can't contact (see Row template, Poly contact band).
+Under pyenv's Python 3.11.7, scratch runs of 2026-12-20 routed placements of the same
+descriptions as the first fourteen rows, and none of them routed in 1000 iterations. Under 3.13.5
+the 20-site placement with empty columns after the second clock inverter and the master keeper
+routes in 71 iterations, and no placement of 18 or 19 sites routes within 400. The counts of
+neighbouring placements are far apart (339 and 52 iterations for the two turns of the master's
+clocked group, 134 for the mirror of the placement that takes 339), so a count says little about
+the placements beside it.
+
+Two of the runs under Python 3.11.7 were repeated with a probe that logged PathFinder's
+collisions. An 18-site placement kept 139 to 388 at every tenth iteration from 10 to 160, and a
+20-site one 64 to 151 at every 25th from 25 to 125, on li1, met1 and poly, shared among all the
+signal nets and the supplies. No net stood out, which points to a shortage of room where nets
+cross the band rather than to one blocked place. lclayout's own placement of dfxtp_1 is 16 sites
+wide but puts four split columns in two adjacent pairs, which the contact band can't contact (see
+Row template, Poly contact band).
 
 mux2_1 is two clocked inverters into an output inverter, with a select inverter (12 devices). Its
 select devices sit at the rails and its data devices at mid, so in both rows A0 and A1 take the two
@@ -280,23 +390,23 @@ bridged slot of the other row. No column is split. The placement drawn for it
 (``cells/placement/mux2_1.json``) was worked through the contact band first. Seven neighbouring
 columns hold gates of different nets, so their contacts alternate between rows 6 and 4, and every n
 device under a row-4 contact is 0.42 or 0.65 um wide, below the 0.905 um that row 4 allows. Three
-nets join n and p diffusion: sel_n at the left edge, X at the right edge and mid, which crosses
-the band in the output stage's gate column, where the band contact is its own. The select pfets
-are 1.20 um, so each width step to the 0.64 um data pfets lies two columns from the narrower gate.
-It routes at 10 sites in 9 iterations, against the kit's 9, and lclayout's flat placement of the
-same schematic routes at 11 sites. A first schematic, with the data devices at the rails and the
-select devices at mid, needed its data gates staggered and 11 sites, and did not route in 1000
-iterations in a scratch run of 2026-12-20 with a probe that logged PathFinder's history cost
-(``graphrouter/pathfinder.py``, ``_route``) every 100 iterations. The cost grew most on the poly
-of A0's n-only gate at rows 3 and 4 (233 collisions by iteration 900), which A0, A1, S and sel_n
-took in turn, and on met1 near the ground rail where A0's two half gates were joined. The stagger
-gave A0 and A1 each two gates on opposite rows to join across the cell, beside six neighbouring
-contacted columns of four nets.
+nets join n and p diffusion: sel_n at the left edge, X at the right edge and mid, which crosses the
+band in the output stage's gate column, where the band contact is its own. The select pfets are 1.20
+um, so each width step to the 0.64 um data pfets lies two columns from the narrower gate. It routes
+at 10 sites, against the kit's 9, and lclayout's flat placement of the same schematic routes at 11
+sites. A first schematic, with the data devices at the rails and the select devices at mid, needed
+its data gates staggered and 11 sites, and did not route in 1000 iterations in a scratch run of
+2026-12-20 under pyenv's Python 3.11.7, with a probe that logged PathFinder's history cost
+(``graphrouter/pathfinder.py``, ``_route``) every 100 iterations. The cost grew most on the poly of
+A0's n-only gate at rows 3 and 4 (233 collisions by iteration 900), which A0, A1, S and sel_n took
+in turn, and on met1 near the ground rail where A0's two half gates were joined. The stagger gave A0
+and A1 each two gates on opposite rows to join across the cell, beside six neighbouring contacted
+columns of four nets.
 
 xor2_1 is a nor2 into an and-or-invert (10 devices), with every device at inv_1's widths and no
 split column. Its stored placement is the one that lclayout's hierarchical placer gave it in
-``make routes``, which routes at 9 sites in 14 iterations, against the kit's 7. The flat placer's
-placement routes at the same width in 49.
+``make routes`` under pyenv's Python 3.11.7. It routes at 9 sites, against the kit's 7, and so
+does the flat placer's placement.
 
 A gdstk generator draws diffusion shared by several gates with ``Drawing.strip``, which puts the
 gates on pin columns and refuses neighbouring gates of different widths fewer than two columns
@@ -342,9 +452,9 @@ def kit_sites(names, library, kit_lef, site_width):
     return sites
 
 
-def rows(record, kit):
-    for name in sorted(record):
-        entry = record[name]
+def rows(data, kit):
+    for name in sorted(data):
+        entry = data[name]
         widths = ", ".join(f"{route} {sites}" for route, sites in entry.get("sites_by_route", {}).items())
         reason = entry["message"]
         if entry["route"] == "lclayout":
@@ -357,6 +467,7 @@ def rows(record, kit):
             f"     - {widths or 'none'}\n"
             f"     - {kit[name]}\n"
             f"     - {entry.get('iterations', 'none')}\n"
+            f"     - {entry['sources'].get(record.PYTHON, 'none')}\n"
             f"     - {reason}\n"
         )
 

@@ -22,8 +22,12 @@ datasheet in doc/datasheets. Every other cell, bench and block of the plan, and 
 
 ## Set-up
 
-You need a machine with the SKY130 PDK in `$PDK_ROOT` and the open-source flow tools on `PATH`
-(Magic, Netgen, KLayout, ngspice, OpenROAD, Yosys) and Python 3.11. Two commands set everything up:
+You need a machine with the SKY130 PDK in `$PDK_ROOT`, the open-source flow tools on `PATH`
+(Magic, Netgen, KLayout, ngspice, OpenROAD, Yosys) and Debian's python3 with its venv module
+(`apt-get install python3 python3-venv`). The Makefile makes the venv from `/usr/bin/python3`
+whatever else comes first on `PATH`, because lclayout's routes follow the interpreter: the route
+record names the Python version that made each route, and `make cells` refuses a venv on any other
+version before it routes. Two commands set everything up:
 
 | command | what it does |
 |---|---|
@@ -47,8 +51,9 @@ given as `ROUTE_CELLS="inv_1 xor2_1"`, and rewrites the record and the stored pl
 lclayout's placers is bounded by a count of the placements that it would score, and a placer past
 its bound is skipped with the reason in the record (doc/layout_routes.rst). It is never run in CI,
 because a failed lclayout route of a flip-flop costs up to 45 minutes of one core. Run it after
-you change a CDL, the technology file, the template, the kit rules or the layout code, then commit
-the record with your change.
+you change a CDL, the technology file, the template, the kit rules, the layout code or the Python
+packages, then commit the record with your change. It records only under `/usr/bin/python3`, and
+`make cells` stops where a route converges in another count than the record's.
 
 ## Sign-off
 
