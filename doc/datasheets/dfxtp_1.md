@@ -17,11 +17,11 @@ This cell is not characterised yet. Latches and flip-flops wait for the sequenti
 
 | Property | Value |
 |---|---|
-| Size (um) | 9.66 x 4.08 |
-| Area (um2) | 39.41 |
-| Width in sites | 21 of sc12t_site (0.46 um) |
+| Size (um) | 9.2 x 4.08 |
+| Area (um2) | 37.54 |
+| Width in sites | 20 of sc12t_site (0.46 um) |
 | Transistors | 24 |
-| Layout route | lclayout, 41 routing iterations |
+| Layout route | lclayout, 71 routing iterations |
 | Nearest kit cell | sky130_fd_sc_hd__dfxtp_1 |
 
 ## Circuit

@@ -21,7 +21,7 @@ This cell is not characterised yet. Latches and flip-flops wait for the sequenti
 | Area (um2) | 24.40 |
 | Width in sites | 13 of sc12t_site (0.46 um) |
 | Transistors | 16 |
-| Layout route | lclayout, 153 routing iterations |
+| Layout route | lclayout, 88 routing iterations |
 | Nearest kit cell | sky130_fd_sc_hd__dlxtp_1 |
 
 ## Circuit

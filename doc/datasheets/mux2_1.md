@@ -9,9 +9,9 @@ Capacitances are those of the typical corner, tt_027C_1v80.
 
 | Pin | Direction | Capacitance (fF) | Function | Max capacitance (fF) |
 |---|---|---|---|---|
-| A0 | input | 1.99 |  |  |
-| A1 | input | 2.01 |  |  |
-| S | input | 5.49 |  |  |
+| A0 | input | 2.00 |  |  |
+| A1 | input | 2.07 |  |  |
+| S | input | 5.46 |  |  |
 | X | output |  | `(A0 & !S) \| (A1 & S)` | 128.00 |
 
 ## Physical view
@@ -22,7 +22,7 @@ Capacitances are those of the typical corner, tt_027C_1v80.
 | Area (um2) | 18.77 |
 | Width in sites | 10 of sc12t_site (0.46 um) |
 | Transistors | 12 |
-| Layout route | lclayout, 9 routing iterations |
+| Layout route | lclayout, 16 routing iterations |
 | Nearest kit cell | sky130_fd_sc_hd__mux2_1 |
 
 ## Circuit
@@ -37,12 +37,12 @@ Delays are the cell_rise and cell_fall tables at an input slew of 0.1225 ns and 
 
 | Output | Related pin | When | Sense | tt_027C_1v80 rise (ps) | tt_027C_1v80 fall (ps) | ss_125C_1v60 rise (ps) | ss_125C_1v60 fall (ps) | ff_n40C_1v95 rise (ps) | ff_n40C_1v95 fall (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| X | A0 | `!A1 & !S` | positive unate | 180.3 | 197.6 | 275.0 | 272.6 | 135.2 | 151.0 |
-| X | A0 | `A1 & !S` | positive unate | 170.6 | 199.7 | 252.5 | 267.0 | 128.3 | 155.3 |
-| X | A1 | `!A0 & S` | positive unate | 180.7 | 198.1 | 275.7 | 273.4 | 135.5 | 151.4 |
-| X | A1 | `A0 & S` | positive unate | 170.9 | 200.2 | 253.1 | 267.8 | 128.5 | 155.6 |
-| X | S | `!A0 & A1` | positive unate | 178.2 | 201.1 | 280.2 | 273.5 | 131.2 | 154.1 |
-| X | S | `A0 & !A1` | negative unate | 223.3 | 249.0 | 334.4 | 359.1 | 170.7 | 177.9 |
+| X | A0 | `!A1 & !S` | positive unate | 180.3 | 197.7 | 275.1 | 272.6 | 135.2 | 151.1 |
+| X | A0 | `A1 & !S` | positive unate | 170.5 | 199.8 | 252.5 | 267.1 | 128.2 | 155.3 |
+| X | A1 | `!A0 & S` | positive unate | 180.8 | 198.3 | 275.9 | 273.6 | 135.6 | 151.5 |
+| X | A1 | `A0 & S` | positive unate | 171.0 | 200.4 | 253.3 | 268.0 | 128.6 | 155.8 |
+| X | S | `!A0 & A1` | positive unate | 177.9 | 200.7 | 279.7 | 273.1 | 131.0 | 153.8 |
+| X | S | `A0 & !A1` | negative unate | 223.7 | 249.6 | 335.3 | 359.9 | 171.0 | 178.4 |
 
 ## Leakage
 
@@ -56,14 +56,14 @@ Leakage is the cell_leakage_power of each corner's library.
 
 ## Comparison with the kit
 
-The figures come from the bench run "python -m sc12t.compare on 2026-12-20, sources at 4ac89a2" at corner tt_027C_1v80, with a fan-out of 4 and a source slew of 0.1 ns. Each side is measured on the arc given in the table.
+The figures come from the bench run "python -m sc12t.compare on 2026-12-20, sources at a056779" at corner tt_027C_1v80, with a fan-out of 4 and a source slew of 0.1 ns. Each side is measured on the arc given in the table.
 
 | Figure | sc12t | kit | sc12t/kit |
 |---|---|---|---|
 | Cell | mux2_1 | sky130_fd_sc_hd__mux2_1 |  |
 | Arc | S_X_A01_A10 | S_X_A01_A10 |  |
 | Area (um2) | 18.77 | 11.26 | 1.67 |
-| FO4 delay, rise (ps) | 283.2 | 328.1 | 0.86 |
-| FO4 delay, fall (ps) | 299.6 | 414.3 | 0.72 |
-| FO4 delay, mean (ps) | 291.4 | 371.2 | 0.78 |
-| Energy per transition (fJ) | 55.72 | 38.60 | 1.44 |
+| FO4 delay, rise (ps) | 283.1 | 328.1 | 0.86 |
+| FO4 delay, fall (ps) | 299.7 | 414.3 | 0.72 |
+| FO4 delay, mean (ps) | 291.4 | 371.2 | 0.79 |
+| Energy per transition (fJ) | 55.60 | 38.60 | 1.44 |

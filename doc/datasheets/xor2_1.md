@@ -9,8 +9,8 @@ Capacitances are those of the typical corner, tt_027C_1v80.
 
 | Pin | Direction | Capacitance (fF) | Function | Max capacitance (fF) |
 |---|---|---|---|---|
-| A | input | 5.59 |  |  |
-| B | input | 5.57 |  |  |
+| A | input | 5.50 |  |  |
+| B | input | 5.61 |  |  |
 | X | output |  | `A ^ B` | 128.00 |
 
 ## Physical view
@@ -21,7 +21,7 @@ Capacitances are those of the typical corner, tt_027C_1v80.
 | Area (um2) | 16.89 |
 | Width in sites | 9 of sc12t_site (0.46 um) |
 | Transistors | 10 |
-| Layout route | lclayout, 14 routing iterations |
+| Layout route | lclayout, 15 routing iterations |
 | Nearest kit cell | sky130_fd_sc_hd__xor2_1 |
 
 ## Circuit
@@ -36,10 +36,10 @@ Delays are the cell_rise and cell_fall tables at an input slew of 0.1225 ns and 
 
 | Output | Related pin | When | Sense | tt_027C_1v80 rise (ps) | tt_027C_1v80 fall (ps) | ss_125C_1v60 rise (ps) | ss_125C_1v60 fall (ps) | ff_n40C_1v95 rise (ps) | ff_n40C_1v95 fall (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| X | A | `!B` | positive unate | 186.8 | 173.8 | 248.9 | 232.8 | 143.7 | 138.0 |
-| X | A | `B` | negative unate | 160.8 | 117.6 | 196.2 | 177.7 | 138.4 | 85.1 |
-| X | B | `!A` | positive unate | 167.2 | 162.3 | 222.8 | 215.7 | 128.7 | 129.4 |
-| X | B | `A` | negative unate | 173.2 | 116.4 | 211.3 | 181.0 | 148.9 | 83.0 |
+| X | A | `!B` | positive unate | 186.0 | 173.5 | 248.0 | 232.3 | 143.0 | 137.7 |
+| X | A | `B` | negative unate | 161.9 | 118.1 | 197.5 | 178.7 | 139.3 | 85.5 |
+| X | B | `!A` | positive unate | 166.6 | 162.4 | 222.1 | 215.8 | 128.2 | 129.5 |
+| X | B | `A` | negative unate | 173.6 | 116.5 | 211.8 | 181.4 | 149.2 | 83.1 |
 
 ## Leakage
 
@@ -53,14 +53,14 @@ Leakage is the cell_leakage_power of each corner's library.
 
 ## Comparison with the kit
 
-The figures come from the bench run "python -m sc12t.compare on 2026-12-20, sources at 4ac89a2" at corner tt_027C_1v80, with a fan-out of 4 and a source slew of 0.1 ns. Each side is measured on the arc given in the table.
+The figures come from the bench run "python -m sc12t.compare on 2026-12-20, sources at a056779" at corner tt_027C_1v80, with a fan-out of 4 and a source slew of 0.1 ns. Each side is measured on the arc given in the table.
 
 | Figure | sc12t | kit | sc12t/kit |
 |---|---|---|---|
 | Cell | xor2_1 | sky130_fd_sc_hd__xor2_1 |  |
 | Arc | A_X_B1 | B_X_A0 |  |
 | Area (um2) | 16.89 | 8.76 | 1.93 |
-| FO4 delay, rise (ps) | 352.3 | 462.4 | 0.76 |
-| FO4 delay, fall (ps) | 295.6 | 227.9 | 1.30 |
-| FO4 delay, mean (ps) | 323.9 | 345.1 | 0.94 |
-| Energy per transition (fJ) | 45.99 | 41.43 | 1.11 |
+| FO4 delay, rise (ps) | 350.4 | 462.4 | 0.76 |
+| FO4 delay, fall (ps) | 294.0 | 227.9 | 1.29 |
+| FO4 delay, mean (ps) | 322.2 | 345.1 | 0.93 |
+| Energy per transition (fJ) | 45.77 | 41.43 | 1.10 |
