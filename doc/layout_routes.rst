@@ -386,9 +386,9 @@ Debian's 3.13.5, which would take the layouts past their 10 core-minutes. Scratc
 2026-12-20 under Python 3.13.5, outside the record, routed it and 21 other placements with the
 route of this page and a limit of 400 iterations. dfxtp_1 takes about 2 s of CPU an iteration, so
 400 iterations are about 13 CPU-minutes, more than the whole layout budget, and a placement that
-needs more can't be adopted. Six routes ran at once beside ``make routes`` on the 8-core machine,
-so their CPU times are higher than those of a route alone (the stored placement took 139.5 s
-there and 125.7 s alone).
+needs more can't be adopted. Six or seven of these routes ran at once beside ``make routes`` on
+the 8-core machine, so their CPU times are not those of a route alone (the stored placement took
+139.5 s among them and 122.5 s in ``make routes``).
 
 .. list-table::
    :header-rows: 1
@@ -406,7 +406,7 @@ there and 125.7 s alone).
      - 18
      - not routed in 400 iterations
      - 673.9
-   * - no empty column, mirrored
+   * - no empty column, both clocked groups with their n device first, mirrored
      - 18
      - not routed in 400 iterations
      - 638.1
@@ -423,7 +423,8 @@ there and 125.7 s alone).
      - 19
      - not routed in 400 iterations
      - 675.6
-   * - one empty column beside the input inverter, mirrored
+   * - one empty column after the second clock inverter, both clocked groups with their n device
+       first, mirrored
      - 19
      - not routed in 400 iterations
      - 814.0
