@@ -523,9 +523,9 @@ Row P1 comes from a routed block reported with the task that set the two-crossin
      - Every lclayout entry's digest holds the Python version, and the versions of the packages
        that lclayout requires. Before it routes, the build refuses a venv whose version differs
        from the entry's, naming both versions and ``make routes``, and ``make routes`` refuses to
-       record under any Python but ``/usr/bin/python3``'s. The build also stops where a route
-       converges in another count than the record's. Before its count was adopted, dfxtp_1 was
-       given another placement, one site narrower, which routes in 71 iterations. The layouts'
+       record under a Python version other than ``/usr/bin/python3``'s. The build also stops where
+       a route converges in another count than the record's. Before its count was adopted, dfxtp_1
+       was given another placement, one site narrower, which routes in 71 iterations. The layouts'
        lclayout routes then come to 3.56 core-minutes in the record.
      - ``test_venv_one_micro_version_off_is_refused`` (a micro version above and below),
        ``test_other_interpreter_is_refused_before_routing``, ``test_other_interpreter_stops_make_cells``,

@@ -192,8 +192,8 @@ def entry(name, root=ROOT):
         if running != version:
             raise RecordError(
                 f"{path}: {name} was routed under Python {version}, and this venv runs Python {running};"
-                f" make the venv from {INTERPRETER} as the Makefile does, or run `{TARGET}` to record every route"
-                f" under Python {running}"
+                f" remove .venv so that the Makefile makes it again from {INTERPRETER}, or run `{TARGET}` to"
+                f" record every route under Python {running}"
             )
     now = sources(name, root)
     changed = sorted(label for label in set(now) | set(recorded["sources"]) if now.get(label) != recorded["sources"].get(label))

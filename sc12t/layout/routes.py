@@ -57,7 +57,8 @@ the record's.
 lclayout's route follows the interpreter (see the last workaround below), so every route is
 recorded under Debian's python3, ``/usr/bin/python3``, from which the Makefile makes the venv.
 Before it routes, ``make cells`` refuses a venv whose Python version differs from the one that the
-entry names, and ``make routes`` refuses to record under any Python but ``/usr/bin/python3``'s.
+entry names, and ``make routes`` refuses to record under a Python version other than
+``/usr/bin/python3``'s.
 
 This page is written from the record by ``make cells``.
 

@@ -52,8 +52,9 @@ lclayout's placers is bounded by a count of the placements that it would score, 
 its bound is skipped with the reason in the record (doc/layout_routes.rst). It is never run in CI,
 because a failed lclayout route of a flip-flop costs up to 45 minutes of one core. Run it after
 you change a CDL, the technology file, the template, the kit rules, the layout code or the Python
-packages, then commit the record with your change. It records only under `/usr/bin/python3`, and
-`make cells` stops where a route converges in another count than the record's.
+packages, then commit the record with your change. It refuses a venv whose Python version is not
+`/usr/bin/python3`'s, and `make cells` stops where a route converges in another count than the
+record's.
 
 ## Sign-off
 
