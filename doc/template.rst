@@ -376,14 +376,13 @@ xor2_1 then routed at 9 sites in 188 iterations and passed drc, lvs and abutment
 routed at 15 sites in 65 iterations. The cost is a pfet limit of 1.20 (1.38 before). A review
 measured it at 12.8% to 13.6% of an inverter's rise delay, flat from -40 to 125 C.
 
-The runs of this repository bear the move out. Under Debian's Python 3.13.5, ``make routes``
-routes xor2_1 at 9 sites in 15 iterations from the placement of lclayout's hierarchical placer,
-mux2_1 at 10 sites in 16 iterations from a placement drawn for it with no split column, and
-dlxtp_1 at 13 sites in 88 iterations from a placement drawn for it (see Layout routes).
-lclayout's own placement of dlxtp_1, at 14 sites, did not route in 1000 iterations. The flip-flop
-dfxtp_1 routes at 20 sites in 71 iterations, against the kit's 16, from a placement with two empty
-columns where its nets cross the band. Its drawn placements of 18 and 19 sites did not route in
-400 iterations, past which a route would break the layout budget.
+The runs of this repository bear the move out. ``make routes`` routes xor2_1 at 9 sites from the
+placement of lclayout's hierarchical placer, mux2_1 at 10 sites from a placement drawn for it with
+no split column, and dlxtp_1 at 13 sites from a placement drawn for it. lclayout's own placement
+of dlxtp_1, at 14 sites, did not route in 1000 iterations. The flip-flop dfxtp_1 routes at 20
+sites, against the kit's 16, from a placement with two empty columns where its nets cross the
+band. Its drawn placements of 18 and 19 sites did not route in 400 iterations, past which a route
+would break the layout budget. The route counts and the scratch runs are in Layout routes.
 
 Side edges
 ----------

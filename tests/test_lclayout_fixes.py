@@ -890,12 +890,12 @@ HASH_OF_OBJECT = [sys.executable, "-c", "print(hash(object()))"]
 
 
 def test_hash_of_none_is_a_constant():
-    # CPython 3.11 hashed None by its address, and the project's interpreter hashes it by a constant,
+    # CPython 3.11 hashed None by its address, and 3.12 and later give it the constant 0xFCA86420,
     # so the HV router's orientation sets come out in one order without address randomisation off
     runs = {subprocess.run(HASH_OF_NONE, capture_output=True, text=True, check=True).stdout for _ in range(3)}
     print(f"hash(None) in three runs: {sorted(runs)}, address {id(None):#x}")
     assert runs == {f"{hash(None)}\n"}
-    assert hash(None) != id(None) and hash(None) != id(None) >> 4
+    assert hash(None) == 0xFCA86420
 
 
 def test_setarch_fixes_the_hash_of_an_object():

@@ -105,6 +105,17 @@ def test_missing_record_names_the_target(project):
         record.entry("inv_1", project)
 
 
+def test_garbled_record_fails_unchecked_too(project):
+    (project / record.RECORD).write_text("[inv_1\nroute = 'lclayout'\n")
+    with pytest.raises(record.RecordError, match="not a route record"):
+        record.raw(project / record.RECORD)
+
+
+def test_missing_record_reads_as_empty(project):
+    (project / record.RECORD).unlink()
+    assert record.raw(project / record.RECORD) == {}
+
+
 def test_garbled_record_fails(project):
     (project / record.RECORD).write_text("[inv_1\nroute = 'lclayout'\n")
     with pytest.raises(record.RecordError, match="not a route record"):
@@ -216,6 +227,20 @@ def test_entry_without_interpreter_fails(project):
     write(project, data)
     with pytest.raises(record.RecordError, match=r"lclayout entry of inv_1 names no interpreter"):
         record.load(project)
+
+
+def test_refused_entries_name_each_entry_left_from_before(project):
+    data = entries(project)
+    del data["mux2_1"]["sources"][record.PYTHON]
+    data["xor2_1"]["sources"][record.PYTHON] = "3.13"
+    refused = record.refused_entries(project / record.RECORD, data)
+    print(refused)
+    assert [name for name, _ in refused] == ["mux2_1", "xor2_1"]
+    assert "names no interpreter" in refused[0][1] and "not a version" in refused[1][1]
+
+
+def test_committed_record_has_no_refused_entry():
+    assert record.refused_entries(ROOT / record.RECORD, entries(ROOT)) == []
 
 
 def test_gdstk_entry_needs_no_interpreter(project):

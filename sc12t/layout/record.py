@@ -145,6 +145,17 @@ def raw(path):
         raise RecordError(f"{path}: not a route record ({error})") from None
 
 
+def refused_entries(path, data):
+    """The message of every entry that `make cells` would refuse to read, as (name, message)."""
+    refused = []
+    for name, entry in sorted(data.items()):
+        try:
+            check_entry(path, name, entry)
+        except RecordError as error:
+            refused.append((name, str(error)))
+    return refused
+
+
 def check_entry(path, name, entry):
     if not isinstance(entry, dict):
         raise RecordError(f"{path}: {name} is not a table")
@@ -164,10 +175,10 @@ def check_entry(path, name, entry):
 
 def interpreter(path, name, entry):
     """The Python version that an lclayout entry was routed under, refused where missing or garbled."""
-    sources = entry["sources"] if isinstance(entry["sources"], dict) else {}
-    if PYTHON not in sources:
+    found = entry["sources"] if isinstance(entry["sources"], dict) else {}
+    if PYTHON not in found:
         raise RecordError(f"{path}: the lclayout entry of {name} names no interpreter; run `{TARGET} ROUTE_CELLS={name}`")
-    version = sources[PYTHON]
+    version = found[PYTHON]
     if not isinstance(version, str) or not VERSION.fullmatch(version):
         raise RecordError(f"{path}: the lclayout entry of {name} gives the interpreter as {version!r}, not a version such as 3.13.5")
     return version
@@ -442,6 +453,13 @@ def main(argv=None):
         print(line)
     path.write_text(dumps(data))
     print(f"route record of {len(data)} cells written to {RECORD}")
+
+    # Name the entries left from before that the build will refuse, since they were read unchecked
+    refused = refused_entries(path, data)
+    for name, message in refused:
+        print(f"{name}: still to record, because {message}")
+    if refused:
+        sys.exit(f"error: `make cells` will refuse {len(refused)} entries of {RECORD}; run `{TARGET} ROUTE_CELLS=\"{' '.join(name for name, _ in refused)}\"`")
 
 
 if __name__ == "__main__":
