@@ -8,25 +8,20 @@ TIME := /usr/bin/time -f "time: %C: %e s wall, %U s user, %S s system"
 
 CELLS := inv_1 xor2_1 mux2_1 tap_1 fill_1 fill_2 dlxtp_1 dfxtp_1
 
-# Cells that wait for the sequential characterisation (role latch or flip-flop in cells/library.toml),
-# and those that the characteriser takes
-UNCHARACTERISED := $(shell awk '/^\[/ { name = substr($$0, 2, length($$0) - 2) } \
-	/^role *= *"(latch|flip-flop)"/ { print name }' cells/library.toml)
-CHARZ_CELLS := $(filter-out $(UNCHARACTERISED),$(CELLS))
-
-# Cells with logic and no other role, which the cell_compare bench sets beside their kit cells
-COMPARE_CELLS := $(filter $(shell awk '/^\[/ { if (name != "" && !role) print name; name = substr($$0, 2, length($$0) - 2); role = 0 } \
-	/^role *=/ { role = 1 } END { if (name != "" && !role) print name }' cells/library.toml),$(CELLS))
-KIT_NETLISTS := $(shell awk '/^\[/ { if (kit != "" && !role) print "build/extracted/" kit ".spice"; kit = ""; role = 0 } \
-	/^role *=/ { role = 1 } /^kit *=/ { kit = $$3; gsub(/"/, "", kit) } \
-	END { if (kit != "" && !role) print "build/extracted/" kit ".spice" }' cells/library.toml)
+# Cells that the cell_compare bench sets beside their kit cells: those with logic, latches and flip-flops
+COMPARED := $(shell awk '/^\[/ { if (name != "" && compared) print name; name = substr($$0, 2, length($$0) - 2); compared = 1 } \
+	/^role *=/ { compared = ($$0 ~ /"(latch|flip-flop)"/) } END { if (name != "" && compared) print name }' cells/library.toml)
+COMPARE_CELLS := $(filter $(COMPARED),$(CELLS))
+KIT_NETLISTS := $(shell awk '/^\[/ { if (kit != "" && compared) print "build/extracted/" kit ".spice"; kit = ""; compared = 1 } \
+	/^role *=/ { compared = ($$0 ~ /"(latch|flip-flop)"/) } /^kit *=/ { kit = $$3; gsub(/"/, "", kit) } \
+	END { if (kit != "" && compared) print "build/extracted/" kit ".spice" }' cells/library.toml)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/sc12t_site.lef
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/cells.limits.toml)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 BUILT_LIB := $(CORNERS:%=build/lib/sc12t__%.lib)
-BUILT_VERILOG := $(CHARZ_CELLS:%=build/verilog/%.v)
+BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
 CHARZ_SOURCES := tech/charz.toml cells/library.toml signoff/cells.limits.toml $(wildcard sc12t/charz/*.py)
 LAYOUT_SOURCES := tech/template.toml tech/sky130_rules.toml tech/lclayout_sky130.py \
 	$(wildcard sc12t/*.py sc12t/layout/*.py)
@@ -87,7 +82,7 @@ build/extracted/%.spice: build/gds/%.gds cells/%.cdl signoff/cells.toml
 	$(TIME) signoff extract signoff/cells.toml $*
 
 $(BUILT_LIB) $(BUILT_VERILOG) &: $(EXTRACTED) $(BUILT_LEF) $(CHARZ_SOURCES) | venv
-	$(TIME) $(PY) -m sc12t.charz $(CHARZ_CELLS) --jobs $(CHARZ_JOBS)
+	$(TIME) $(PY) -m sc12t.charz $(CELLS) --jobs $(CHARZ_JOBS)
 
 # Copy the rebuilt Liberty and Verilog over the committed views
 lib: $(BUILT_LIB) $(BUILT_VERILOG)

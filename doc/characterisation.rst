@@ -121,12 +121,140 @@ measurement, when a measurement is missing or is not a number, when an output en
 than 2% of the supply from its rail, when an output slew is zero or less, or when a leakage power is
 below zero.
 
+Latches and flip-flops
+----------------------
+
+dlxtp_1 is a latch that stands open while GATE is high and closes on its falling edge. dfxtp_1 is a
+flip-flop that stores D at the rising edge of CLK. ``cells/library.toml`` gives each its role and
+names its clock, data and output pins. Each is characterised at every corner by one deck of clocked
+edges and by three constraint searches (setup, hold and pulse width), each search one ngspice
+session.
+
+The deck of clocked edges holds one copy of the cell for each table point, as the deck of a cell
+with logic does, but each copy makes up to seven edges in turn, so that every measured edge finds
+the cell in a known state. Two of the seven places are measured and get the whole settle time of
+``[transient]`` (10 ns past the slowest ramp). The others only condition the copy and get the slowest
+ramp plus ``sequential.idle`` (2 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - copy
+     - one for each
+     - edges, in turn
+     - measures
+   * - clock
+     - clock slew and load
+     - clock up (stores 0), clock down, D up, clock up (Q rises), clock down, D down, clock up (Q falls)
+     - delay and slew to Q, and the internal energy of both clock edges that move Q
+   * - data (latch only)
+     - D slew and load
+     - with GATE held high, D up and D down
+     - delay and slew from D to Q, and their energy
+   * - quiet clock
+     - clock slew
+     - clock up with D low, clock down, clock up
+     - energy of the two clock edges that move no output, and the clock pin's capacitance
+   * - quiet data
+     - D slew and clock level (a latch: closed only)
+     - D up and D down
+     - energy of D edges that move no output (``when`` the clock level), and D's capacitance
+   * - leakage
+     - stored value, D and clock level (six states of the latch, eight of the flip-flop)
+     - a clock edge that stores the value, then the clock and D moved to the state's levels
+     - the voltage of every inner net at the end of the deck, for the leakage deck
+
+The leakage of a cell that stores a value can't be read from an operating point alone, because the
+operating point of a closed latch may converge to either value. Nor can it be read from the
+transient, because a node between two devices that are both off takes milliseconds to settle by
+leakage, so the current at the end of a 100 ns transient is several times the leakage at a closed
+latch's states. A second, small deck holds one copy for each leakage state, with its inputs at the
+state's levels, a ``.nodeset`` of every inner net of the cell at the voltage that the transient
+left it, and a gmin of 1e-15 S. Its operating point starts from the stored state and settles every
+floating node, and the supply power there is the leakage. Q must hold the stored value at that
+operating point, within 2% of the supply, or the run stops.
+
+Constraints
+~~~~~~~~~~~
+
+Setup, hold and minimum pulse width are found by bisection, with a 10% push-out of the delay to Q as
+the criterion. The latch's hold matters most to the stage: with the shadow latch's clock delayed by
+t_d, every path into a Razor register must be longer than t_d plus that hold (*Razor: A Low-Power
+Pipeline Based on Circuit-Level Timing Speculation*, section 2.1). A copy passes
+a step when Q makes its edge to the stored value no later than 1.1 times the delay of the copy's
+own reference, and ends the window within 2% of the supply from that value. A latch's hold has no
+edge on Q to push out, because Q already holds the value when the latch closes, so it passes when Q
+stays within 10% of the swing of its value after D moves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - the copy moves
+     - delay to Q from
+     - reference
+   * - setup
+     - the D edge that brings the new value, before the storing edge
+     - the clock's storing edge (latch: the D edge)
+     - D settled the guard (1.5 ns) plus both half ramps before the storing edge
+   * - hold
+     - the D edge that takes the stored value away, after the storing edge
+     - the clock's storing edge (latch: none, by glitch)
+     - D held the guard plus both half ramps after the storing edge
+   * - pulse width
+     - the falling (high pulse) or rising (low pulse) clock edge
+     - the clock edge that stores
+     - a pulse of the clock ramp plus the guard
+
+The storing edge is the rising clock edge of the flip-flop and the falling GATE edge of the latch.
+The reference is the copy itself at the passing end of its bracket, measured in the first step of
+the session, so it has the same slews and load as the copy. The other end of the bracket lies as
+far on the other side (a pulse of zero width), where the cell must lose the value. The search first
+tries both ends, and stops with an error unless exactly one of them passes, since an end that was
+never shown to fail could lie anywhere. Then ``constraints.steps`` (10) halvings follow, and the
+table takes the passing end, so each entry lies within one step (3 ps at the quickest slews, 8 ps
+at the slowest) on the safe side of the boundary.
+
+Every copy is conditioned. A conditioning clock edge first stores the value opposite to the one
+under test, so that the edge under test moves Q and the push-out can be measured. Without it a copy
+may already hold the new value, shows no edge and no failure, and the search would end on an end of
+its bracket. The edges of all copies share one timeline, which is sized at each corner from the
+slowest ramp of the constraint tables: each level of the clock lasts 1.5 ramps (a latch's two), plus
+the guard and ``constraints.settle`` (2 ns), so that no reference is itself pushed out.
+
+Constraint tables are 2 x 2, indexed by the clock's slew and then D's (0.01 and 1.5 ns), and pulse
+width tables have the same two clock slews. The Liberty header states the size. It follows from the
+measured cost of one session: a session's cost grows with the number of copies, because each copy's
+D edge lands at its own time and adds its own time steps to every copy of the circuit. A 3 x 3 setup
+session of dfxtp_1 at tt (18 copies, 14 transients) took 282 s of CPU, against 82 s for 2 x 2
+(8 copies, 12 transients), in runs of 2026-12-20 outside CI (the CI budget gives the CI figures).
+
+The session
+~~~~~~~~~~~
+
+Each constraint group at each corner is one ngspice process in pipe mode (``ngspice -p``), driven by
+``sc12t.charz.session``. The deck with all copies loads once. Each step then sends ``alter``
+commands for the moved source of every copy, a ``tran``, one ``meas`` for each copy and ``destroy
+all``, and ends with an ``echo`` of a marker, up to which the reply is read. The bisection state
+stays in Python (``sc12t.charz.search``), where the unit tests drive it without a simulator. A
+measurement may fail only where Q never crosses, which counts as a failing step, and any other error
+line, a missing or garbled value, or ngspice ending the session stops the run.
+
+The two other ways were set aside. A loop written in ngspice's own control language would have to
+keep its brackets in ``set`` variables, because vectors made with ``let`` belong to the plot of the
+last analysis, and could be tested only through ngspice. The machine's shared library would need a
+Python binding, which the project does not import, and a crash inside it would take the
+characteriser's own process with it, where a pipe session fails alone with its exit status and log.
+
 Verilog models
 --------------
 
 The Verilog writer reads the typical library and writes each output's function as a continuous
 assignment, with one ``specify`` path for each timing group (``if (...)`` for a group with
-``when``). The path delays are the ``cell_rise`` and ``cell_fall`` values at the third input slew
+``when``). A latch or flip-flop gets an ``always`` block that stores D into ``IQ``, a path from the
+clock edge to Q (and from D to Q for the latch), a ``$setuphold`` for each D edge and a ``$width``
+for each pulse. Each check takes the greatest value of its table, so a gate-level simulation flags
+every violation that some slew in the tables could give. The path delays are the ``cell_rise`` and ``cell_fall`` values at the third input slew
 (0.1225 ns) and the third load (8 fF times the drive). The supply ports are present only with
 ``USE_POWER_PINS`` defined, as in the kit's models.
 

@@ -5,10 +5,10 @@ This table holds every failing case that a review of the design has found. Each 
 case, its severity, the fix that the project adopted (or the reason for none) and the test or run
 that covers it. A row names its covering test only once that test runs in CI and catches the case.
 Until then it says "not built yet" and names the stage of the work that will build the test. The
-library so far holds the row template and the cells inv_1, xor2_1, mux2_1, tap_1, fill_1 and
-fill_2, with their Liberty and Verilog views, and the layouts of dlxtp_1 and dfxtp_1. Rows C5 to
-C10, C13, C17, C19, C20 and P1, on the layout routes and the row template, have their fixes and
-tests. C11, C12, C15 and C16 are
+library so far holds the row template and the cells inv_1, xor2_1, mux2_1, tap_1, fill_1, fill_2,
+dlxtp_1 and dfxtp_1, with their Liberty and Verilog views. Rows C5 to C10, C13, C17, C19, C20 and
+P1, on the layout routes and the row template, and C18 and C21, on the constraint search, have
+their fixes and tests. C11, C12, C15 and C16 are
 covered on the lclayout route, and C14 by the template page, and all five wait for the stick
 generator, which no cell has needed yet. R13 has its measurements but an open
 projection, and every other row is still open.
@@ -31,8 +31,9 @@ cases by reading the plan and lclayout's code, and rows C6 to C9 from the review
 route change, made the same way. Rows C10 to C16 come from the review of the poly contact change:
 C10 from a measurement that started it, C11 to C14 from a reviewer who worked cases through small
 test layouts in Magic, and C15 and C16 from a second review of the template move, made with small
-test layouts through the kit's KLayout deck and Magic. Rows C17, C19 and C20 come from the fourth
-review, which built clean clones under both interpreters and ran short lclayout routes under each.
+test layouts through the kit's KLayout deck and Magic. Rows C17 to C21 come from the fourth
+review, which built clean clones under both interpreters, ran short lclayout routes under each, and
+timed a constraint deck and a bisection session of dfxtp_1.
 Row P1 comes from a routed block reported with the task that set the two-crossing pin rule.
 
 .. list-table::
@@ -513,6 +514,19 @@ Row P1 comes from a routed block reported with the task that set the two-crossin
        run, whose ``make cells`` stops where a count differs from the record.
        ``test_hash_of_none_is_a_constant`` and ``test_setarch_fixes_the_hash_of_an_object`` in
        ``tests/test_lclayout_fixes.py``.
+   * - C18
+     - A sweep of copies in one transient breaks the budget. The register's constraint search, by a
+       sweep of offsets in one deck, was projected at about 87 core-minutes a corner against 60 for
+       the whole characterisation, even at 2 x 2 tables, because each copy's data edge adds its own
+       time steps. A settle of 3 ns in place of 10 saved only 13%.
+     - high
+     - Each constraint point is found by bisection in one ngspice session for each group and
+       corner (``sc12t.charz.session`` and ``sc12t.charz.search``), which loads the models once and
+       reruns a short transient with the data sources altered. The session's cost still grows with
+       its copies: a 3 x 3 setup session of dfxtp_1 at tt took 282 s of CPU and a 2 x 2 one 82 s
+       (runs of 2026-12-20 outside CI), so the tables are 2 x 2 and the Liberty header says so.
+     - The CPU of every session in every CI run's ``make charz`` log, and the measured session cost
+       and the Razor register's projection in the CI budget page.
    * - C19
      - The record does not name the interpreter. The digest covers the lclayout version and the
        workarounds but not the Python that ran them, so a venv on another Python passes the digest
@@ -543,3 +557,20 @@ Row P1 comes from a routed block reported with the task that set the two-crossin
      - ``test_route_repeats_in_another_folder`` in ``tests/test_route_repeat.py``, with
        ``test_one_grid_step_is_a_difference`` (in both orders), ``test_moved_label_is_a_difference``
        and the missing and garbled GDS cases for the comparison itself.
+   * - C21
+     - A constraint copy without conditioning sees no failure. A window that starts at the data
+       edge takes its state from the operating point, and a setup copy whose Q already holds the new
+       value shows no push-out, so the search writes an end of its bracket and the sign-off's arcs
+       check, which disturbs the cell 30% short of the limit, fails. At the 1.5 ns slew each ramp
+       lasts 2.5 ns, so a reference within a few nanoseconds may itself be pushed out.
+     - medium
+     - Each copy first stores the value opposite to the one under test through a conditioning clock
+       edge. Its reference is the copy at the passing end of its bracket, with D settled 1.5 ns plus
+       both half ramps before the clock, and the window is sized at each corner from the slowest
+       ramp. The search fails unless exactly one end of a bracket passes, and a step passes only
+       where Q makes its edge, so a copy that never moves Q can't pass.
+     - ``test_only_a_conditioned_copy_moves_q_at_the_reference_end`` in ``tests/test_sequential.py``
+       (a copy without the conditioning edge, its slave latch set to the new value, ends on the same
+       value but never moves Q, and never passes), the bracket cases of ``tests/test_search.py``,
+       and the setup, hold and pulse-width items of the arcs check in ``signoff run
+       signoff/cells.toml`` for dlxtp_1 and dfxtp_1.

@@ -1,7 +1,9 @@
 # Cell comparison bench
 
 import argparse
+import copy
 import datetime
+import functools
 import json
 import math
 import os
@@ -9,15 +11,16 @@ import queue
 import re
 import subprocess
 import sys
+import textwrap
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
+from liberty.parser import LibertyParserError, parse_liberty
 
-from sc12t.charz import config, ngspice
+from sc12t.charz import config, ngspice, sequential
 from sc12t.charz.deck import model_library
 from sc12t.charz.liberty import LibertyError, lef_area
 from sc12t.charz.logic import CellLogic
@@ -43,6 +46,22 @@ OXIDE_PERMITTIVITY = 3.9
 HAND_DELAY_TOLERANCE = 0.10
 HAND_ENERGY_TOLERANCE = 0.15
 
+# Latches and flip-flops: a clock edge stores 0, D rises, a rising clock edge takes Q high, D falls and
+# a rising clock edge takes Q low. Each event has a window of its own; those of the clock are measured.
+EVENTS = ("clock", "clock", "data", "clock", "clock", "data", "clock", "clock")
+HELD = (0, 0, 0, 1, 1, 1, 0, 0)
+CLOCK_TO_Q = {"rise": 3, "fall": 6}
+CLOCK_WINDOWS = (3, 4, 6, 7)
+
+# Agreement of a latch's or a flip-flop's figures with the library's tables. The setup tables hold only
+# the two ends of the constraint slews (0.01 and 1.5 ns), so a lookup at the source slew draws a straight
+# line across a curve and comes out some 20% high; the setup tolerance allows for that. The two edges of a
+# figure must be in the same order in both where the library's differ by more than the edge margin.
+LIBRARY_DELAY_TOLERANCE = 0.05
+LIBRARY_SETUP_TOLERANCE = 0.30
+LIBRARY_ENERGY_TOLERANCE = 0.10
+EDGE_MARGIN = 0.05
+
 # Agreement with the committed results
 REBUILT_TOLERANCE = 0.01
 
@@ -64,8 +83,9 @@ class Side:
 @dataclass
 class Pair:
     cell: str
-    logic: CellLogic
+    logic: CellLogic                 # None for a latch or a flip-flop
     sides: dict                      # library: Side
+    storage: dict = None             # library: SeqCell of a latch or a flip-flop
 
 
 @dataclass
@@ -79,6 +99,23 @@ class Figures:
     @property
     def mean_delay(self):
         return (self.delay["rise"] + self.delay["fall"]) / 2
+
+
+@dataclass
+class Clocked:
+    """One side of a latch or a flip-flop: clock-to-Q by Q edge and setup by D edge in s, energy per clock edge in J."""
+    clock_to_q: dict = field(default_factory=dict)
+    setup: dict = field(default_factory=dict)
+    energy: float = 0.0
+
+    @property
+    def mean_clock_to_q(self):
+        return (self.clock_to_q["rise"] + self.clock_to_q["fall"]) / 2
+
+    @property
+    def setup_edge(self):
+        """The D edge with the larger setup; rise where both are equal."""
+        return "fall" if self.setup["fall"] > self.setup["rise"] else "rise"
 
 
 # Cells and their kit cells
@@ -96,8 +133,8 @@ def pair(name, netlists, lefs, library=config.LIBRARY):
     """The sc12t cell and its nearest kit cell, with the same signal pins."""
     try:
         own = config.cell(name, Path(netlists) / f"{name}.spice", library)
-        if own.role != "logic":
-            raise CompareError(f"{name} has role {own.role}; the bench compares cells with logic")
+        if own.role != "logic" and not isinstance(own, sequential.SeqCell):
+            raise CompareError(f"{name} has role {own.role}; the bench compares cells with logic, latches and flip-flops")
         kit = config.read_toml(library)[name].get("kit")
         if not kit:
             raise CompareError(f"{library} names no kit cell for {name}")
@@ -111,6 +148,9 @@ def pair(name, netlists, lefs, library=config.LIBRARY):
         raise CompareError(f"{name} has ports {' '.join(own.ports)} and {kit} has {' '.join(kit_ports)}")
     sides = {"sc12t": Side("sc12t", name, own.ports, Path(netlists) / f"{name}.spice", area),
              "kit": Side("kit", kit, kit_ports, Path(netlists) / f"{kit}.spice", kit_area(kit))}
+    if isinstance(own, sequential.SeqCell):
+        storage = {"sc12t": own, "kit": sequential.SeqCell(kit, own.role, kit_ports, own.clock, own.data, own.output, own.drive)}
+        return Pair(name, None, sides, storage)
     return Pair(name, own.logic, sides)
 
 
@@ -228,6 +268,112 @@ def slowest(items):
     return best
 
 
+# Latches and flip-flops
+def clocked_windows():
+    """(event, start, end) of each window of a latch's or a flip-flop's deck."""
+    return [(event, START + number * EDGE_TIME, START + (number + 1) * EDGE_TIME) for number, event in enumerate(EVENTS)]
+
+
+def toggled(starts, ramp, vdd):
+    """PWL points of a source that starts at 0 V and ramps to the other rail at each start."""
+    points, level = [(0.0, 0.0)], 0.0
+    for start in starts:
+        points += [(start, level), (start + ramp, vdd - level)]
+        level = vdd - level
+    return " ".join(f"{time:.6g} {volts:g}" for time, volts in points)
+
+
+def storage_deck(pair_, corner):
+    """The bench deck of a latch or a flip-flop beside its kit cell, and the names of its measurements.
+
+    Both cells take the same clock and D, straight ramps of the source slew. Each Q drives the D pins of
+    FANOUT copies of its own cell, whose clocks are held low."""
+    vdd, half = corner.vdd, corner.vdd / 2
+    ramp = SOURCE_SLEW / 0.6
+    windows_ = clocked_windows()
+    lines = [f"* cell_compare: {pair_.cell} beside {pair_.sides['kit'].name} at {corner.name}",
+             model_library(corner),
+             *(f".include {side.netlist.resolve()}" for side in pair_.sides.values()),
+             f".temp {corner.temp:g}",
+             ".option klu method=gear reltol=1e-4",
+             "vlo lo 0 0", f"vaux aux 0 {vdd:g}"]
+    for event in ("clock", "data"):
+        lines.append(f"v{event} {event} 0 pwl({toggled([begin for kind, begin, _ in windows_ if kind == event], ramp, vdd)})")
+    names = []
+    for library, side in pair_.sides.items():
+        cell, supply, output = pair_.storage[library], f"p_{library}", f"q_{library}"
+        nets = {"VPWR": supply, "VPB": supply, "VGND": "0", "VNB": "0", cell.clock: "clock", cell.data: "data",
+                cell.output: output}
+        lines += [f"* {side.name}", f"xdut_{library} {' '.join(nets[port] for port in side.ports)} {side.name}"]
+        for number in range(FANOUT):
+            nets = {"VPWR": "aux", "VPB": "aux", "VGND": "0", "VNB": "0", cell.clock: "lo", cell.data: output,
+                    cell.output: f"{library}_q{number}"}
+            lines.append(f"xload_{library}_{number} {' '.join(nets[port] for port in side.ports)} {side.name}")
+        lines.append(f"vp_{library} {supply} 0 {vdd:g}")
+
+        # Measure clock-to-Q, where Q is left at each window's end, and the supply's charge in the clock's windows
+        for edge, number in CLOCK_TO_Q.items():
+            begin = windows_[number][1]
+            lines.append(f".meas tran d_{library}_{edge} trig v(clock) val={half:g} rise=1 td={begin:.6g}"
+                         f" targ v({output}) val={half:g} {edge}=1 td={begin:.6g}")
+            names.append(f"d_{library}_{edge}")
+        for number, (_, begin, finish) in enumerate(windows_):
+            lines.append(f".meas tran v_{library}_{number} find v({output}) at={finish:.6g}")
+            names.append(f"v_{library}_{number}")
+            if number in CLOCK_WINDOWS:
+                lines += [f".meas tran q_{library}_{number} integ i(vp_{library}) from={begin:.6g} to={finish:.6g}",
+                          f".meas tran i_{library}_{number} find i(vp_{library}) at={finish:.6g}"]
+                names += [f"q_{library}_{number}", f"i_{library}_{number}"]
+    end = windows_[-1][2]
+    lines += [".control", f"tran {MAX_STEP / 2:.4g} {end + 0.01 * NS:.6g} 0 {MAX_STEP:.4g}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def setup_session(cell, corner, netlist, settings):
+    """The library's setup search for one cell at one clock slew and one data slew, both the source slew."""
+    settings = copy.deepcopy(settings)
+    settings["tables"]["slews"] = [SOURCE_SLEW / NS]
+    settings["constraints"]["slews"] = [0]
+    return sequential.ConstraintSession(cell, corner, settings, Path(netlist), "setup")
+
+
+def setup_limits(session, limits):
+    """{D edge: setup in s} of a setup session's limits."""
+    if len(limits) != len(session.copies):
+        raise CompareError(f"{session.cell.name}: the setup session gives {len(limits)} limits for {len(session.copies)} copies")
+    edges = [copy_.edge for copy_ in session.copies]
+    if sorted(edges) != sorted(sequential.EDGES):
+        raise CompareError(f"{session.cell.name}: the setup session has copies of D edges {', '.join(edges)}, not one rise and one fall")
+    return dict(zip(edges, limits))
+
+
+def storage_figures(pair_, corner, values, setups):
+    """{library: Clocked} from the deck's measurements and each side's setups; a Q that ends a window away
+    from its rail, a delay of zero or less or an energy per clock edge below zero stops the bench."""
+    found = {}
+    windows_ = clocked_windows()
+    for library, side in pair_.sides.items():
+        item = Clocked(setup=dict(setups[library]))
+        try:
+            for number, (event, _, _) in enumerate(windows_):
+                volts, rail = values[f"v_{library}_{number}"], HELD[number] * corner.vdd
+                if abs(volts - rail) > SETTLED_SHARE * corner.vdd:
+                    raise CompareError(f"{side.name}: Q ends window {number} ({event}) at {volts:.4g} V, not {rail:g} V")
+            for edge in CLOCK_TO_Q:
+                item.clock_to_q[edge] = values[f"d_{library}_{edge}"]
+                if item.clock_to_q[edge] <= 0:
+                    raise CompareError(f"{side.name}: the clock-to-Q {edge} delay is {item.clock_to_q[edge]:g} s")
+            given = [corner.vdd * (-values[f"q_{library}_{number}"] + values[f"i_{library}_{number}"]
+                                   * (windows_[number][2] - windows_[number][1])) for number in CLOCK_WINDOWS]
+        except KeyError as missing:
+            raise CompareError(f"{side.name}: no measurement {missing.args[0]}") from None
+        item.energy = sum(given) / len(given)
+        if item.energy <= 0:
+            raise CompareError(f"{side.name}: the energy per clock edge is {item.energy:g} J")
+        found[library] = item
+    return found
+
+
 # Hand calculation
 def subckt_lines(netlist, name):
     text = re.sub(r"\n\+", " ", Path(netlist).read_text())
@@ -281,26 +427,47 @@ def input_capacitance(netlist, name, pin):
     return oxide * gate_area(netlist, name, pin) + wiring(netlist, name, pin)
 
 
+def lookup(table, *point):
+    """Linear lookup of a Liberty table of one or two indexes at a point in the table's own units."""
+    try:
+        indexes = [np.asarray(table.get_array(f"index_{number + 1}")[0], float) for number in range(len(point))]
+        values = np.asarray(table.get_array("values"), float).reshape([len(index) for index in indexes])
+    except (TypeError, ValueError, IndexError, AttributeError):
+        raise CompareError(f"a {table.group_name} table has indexes and values that do not fit") from None
+    weights = []
+    for index, at in zip(indexes, point):
+        if len(index) < 2 or not index[0] * (1 - 1e-9) <= at <= index[-1] * (1 + 1e-9):
+            raise CompareError(f"{' and '.join(f'{value:g}' for value in point)} lie outside the {table.group_name} table")
+        at = min(max(at, index[0]), index[-1])
+        low = min(int(np.searchsorted(index, at, side="right")) - 1, len(index) - 2)
+        weights.append((low, (at - index[low]) / (index[low + 1] - index[low])))
+    total = 0.0
+    for corner in np.ndindex(*(2,) * len(point)):
+        share = 1.0
+        for (low, u), upper in zip(weights, corner):
+            share *= u if upper else 1 - u
+        total += share * values[tuple(low + upper for (low, _), upper in zip(weights, corner))]
+    return float(total)
+
+
 def interpolate(table, slew, load):
     """Bilinear lookup of a Liberty table (ns by pF) at an input slew and a load in s and F."""
-    slews, loads = (np.asarray(table.get_array(index)[0], float) for index in ("index_1", "index_2"))
-    values = np.asarray(table.get_array("values"), float)
-    x, y = slew / NS, load / 1e-12
-    if not (slews[0] * (1 - 1e-9) <= x <= slews[-1] * (1 + 1e-9) and loads[0] * (1 - 1e-9) <= y <= loads[-1] * (1 + 1e-9)):
-        raise CompareError(f"slew {x:g} ns and load {y:g} pF lie outside the table")
-    x, y = min(max(x, slews[0]), slews[-1]), min(max(y, loads[0]), loads[-1])
-    i = min(int(np.searchsorted(slews, x, side="right")) - 1, len(slews) - 2)
-    j = min(int(np.searchsorted(loads, y, side="right")) - 1, len(loads) - 2)
-    u, v = (x - slews[i]) / (slews[i + 1] - slews[i]), (y - loads[j]) / (loads[j + 1] - loads[j])
-    return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
-                 + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+    return lookup(table, slew / NS, load / 1e-12)
 
 
 def liberty_cell(path, name):
+    """A cell of a library in ns and pF."""
     path = Path(path)
     if not path.is_file():
         raise CompareError(f"there is no library {path}")
-    for cell in parse_liberty(path.read_text()).get_groups("cell"):
+    try:
+        library = parse_liberty(path.read_text())
+    except LibertyParserError as error:
+        raise CompareError(f"{path} does not parse as Liberty: {' '.join(str(error).split())}") from None
+    load = library["capacitive_load_unit"]
+    if str(library["time_unit"]).strip('"') != "1ns" or not load or [str(value).lower() for value in load] != ["1", "pf"]:
+        raise CompareError(f"{path} is not in ns and pF")
+    for cell in library.get_groups("cell"):
         if str(cell.args[0]).strip('"') == name:
             return cell
     raise CompareError(f"{path} has no cell {name}")
@@ -341,6 +508,77 @@ def hand(pair_, corner, library_path):
         energies.append(interpolate(only(power.get_groups(f"{leave_edge}_power"), "power"), slew, load) * 1e-12)
     found["energy"] = sum(energies) / len(energies) + load * corner.vdd ** 2 / 2
     return found
+
+
+def pin_group(cell, name):
+    return only([pin for pin in cell.get_groups("pin") if str(pin.args[0]).strip('"') == name], f"pin {name}")
+
+
+def timing_of(pin, related, kind):
+    """The one timing group of a pin with this related pin and timing type."""
+    return only([group for group in pin.get_groups("timing") if str(group["related_pin"]).strip('"') == related
+                 and str(group["timing_type"]).strip('"') == kind], f"{kind} timing of {pin.args[0]} to {related}")
+
+
+def attribute(group, key):
+    try:
+        return float(group[key])
+    except (TypeError, ValueError):
+        raise CompareError(f"{group.group_name} {group.args[0]} has no number {key}") from None
+
+
+def library_figures(pair_, corner, library_path):
+    """Clock-to-Q, setup and energy per clock edge of the sc12t side of a latch or a flip-flop, from the
+    library's tables at the source slew and a load of FANOUT times the D pin's capacitance of each edge."""
+    cell, side = pair_.storage["sc12t"], pair_.sides["sc12t"]
+    group = liberty_cell(library_path, side.name)
+    output, data, clock = (pin_group(group, name) for name in (cell.output, cell.data, cell.clock))
+    timing = timing_of(output, cell.clock, "rising_edge")
+    setup = timing_of(data, cell.clock, "setup_falling" if cell.latch else "setup_rising")
+    power = only([entry for entry in output.get_groups("internal_power") if str(entry["related_pin"]).strip('"') == cell.clock],
+                 f"internal_power of {cell.output} to {cell.clock}")
+    quiet = only([entry for entry in clock.get_groups("internal_power") if entry["when"] is None],
+                 f"internal_power of {cell.clock} without when")
+
+    def table(parent, kind):
+        return only(parent.get_groups(kind), f"{kind} of {parent.group_name}")
+
+    load = {edge: FANOUT * attribute(data, f"{edge}_capacitance") * 1e-12 for edge in sequential.EDGES}
+    found = {"load": load, "clock_to_q": {}, "setup": {}}
+    try:
+        energy = load["rise"] * corner.vdd ** 2 + 2 * lookup(table(quiet, "fall_power"), SOURCE_SLEW / NS) * 1e-12
+        for edge in sequential.EDGES:
+            found["clock_to_q"][edge] = interpolate(table(timing, f"cell_{edge}"), SOURCE_SLEW, load[edge]) * NS
+            found["setup"][edge] = lookup(table(setup, f"{edge}_constraint"), SOURCE_SLEW / NS, SOURCE_SLEW / NS) * NS
+            energy += interpolate(table(power, f"{edge}_power"), SOURCE_SLEW, load[edge]) * 1e-12
+    except CompareError as error:
+        raise CompareError(f"{side.name} in {library_path}: {error}") from None
+    found["energy"] = energy / len(CLOCK_WINDOWS)
+    return found
+
+
+def library_check(measured, expected):
+    """Rows of bench against library for the sc12t side of a latch or a flip-flop, and what disagrees: each
+    figure beyond its tolerance, or a slower Q edge or a larger setup edge that is not the same in both
+    where the library's two edges lie more than the edge margin apart."""
+    rows, failed = [], []
+    figures_ = [(f"clock_to_q_{edge}_ps", measured.clock_to_q[edge] / PS, expected["clock_to_q"][edge] / PS,
+                 LIBRARY_DELAY_TOLERANCE) for edge in sequential.EDGES]
+    figures_ += [(f"setup_{edge}_ps", measured.setup[edge] / PS, expected["setup"][edge] / PS, LIBRARY_SETUP_TOLERANCE)
+                 for edge in sequential.EDGES]
+    figures_.append(("energy_per_edge_fJ", measured.energy / FJ, expected["energy"] / FJ, LIBRARY_ENERGY_TOLERANCE))
+    for figure, bench, library, tolerance in figures_:
+        difference, within = agreement(bench, library, tolerance)
+        rows.append({"figure": figure, "bench": round(bench, 3), "library": round(library, 3),
+                     "difference_pct": round(100 * difference, 1), "tolerance_pct": round(100 * tolerance)})
+        if not within:
+            failed.append(f"{figure} is {100 * difference:+.1f}% from the library")
+    for what, bench, library in (("slower Q edge", measured.clock_to_q, expected["clock_to_q"]),
+                                 ("D edge with the larger setup", measured.setup, expected["setup"])):
+        apart = abs(library["rise"] - library["fall"]) > EDGE_MARGIN * max(abs(library["rise"]), abs(library["fall"]))
+        if apart and slower_edge(bench) != slower_edge(library):
+            failed.append(f"the {what} is {slower_edge(bench)} in the bench and {slower_edge(library)} in the library")
+    return rows, failed
 
 
 def slower_edge(delays):
@@ -384,6 +622,43 @@ def side_record(side, item):
             "delay_ps": round(item.mean_delay / PS, 2), "energy_fJ": round(item.energy / FJ, 3)}
 
 
+def storage_record(side, item):
+    return {"cell": side.name, "area_um2": round(side.area, 4),
+            "clock_to_q_rise_ps": round(item.clock_to_q["rise"] / PS, 2), "clock_to_q_fall_ps": round(item.clock_to_q["fall"] / PS, 2),
+            "clock_to_q_ps": round(item.mean_clock_to_q / PS, 2),
+            "setup_rise_ps": round(item.setup["rise"] / PS, 2), "setup_fall_ps": round(item.setup["fall"] / PS, 2),
+            "setup_ps": round(item.setup[item.setup_edge] / PS, 2), "setup_edge": item.setup_edge,
+            "energy_per_edge_fJ": round(item.energy / FJ, 3)}
+
+
+def storage_row(item, corner, outcomes, library_path, storage):
+    """Add the row of a latch or a flip-flop and its check against the library to the results, and stop
+    the bench where the check fails."""
+    (values, _, _), *searches = outcomes
+    setups = {library: limits for library, (limits, _, _) in zip(item.storage, searches)}
+    found = storage_figures(item, corner, values, setups)
+    own = item.storage["sc12t"]
+    row = {"cell": item.cell, "role": own.role, "clock": own.clock}
+    for library, side in item.sides.items():
+        row[library] = storage_record(side, found[library])
+    storage["cells"].append(row)
+    print(f"compare: {item.cell}: clock-to-Q {row['sc12t']['clock_to_q_ps']} ps, setup {row['sc12t']['setup_ps']} ps, "
+          f"{row['sc12t']['energy_per_edge_fJ']} fJ per clock edge against {row['kit']['clock_to_q_ps']} ps, "
+          f"{row['kit']['setup_ps']} ps and {row['kit']['energy_per_edge_fJ']} fJ, "
+          f"{sum(outcome[2] for outcome in outcomes):.1f} s CPU in {len(outcomes)} runs", flush=True)
+
+    # Compare the sc12t side with the library's tables
+    expected = library_figures(item, corner, library_path)
+    rows, failed = library_check(found["sc12t"], expected)
+    storage["library"].append({"cell": item.cell, "load_rise_fF": round(expected["load"]["rise"] / FF, 3),
+                               "load_fall_fF": round(expected["load"]["fall"] / FF, 3), "figures": rows})
+    for entry in rows:
+        print(f"compare: {item.cell} {entry['figure']}: bench {entry['bench']}, library {entry['library']} "
+              f"({entry['difference_pct']:+.1f}%, tolerance {entry['tolerance_pct']}%)", flush=True)
+    if failed:
+        raise CompareError(f"{item.cell}: the bench and the library differ: {'; '.join(failed)}")
+
+
 def run_label():
     try:
         commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True,
@@ -399,11 +674,13 @@ def rebuilt_differences(committed, built, tolerance=REBUILT_TOLERANCE):
 
     def walk(path, old, new):
         if isinstance(old, dict):
-            if not isinstance(new, dict) or set(old) != set(new):
-                found.append(f"{path}: keys differ")
+            if not isinstance(new, dict):
+                found.append(f"{path}: {new!r} holds no figures")
                 return
+            found.extend(f"{path}.{key}: not in the rebuilt results" for key in old if key not in new)
+            found.extend(f"{path}.{key}: not in the committed results" for key in new if key not in old)
             for key in old:
-                if key != "run":
+                if key != "run" and key in new:
                     walk(f"{path}.{key}", old[key], new[key])
         elif isinstance(old, list):
             if not isinstance(new, list) or len(old) != len(new):
@@ -423,23 +700,44 @@ def rebuilt_differences(committed, built, tolerance=REBUILT_TOLERANCE):
     return found
 
 
-def simulate(items, corner, runs, jobs):
-    """Run the deck of every pair on a pool of workers, each in its own folder; return
-    (measurements, wall seconds, CPU seconds) in the order of the pairs."""
+def runs_of(item, corner, settings):
+    """The simulations of one pair, each a function of its run folder: the bench deck, and for a latch or a
+    flip-flop also the setup search of each side."""
+    if item.storage is None:
+        text, names = deck(item, corner)
+    else:
+        text, names = storage_deck(item, corner)
+    found = [functools.partial(bench_run, text, f"cell_compare_{item.cell}", names)]
+    for library, cell in (item.storage or {}).items():
+        found.append(functools.partial(setup_run, setup_session(cell, corner, item.sides[library].netlist, settings)))
+    return found
+
+
+def bench_run(text, stem, names, folder):
+    return ngspice.run(text, folder, stem, names)
+
+
+def setup_run(session, folder):
+    limits, wall, cpu = session.run(folder)
+    return setup_limits(session, limits), wall, cpu
+
+
+def simulate(runs_, folder, jobs):
+    """Run every simulation on a pool of workers, each in its own folder; return (result, wall seconds,
+    CPU seconds) of each in order."""
     folders = queue.Queue()
     for number in range(jobs):
-        folders.put(Path(runs) / f"worker{number}")
+        folders.put(Path(folder) / f"worker{number}")
 
-    def one(item):
-        text, names = deck(item, corner)
-        folder = folders.get()
+    def one(run):
+        taken = folders.get()
         try:
-            return ngspice.run(text, folder, f"cell_compare_{item.cell}", names)
+            return run(taken)
         finally:
-            folders.put(folder)
+            folders.put(taken)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(one, items))
+        return list(pool.map(one, runs_))
 
 
 def committed_differences(path, results):
@@ -498,7 +796,64 @@ def render(results):
              "energy. The bench stops if a delay or the energy lies outside its tolerance, or if the slower output edge",
              "is not the same in both.", "",
              *table(["figure", "bench", "hand", "difference (%)", "tolerance (%)"], hand_rows), ""]
+    if "storage" in results:
+        lines += render_storage(results)
     return "\n".join(lines)
+
+
+def render_storage(results):
+    """The latch and flip-flop section of doc/results.rst."""
+    try:
+        storage, corner, fanout = results["storage"], results["corner"], results["fanout"]
+        slew = storage["clock_slew_ns"] * 1000
+        rows, check_rows = [], []
+        for row in storage["cells"]:
+            own, kit = row["sc12t"], row["kit"]
+            rows.append([row["cell"], kit["cell"].replace("sky130_fd_sc_hd__", ""),
+                         f"{own['area_um2']:.2f}", f"{kit['area_um2']:.2f}",
+                         f"{own['clock_to_q_ps']:.1f}", f"{kit['clock_to_q_ps']:.1f}",
+                         f"{own['setup_ps']:.1f} (D {own['setup_edge']})", f"{kit['setup_ps']:.1f} (D {kit['setup_edge']})",
+                         f"{own['energy_per_edge_fJ']:.2f}", f"{kit['energy_per_edge_fJ']:.2f}"])
+        for check in storage["library"]:
+            check_rows += [[check["cell"], entry["figure"], f"{entry['bench']:.2f}", f"{entry['library']:.2f}",
+                            f"{entry['difference_pct']:+.1f}", f"{entry['tolerance_pct']}"] for entry in check["figures"]]
+        text = (f"The bench also sets each sc12t latch and flip-flop beside its kit cell at {corner}. The clock and D of "
+                f"both cells are straight ramps of {slew:g} ps (20% to 80%), and each Q drives the D pins of {fanout} "
+                "copies of its own cell, whose clocks are held low. A first clock edge stores 0, and D rises. The next "
+                "rising clock edge (for a latch, GATE opening) takes Q high, D falls, and a third rising edge takes Q low. "
+                "The clock-to-Q delay is the mean of the Q rise and the Q fall delay, from 50% of the clock to 50% of Q. "
+                "The energy per clock edge is the mean, over these two rising edges and the two falling edges after them, "
+                f"of what the cell's own supply gives in each edge's {storage['window_ns']:g} ns window, less leakage, so it "
+                "includes the charge of the load. Areas come from the LEF views.")
+        setup = ("The setup is found as the library finds it. The D edge is moved toward the closing clock edge (CLK "
+                 f"rising, GATE falling) by bisection in {storage['steps']} halvings, and a point passes where Q takes the "
+                 f"new value with a delay at most {storage['pushout_pct']:g}% longer than in a reference whose D settled "
+                 f"long before. The clock and D slews are {slew:g} ps, and Q is loaded by "
+                 f"{storage['setup_load_per_drive_fF']:g} fF for each unit of drive, the first load of the library's "
+                 "tables. The row gives the larger of the D-rise and the D-fall setup, and its edge.")
+        check = (f"The bench's own code also looks up the sc12t side of each row in the library's tables at the same "
+                 f"slews. The load of each Q edge is {fanout} times the D pin's rise or fall capacitance. The energy per "
+                 "clock edge is the internal energy of the Q rise and the Q fall, the CV\\ :sup:`2` that the load takes "
+                 "from the supply when Q rises, and twice the internal energy of a falling clock edge, over four edges. "
+                 "The setup tables hold only the two ends of the constraint slews, so a lookup between them is a "
+                 "straight line across a curve, and the setup has the widest tolerance. The bench stops if a figure lies "
+                 "outside its tolerance, or if the slower Q edge or the D edge with the larger setup is not the same in "
+                 f"both where the library's two edges lie more than {storage['edge_margin_pct']:g}% apart.")
+    except (KeyError, TypeError) as error:
+        raise CompareError(f"the results lack {error}") from None
+    return ["Latches and flip-flops beside the kit", "-------------------------------------", "",
+            *wrapped(text), "", *wrapped(setup), "",
+            *table(["cell", "kit cell", "area sc12t (um2)", "area kit (um2)", "clock-to-Q sc12t (ps)", "clock-to-Q kit (ps)",
+                    "setup sc12t (ps)", "setup kit (ps)", "energy per clock edge sc12t (fJ)",
+                    "energy per clock edge kit (fJ)"], rows),
+            "", "Check against the library", "~~~~~~~~~~~~~~~~~~~~~~~~~", "", *wrapped(check), "",
+            *table(["cell", "figure", "bench", "library", "difference (%)", "tolerance (%)"], check_rows), ""]
+
+
+def wrapped(text):
+    """Lines of RST text, where an escaped space holds its two words on one line."""
+    lines = textwrap.wrap(text.replace("\\ ", "\\\0"), 110, break_long_words=False, break_on_hyphens=False)
+    return [line.replace("\\\0", "\\ ") for line in lines]
 
 
 def main(argv=None):
@@ -506,7 +861,8 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--lef", default="build/lef")
-    parser.add_argument("--lib", default="build/lib", help="folder of the rebuilt libraries, for the hand calculation")
+    parser.add_argument("--lib", default="build/lib",
+                        help="folder of the rebuilt libraries, for the hand calculation and the check of latches and flip-flops")
     parser.add_argument("--hand", default="inv_1", help="cell whose delays and energy also get a hand calculation")
     parser.add_argument("--runs", default="build/compare", help="folder of the workers' run folders")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once, each on one thread")
@@ -535,11 +891,27 @@ def main(argv=None):
         results = {"generated_by": "python -m sc12t.compare (make compare); do not edit", "run": run_label(),
                    "corner": corner.name, "fanout": FANOUT, "source_slew_ns": SOURCE_SLEW / NS, "cells": []}
         items = [pair(name, args.netlists, args.lef) for name in args.cells]
-        runs = simulate(items, corner, args.runs, max(1, min(args.jobs, len(items))))
+        settings = config.settings()
+        planned = [runs_of(item, corner, settings) for item in items]
+        done = iter(simulate([run for runs_ in planned for run in runs_], args.runs,
+                             max(1, min(args.jobs, sum(len(runs_) for runs_ in planned)))))
+        if any(item.storage for item in items):
+            results["storage"] = {"clock_slew_ns": SOURCE_SLEW / NS, "data_slew_ns": SOURCE_SLEW / NS,
+                                  "window_ns": EDGE_TIME / NS, "pushout_pct": settings["constraints"]["pushout_pct"],
+                                  "steps": settings["constraints"]["steps"],
+                                  "setup_load_per_drive_fF": round(settings["tables"]["loads_per_drive"][0] * 1e3, 4),
+                                  "edge_margin_pct": round(100 * EDGE_MARGIN),
+                                  "cells": [], "library": []}
         cpu_total = 0.0
-        for item, (values, wall, cpu) in zip(items, runs):
+        for item, runs_ in zip(items, planned):
             name = item.cell
+            outcomes = [next(done) for _ in runs_]
+            wall, cpu = max(outcome[1] for outcome in outcomes), sum(outcome[2] for outcome in outcomes)
             cpu_total += cpu
+            if item.storage:
+                storage_row(item, corner, outcomes, Path(args.lib) / f"sc12t__{corner.name}.lib", results["storage"])
+                continue
+            values = outcomes[0][0]
             found = figures(item, corner, values)
             row = {"cell": name}
             for library, side in item.sides.items():
@@ -576,10 +948,10 @@ def main(argv=None):
             if differences:
                 raise CompareError(f"{committed} differs from the rebuilt results in {len(differences)} figures; "
                                    f"run `make results` and commit it")
-    except (CompareError, config.ConfigError, ngspice.SimulationError) as error:
+    except (CompareError, config.ConfigError, ngspice.SimulationError, sequential.SequentialError) as error:
         print(f"compare: error: {error}", file=sys.stderr)
         return 1
-    print(f"compare: {len(args.cells)} decks, {cpu_total:.1f} s of ngspice CPU ({cpu_total / 60:.2f} core-minutes), "
+    print(f"compare: {len(args.cells)} cells, {cpu_total:.1f} s of ngspice CPU ({cpu_total / 60:.2f} core-minutes), "
           f"{time.monotonic() - began:.1f} s wall", flush=True)
     return 0
 

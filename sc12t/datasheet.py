@@ -5,9 +5,10 @@ import json
 import math
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
 from liberty.parser import LibertyParserError, parse_liberty
 
 from sc12t.charz import config
@@ -35,6 +36,16 @@ BARE_WORDS = {"tap": "Tap cell with no logic, which ties the n-well and the subs
 COMPARED = (("Area (um2)", "area_um2", 2), ("delay, rise (ps)", "delay_rise_ps", 1),
             ("delay, fall (ps)", "delay_fall_ps", 1), ("delay, mean (ps)", "delay_ps", 1),
             ("Energy per transition (fJ)", "energy_fJ", 2))
+STORAGE_COMPARED = (("Area (um2)", "area_um2", 2), ("Clock-to-Q, Q rise (ps)", "clock_to_q_rise_ps", 1),
+                    ("Clock-to-Q, Q fall (ps)", "clock_to_q_fall_ps", 1), ("Clock-to-Q, mean (ps)", "clock_to_q_ps", 1),
+                    ("Setup, D rise (ps)", "setup_rise_ps", 1), ("Setup, D fall (ps)", "setup_fall_ps", 1),
+                    ("Setup, larger (ps)", "setup_ps", 1), ("Energy per clock edge (fJ)", "energy_per_edge_fJ", 2))
+STORAGE_SETTINGS = ("clock_slew_ns", "data_slew_ns", "setup_load_per_drive_fF")
+
+# Constraint groups of a latch (closing at the falling edge of its clock) and of a flip-flop
+CHECKS = {"latch": ("setup_falling", "hold_falling"), "flip-flop": ("setup_rising", "hold_rising")}
+PULSES = {"latch": ("high",), "flip-flop": ("high", "low")}
+PULSE_TABLES = {"high": "rise_constraint", "low": "fall_constraint"}
 
 
 class DatasheetError(ValueError):
@@ -49,6 +60,7 @@ class Library:
     time: float
     capacitance: float
     power: float
+    templates: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -129,8 +141,19 @@ def read_compare(path):
             raise DatasheetError(f"{path} has no {key}")
     figure(data, "fanout", path)
     figure(data, "source_slew_ns", path)
+    entries = [(entry, COMPARED) for entry in data["cells"]]
+
+    # Read the rows of latches and flip-flops, which older results lack
+    storage = data.get("storage")
+    if storage is not None:
+        if not isinstance(storage, dict) or not isinstance(storage.get("cells"), list):
+            raise DatasheetError(f"{path}: storage holds no list of cells")
+        for key in STORAGE_SETTINGS:
+            figure(storage, key, f"{path}: storage")
+        entries += [(entry, STORAGE_COMPARED) for entry in storage["cells"]]
+
     found = {}
-    for entry in data["cells"]:
+    for entry, compared in entries:
         name = entry.get("cell") if isinstance(entry, dict) else None
         if not isinstance(name, str):
             raise DatasheetError(f"{path}: an entry of cells has no cell name")
@@ -140,11 +163,13 @@ def read_compare(path):
             where = f"{path}: the {side} side of {name}"
             if not isinstance(entry.get(side), dict) or not isinstance(entry[side].get("cell"), str):
                 raise DatasheetError(f"{where} is missing or has no cell name")
-            for _, key, _ in COMPARED:
+            for _, key, _ in compared:
                 figure(entry[side], key, where)
-            if not isinstance(entry[side].get("arc"), str):
+            if compared is COMPARED and not isinstance(entry[side].get("arc"), str):
                 raise DatasheetError(f"{where} has no arc")
-        found[name] = entry
+            if compared is STORAGE_COMPARED and entry[side].get("setup_edge") not in ("rise", "fall"):
+                raise DatasheetError(f"{where} has no setup_edge rise or fall")
+        found[name] = (entry, compared is STORAGE_COMPARED)
     return data, found
 
 
@@ -165,7 +190,8 @@ def read_library(path, corner):
     try:
         capacitance = float(load[0]) * CAPACITANCE_UNITS[str(load[1]).lower()]
         return Library(corner, path, {unquoted(cell.args[0]): cell for cell in library.get_groups("cell")},
-                       TIME_UNITS[time], capacitance, POWER_UNITS[power])
+                       TIME_UNITS[time], capacitance, POWER_UNITS[power],
+                       {unquoted(group.args[0]): group for group in library.get_groups("lu_table_template")})
     except (KeyError, TypeError, IndexError, ValueError):
         raise DatasheetError(f"{path}: time_unit {time}, capacitive_load_unit {load} or leakage_power_unit {power} "
                              "is missing or not one that the datasheet reads") from None
@@ -275,11 +301,13 @@ def entry_of(timing, kind, entry, where):
 
 
 def timing_groups(library, name):
-    """Each timing group of a cell by (output, related pin, when), in the library's order."""
+    """Each timing group of a cell's outputs by (output, related pin, when), in the library's order."""
     where = f"{name} in {library.path}"
     found = {}
     for pin in library.cells[name].get_groups("pin"):
         output = unquoted(pin.args[0])
+        if unquoted(attribute(pin, "direction", f"pin {output} of {where}")) != "output":
+            continue
         for timing in pin.get_groups("timing"):
             when = timing["when"]
             key = (output, unquoted(attribute(timing, "related_pin", f"a timing group of {output} of {where}")),
@@ -303,13 +331,22 @@ def pin_rows(library, name):
             rows.append([pin_name, direction, "", f"`{function}`", f"{limit:.2f}"])
         else:
             capacitance = number_of(pin, "capacitance", at) * library.capacitance / FF
-            rows.append([pin_name, direction, f"{capacitance:.2f}", "", ""])
+            clock = pin["clock"] is not None and unquoted(pin["clock"]) == "true"
+            rows.append([pin_name, f"{direction}, clock" if clock else direction, f"{capacitance:.2f}", "", ""])
     if not rows:
         raise DatasheetError(f"{where} has no pins")
     return rows
 
 
-def timing_section(libraries, name, entry):
+def kind_of(timing):
+    """The timing type in words where it is not combinational, else the sense."""
+    kind, sense = timing["timing_type"], timing["timing_sense"]
+    if kind is not None and unquoted(kind) != "combinational":
+        return unquoted(kind).replace("_", " ")
+    return unquoted(sense).replace("_", " ") if sense else ""
+
+
+def timing_section(libraries, name, entry, storage=False):
     typical = libraries[0]
     groups = {library.corner.name: timing_groups(library, name) for library in libraries}
     keys = list(groups[typical.corner.name])
@@ -318,8 +355,8 @@ def timing_section(libraries, name, entry):
     indexes, rows = [], []
     for key in keys:
         output, related, when = key
-        sense = groups[typical.corner.name][key]["timing_sense"]
-        row = [output, related, f"`{when}`" if when else "", unquoted(sense).replace("_", " ") if sense else ""]
+        kind = kind_of(groups[typical.corner.name][key])
+        row = [output, related, kind] if storage else [output, related, f"`{when}`" if when else "", kind]
         for library in libraries:
             timing = groups[library.corner.name].get(key)
             where = f"the timing group from {related} to {output}{f' when {when}' if when else ''} of {name} in {library.path}"
@@ -333,10 +370,9 @@ def timing_section(libraries, name, entry):
     slew, load = indexes[0]
     if any(not (math.isclose(other[0], slew, rel_tol=1e-6) and math.isclose(other[1], load, rel_tol=1e-6)) for other in indexes):
         raise DatasheetError(f"the tables of {name} differ in their input slew or load at entry {entry[0]}, {entry[1]}")
-    header = ["Output", "Related pin", "When", "Sense"]
+    header = ["Output", "Related pin", "Kind"] if storage else ["Output", "Related pin", "When", "Sense"]
     header += [f"{library.corner.name} {edge} (ps)" for library in libraries for edge in ("rise", "fall")]
-    return ["## Timing", "",
-            f"Delays are the cell_rise and cell_fall tables at an input slew of {plain(slew * 1e9)} ns and a load of "
+    return [f"Delays are the cell_rise and cell_fall tables at an input slew of {plain(slew * 1e9)} ns and a load of "
             f"{plain(load / FF)} fF (entry {entry[0]}, {entry[1]} of each table), the entry that the Verilog models use.",
             "", *table(header, rows), ""]
 
@@ -349,6 +385,102 @@ def leakage_section(libraries, name):
         rows.append([corner.name, corner.process, plain(corner.vdd), plain(corner.temp), significant(leakage * library.power / NW)])
     return ["## Leakage", "", "Leakage is the cell_leakage_power of each corner's library.", "",
             *table(["Corner", "Process", "Supply (V)", "Temperature (C)", "Leakage (nW)"], rows), ""]
+
+
+def leakage_states(libraries, name):
+    """The leakage of each state of a latch or a flip-flop at every corner."""
+    found = []
+    for library in libraries:
+        where, states = f"{name} in {library.path}", {}
+        for group in library.cells[name].get_groups("leakage_power"):
+            when = unquoted(attribute(group, "when", f"a leakage_power group of {where}"))
+            if when in states:
+                raise DatasheetError(f"{where} has two leakage_power groups when {when}")
+            states[when] = number_of(group, "value", f"the leakage_power group when {when} of {where}") * library.power / NW
+        if not states:
+            raise DatasheetError(f"{where} has no leakage_power groups")
+        if found and list(states) != list(found[0]):
+            raise DatasheetError(f"the leakage states of {name} in {library.path} are not those of {libraries[0].path}")
+        found.append(states)
+    rows = [[f"`{when}`", *(significant(states[when]) for states in found)] for when in found[0]]
+    return ["The leakage of each state that the cell can hold comes from its leakage_power group.", "",
+            *table(["State", *(f"{library.corner.name} (nW)" for library in libraries)], rows), ""]
+
+
+def constraint_table(library, name, pin, related, kind, table_kind, dimensions):
+    """(indexes, values) of one constraint table in the library's units; each index must be that of the
+    table's template."""
+    cell = library.cells[name]
+    where = f"the {kind} timing group of pin {pin} of {name} in {library.path}"
+    pins = [group for group in cell.get_groups("pin") if unquoted(group.args[0]) == pin]
+    groups = [timing for pin_group in pins for timing in pin_group.get_groups("timing")
+              if timing["timing_type"] is not None and unquoted(timing["timing_type"]) == kind
+              and timing["related_pin"] is not None and unquoted(timing["related_pin"]) == related]
+    if len(groups) != 1:
+        raise DatasheetError(f"{name} in {library.path} has {len(groups)} {kind} timing groups of pin {pin} to {related}, not one")
+    tables = groups[0].get_groups(table_kind)
+    if len(tables) != 1:
+        raise DatasheetError(f"{where} has {len(tables)} {table_kind} tables, not one")
+    template = library.templates.get(unquoted(tables[0].args[0])) if tables[0].args else None
+    if template is None:
+        raise DatasheetError(f"{where}: the {table_kind} table names no template of the library")
+    try:
+        indexes = [[float(value) for value in tables[0].get_array(f"index_{number}")[0]] for number in range(1, dimensions + 1)]
+        expected = [[float(value) for value in template.get_array(f"index_{number}")[0]] for number in range(1, dimensions + 1)]
+        values = np.asarray(tables[0].get_array("values"), float).reshape([len(index) for index in indexes])
+    except (TypeError, ValueError, IndexError, AttributeError):
+        raise DatasheetError(f"{where}: the {table_kind} table has no {dimensions} indexes with values to fit them") from None
+    for number, (index, wanted) in enumerate(zip(indexes, expected), 1):
+        if len(index) != len(wanted) or any(not math.isclose(a, b, rel_tol=1e-6) for a, b in zip(index, wanted)):
+            raise DatasheetError(f"{where}: index_{number} of the {table_kind} table ({', '.join(plain(value) for value in index)}) "
+                                 f"is not that of its template ({', '.join(plain(value) for value in wanted)})")
+    return indexes, values
+
+
+def corner_tables(libraries, name, *key):
+    """constraint_table at every corner, whose indexes must be the same in all."""
+    found = [constraint_table(library, name, *key) for library in libraries]
+    for library, (indexes, _) in zip(libraries[1:], found[1:]):
+        scaled = [[value * library.time for value in index] for index in indexes]
+        first = [[value * libraries[0].time for value in index] for index in found[0][0]]
+        if len(scaled) != len(first) or any(len(a) != len(b) or not all(math.isclose(x, y, rel_tol=1e-6) for x, y in zip(a, b))
+                                            for a, b in zip(scaled, first)):
+            raise DatasheetError(f"the {key[4]} table of the {key[3]} group of {name} has other slews in {library.path} "
+                                 f"than in {libraries[0].path}")
+    return found
+
+
+def constraint_section(libraries, name, entry, role):
+    clock, data = entry["clock"], entry["data"]
+    first = libraries[0]
+    checks = []
+    for kind in CHECKS[role]:
+        for edge in ("rise", "fall"):
+            found = corner_tables(libraries, name, data, clock, kind, f"{edge}_constraint", 2)
+            (clock_slews, data_slews), _ = found[0]
+            for row, clock_slew in enumerate(clock_slews):
+                for column, data_slew in enumerate(data_slews):
+                    checks.append([kind.split("_")[0], edge, plain(clock_slew * first.time / 1e-9), plain(data_slew * first.time / 1e-9),
+                                   *(f"{values[row, column] * library.time / PS:.1f}" for library, (_, values) in zip(libraries, found))])
+    pulses = []
+    for level in PULSES[role]:
+        found = corner_tables(libraries, name, clock, clock, "min_pulse_width", PULSE_TABLES[level], 1)
+        (clock_slews,), _ = found[0]
+        for row, clock_slew in enumerate(clock_slews):
+            pulses.append([level, plain(clock_slew * first.time / 1e-9),
+                           *(f"{values[row] * library.time / PS:.1f}" for library, (_, values) in zip(libraries, found))])
+    corners = [f"{library.corner.name} (ps)" for library in libraries]
+    if role == "latch":
+        edge = f"the falling edge of {clock}, which closes the latch"
+        pulse = f"The minimum pulse width is the narrowest high pulse of {clock} that still lets the latch take D."
+    else:
+        edge = f"the rising edge of {clock}"
+        pulse = f"The minimum pulse widths are the narrowest high and low pulses of {clock} that still let the flip-flop store D."
+    return ["## Setup, hold and pulse width", "",
+            f"Setup and hold are measured between the {data} edge and {edge}. The tables give them for each {data} edge at "
+            f"each {clock} slew and {data} slew of the library's constraint tables.", "",
+            *table(["Check", f"{data} edge", f"{clock} slew (ns)", f"{data} slew (ns)", *corners], checks), "",
+            pulse, "", *table(["Pulse", f"{clock} slew (ns)", *corners], pulses), ""]
 
 
 # Page sections
@@ -398,18 +530,32 @@ def compare_section(name, entry, compare):
     kit = entry.get("kit", "the kit cell")
     if name not in cells:
         return ["## Comparison with the kit", "", f"The comparison with {kit} has not been run for this cell.", ""]
-    own, other = cells[name]["sc12t"], cells[name]["kit"]
-    rows = [["Cell", own["cell"], other["cell"], ""], ["Arc", own["arc"], other["arc"], ""]]
+    row, stored = cells[name]
+    if stored != (entry.get("role", "logic") in SEQUENTIAL):
+        raise DatasheetError(f"the bench results give {name} a row of {'a latch or a flip-flop' if stored else 'a logic cell'}, "
+                             f"but it has role {entry.get('role', 'logic')}")
+    own, other = row["sc12t"], row["kit"]
+    rows = [["Cell", own["cell"], other["cell"], ""]]
+    if not stored:
+        rows.append(["Arc", own["arc"], other["arc"], ""])
     fanout = plain(data["fanout"])
-    for label, key, places in COMPARED:
+    for label, key, places in STORAGE_COMPARED if stored else COMPARED:
         if float(other[key]) == 0:
             raise DatasheetError(f"the kit side of {name} has {key} 0, so there is no ratio")
         label = f"FO{fanout} {label}" if key.startswith("delay") else label
         rows.append([label, f"{own[key]:.{places}f}", f"{other[key]:.{places}f}", f"{own[key] / other[key]:.2f}"])
-    return ["## Comparison with the kit", "",
-            f"The figures come from the bench run \"{data['run']}\" at corner {data['corner']}, with a fan-out of {fanout} "
-            f"and a source slew of {plain(data['source_slew_ns'])} ns. Each side is measured on the arc given in the table.", "",
-            *table(["Figure", "sc12t", "kit", "sc12t/kit"], rows), ""]
+    if stored:
+        storage = data["storage"]
+        text = (f"The figures come from the bench run \"{data['run']}\" at corner {data['corner']}. The {entry['clock']} "
+                f"and {entry['data']} pins of each cell are ramps of {plain(storage['clock_slew_ns'])} ns (20% to 80%), and {entry['output']} "
+                f"drives the {entry['data']} pins of {fanout} copies of the same cell. The setup comes from the library's "
+                f"search at those slews, with {entry['output']} loaded by {plain(storage['setup_load_per_drive_fF'])} fF "
+                "for each unit of drive. The energy per clock edge is the mean over two rising and two falling clock "
+                "edges, less leakage.")
+    else:
+        text = (f"The figures come from the bench run \"{data['run']}\" at corner {data['corner']}, with a fan-out of {fanout} "
+                f"and a source slew of {plain(data['source_slew_ns'])} ns. Each side is measured on the arc given in the table.")
+    return ["## Comparison with the kit", "", text, "", *table(["Figure", "sc12t", "kit", "sc12t/kit"], rows), ""]
 
 
 def page(name, entry, views, libraries, compare, entry_index):
@@ -421,34 +567,34 @@ def page(name, entry, views, libraries, compare, entry_index):
         lines += physical_section(name, entry, physical, schematic, route)
         return "\n".join(lines).rstrip("\n") + "\n"
 
-    if role in SEQUENTIAL:
-        signals = [pin for pin in schematic.ports if pin not in config.SUPPLIES]
-        unknown = [pin for pin in signals if pin not in schematic.directions]
-        if unknown:
-            raise DatasheetError(f"the schematic of {name} gives no direction for {', '.join(unknown)}")
-        inputs = [pin for pin in signals if schematic.directions[pin] == "input"]
-        outputs = [pin for pin in signals if schematic.directions[pin] == "output"]
-        kind = "Latch" if role == "latch" else "Flip-flop"
-        lines += [f"{kind} with input{'s' if len(inputs) != 1 else ''} {listed(inputs)} and "
-                  f"output{'s' if len(outputs) != 1 else ''} {listed(outputs)}.", "",
-                  "This cell is not characterised yet. Latches and flip-flops wait for the sequential characterisation, "
-                  "so the Liberty libraries hold no pin capacitance, timing or leakage for it.", ""]
-        lines += ["## Pins", "", *table(["Pin", "Direction"], [[pin, schematic.directions[pin]] for pin in signals]), ""]
-        lines += physical_section(name, entry, physical, schematic, route)
-        lines += circuit_section(schematic)
-        lines += compare_section(name, entry, compare)
-        return "\n".join(lines).rstrip("\n") + "\n"
-
     typical = libraries[0]
     rows = pin_rows(typical, name)
-    inputs = [row[0] for row in rows if row[1] == "input"]
-    lines += [summary(name, entry, inputs), ""]
+    if role in SEQUENTIAL:
+        clock, data, output = entry["clock"], entry["data"], entry["output"]
+        if role == "latch":
+            lines += [f"Latch with drive strength {entry.get('drive', 1)}. {output} follows {data} while {clock} is high "
+                      f"and holds it while {clock} is low.", ""]
+        else:
+            lines += [f"Flip-flop with drive strength {entry.get('drive', 1)}. {output} takes the value of {data} at each "
+                      f"rising edge of {clock}.", ""]
+    else:
+        lines += [summary(name, entry, [row[0] for row in rows if row[1] == "input"]), ""]
     lines += ["## Pins", "", f"Capacitances are those of the typical corner, {typical.corner.name}.", "",
               *table(["Pin", "Direction", "Capacitance (fF)", "Function", "Max capacitance (fF)"], rows), ""]
     lines += physical_section(name, entry, physical, schematic, route)
     lines += circuit_section(schematic)
-    lines += timing_section(libraries, name, entry_index)
-    lines += leakage_section(libraries, name)
+    if role in SEQUENTIAL:
+        arcs = f"from the rising edge of {clock} to {output}"
+        if role == "latch":
+            arcs += f", and from {data} to {output} while the latch stands open"
+        lines += ["## Timing", "", f"The delays run {arcs}.", "",
+                  *timing_section(libraries, name, entry_index, storage=True)]
+        lines += constraint_section(libraries, name, entry, role)
+        lines += leakage_section(libraries, name)
+        lines += leakage_states(libraries, name)
+    else:
+        lines += ["## Timing", "", *timing_section(libraries, name, entry_index)]
+        lines += leakage_section(libraries, name)
     lines += compare_section(name, entry, compare)
     return "\n".join(lines).rstrip("\n") + "\n"
 
@@ -475,20 +621,14 @@ def pages(names, lib, lef, library_path, cells, routes_path, compare_path):
             raise DatasheetError(f"{library_path}: {name} has no functions")
         if type(drive) is not int or drive < 1:
             raise DatasheetError(f"{library_path}: {name} has drive {drive!r}, not a whole number from 1")
+        if role in SEQUENTIAL and not all(isinstance(entries[name].get(key), str) for key in ("clock", "data", "output")):
+            raise DatasheetError(f"{library_path}: {name} has role {role} but does not name its clock, data and output pins")
 
     # Read each library once
-    libraries = []
-    if any(entries[name].get("role", "logic") not in SEQUENTIAL for name in names):
-        libraries = [read_library(Path(lib) / f"sc12t__{corner.name}.lib", corner) for corner in corners]
-
-    # Refuse a characterised latch or flip-flop, because its page would still say that it is not characterised
+    libraries = [read_library(Path(lib) / f"sc12t__{corner.name}.lib", corner) for corner in corners]
     for name in names:
-        sequential = entries[name].get("role", "logic") in SEQUENTIAL
         for library in libraries:
-            if sequential and name in library.cells:
-                raise DatasheetError(f"{library.path} holds {name}, a {entries[name]['role']}, and the datasheet has no "
-                                     "layout for sequential timing yet")
-            if not sequential and name not in library.cells:
+            if name not in library.cells:
                 raise DatasheetError(f"{library.path} has no cell {name}")
 
     found = {}

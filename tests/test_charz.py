@@ -208,6 +208,12 @@ SETTINGS_REFUSED = {  # name: (old text, new text, the refusal's words)
     "entry below": ("specify_entry = [2, 2]", "specify_entry = [-1, 2]", "specify_entry"),
     "no leakage section": ("[leakage]\ngmin = 1e-15", "", "'leakage'"), "no max_step": ("max_step = 0.02\n", "", "'max_step'"),
     "delay not a number": ("delay = 50", 'delay = "fifty"', "fifty"), "garbled toml": ("delay = 50", "delay = = 50", "line 5"),
+    "one constraint slew": ("slews = [0, 4]", "slews = [0]", "constraints.slews"),
+    "constraint slew past": ("slews = [0, 4]", "slews = [0, 5]", "constraints.slews"),
+    "constraint slews fall": ("slews = [0, 4]", "slews = [4, 0]", "constraints.slews"),
+    "no halving": ("steps = 10", "steps = 0", "steps from 1"), "push-out 0": ("pushout_pct = 10", "pushout_pct = 0", "pushout_pct"),
+    "push-out 100": ("pushout_pct = 10", "pushout_pct = 100", "pushout_pct"), "glitch 50": ("glitch_pct = 10", "glitch_pct = 50", "glitch_pct"),
+    "no guard": ("guard = 1.5\n", "", "'guard'"), "no sequential section": ("[sequential]", "[sequence]", "'sequential'"),
 }
 SETTINGS_ODD = {  # name: (old text, new text, what taking it would do)
     "no specify_entry": ("specify_entry = [2, 2]", "", "the Verilog delays would fall back to some entry"),
@@ -236,8 +242,10 @@ def test_settings_refused_odd_values(old, new, tmp_path):
 @pytest.mark.parametrize("old, new", [
     ("slew_lower = 20", "slew_lower = 49.9"), ("slew_upper = 80", "slew_upper = 50.1"), ("slew_upper = 80", "slew_upper = 99.9"),
     ("[0.01, 0.0387,", "[0.0386, 0.0387,"), ("specify_entry = [2, 2]", "specify_entry = [4, 4]"),
-    ("specify_entry = [2, 2]", "specify_entry = [0, 0]"),
-], ids=["lower below delay", "upper above delay", "upper below 100", "slews just rising", "last entry", "first entry"])
+    ("specify_entry = [2, 2]", "specify_entry = [0, 0]"), ("slews = [0, 4]", "slews = [3, 4]"), ("steps = 10", "steps = 1"),
+    ("pushout_pct = 10", "pushout_pct = 99.9"), ("glitch_pct = 10", "glitch_pct = 49.9"),
+], ids=["lower below delay", "upper above delay", "upper below 100", "slews just rising", "last entry", "first entry",
+        "constraint slews 3 and 4", "one halving", "push-out below 100", "glitch below 50"])
 def test_settings_just_inside(old, new, tmp_path):
     assert config.settings(edited(tmp_path, config.SETTINGS, old, new))
 

@@ -5,7 +5,7 @@ import json
 import pytest
 
 from sc12t import compare
-from sc12t.charz import config, ngspice
+from sc12t.charz import config, ngspice, sequential
 from sc12t.charz.logic import CellLogic
 
 CASES = config.ROOT / "tests" / "cases" / "compare"
@@ -245,3 +245,237 @@ def test_committed_results_page_is_rendered_from_the_committed_results():
     committed = config.ROOT / "doc" / "cell_compare.json"
     page = config.ROOT / "doc" / "results.rst"
     assert page.read_text() == compare.render(json.loads(committed.read_text()))
+
+
+# Latches and flip-flops
+def storage_pair():
+    ports = ["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    netlist = CASES / "none.spice"
+    sides = {"sc12t": compare.Side("sc12t", "dlx_x", ports, netlist, 24.3984),
+             "kit": compare.Side("kit", "sky130_fd_sc_hd__dlxtp_1", ports, netlist, 15.0144)}
+    storage = {library: sequential.SeqCell(side.name, "latch", ports, "GATE", "D", "Q") for library, side in sides.items()}
+    return compare.Pair("dlx_x", None, sides, storage)
+
+
+def clocked(rise, fall, setup_rise, setup_fall, energy):
+    return compare.Clocked({"rise": rise * PS, "fall": fall * PS}, {"rise": setup_rise * PS, "fall": setup_fall * PS}, energy * FJ)
+
+
+def test_setup_edge_takes_the_larger_in_either_order():
+    assert clocked(300, 300, 94.4, 74.9, 40).setup_edge == "rise"
+    assert clocked(300, 300, 42.3, 188.8, 40).setup_edge == "fall"
+    assert clocked(300, 300, 50.0, 50.0, 40).setup_edge == "rise"
+
+
+def test_storage_deck_toggles_the_clock_and_measures_both_cells(corner):
+    text, names = compare.storage_deck(storage_pair(), corner)
+    lines = text.splitlines()
+    print("\n".join(line for line in lines if line.startswith(("vclock", "vdata"))))
+    assert len(names) == 2 * (2 + len(compare.EVENTS) + 2 * len(compare.CLOCK_WINDOWS))
+    assert sum(line.startswith("xdut_") for line in lines) == 2
+    assert sum(line.startswith("xload_") for line in lines) == 2 * compare.FANOUT
+
+    # Expect six clock edges and two data edges, each at the start of its window
+    ramp = compare.SOURCE_SLEW / 0.6
+    for source, event in (("vclock", "clock"), ("vdata", "data")):
+        words = next(line for line in lines if line.startswith(source)).split("pwl(")[1].rstrip(")").split()
+        times = [float(word) for word in words[0::2]]
+        starts = [begin for kind, begin, _ in compare.clocked_windows() if kind == event]
+        assert times[1::2] == pytest.approx(starts)
+        assert times[2::2] == pytest.approx([start + ramp for start in starts])
+
+    # Expect every load's clock held low and its D on the output of the cell under test
+    load = next(line for line in lines if line.startswith("xload_sc12t_0")).split()
+    assert load[1:3] == ["q_sc12t", "lo"]
+
+
+def storage_values(corner, names):
+    """Measurements of a well-behaved run: Q settled at every window's end, 300 ps to Q, 20 fC a clock window."""
+    values = {}
+    for name in names:
+        kind, library, rest = name.split("_", 2)
+        if kind == "d":
+            values[name] = 300e-12 if rest == "rise" else 320e-12
+        elif kind == "v":
+            values[name] = compare.HELD[int(rest)] * corner.vdd
+        else:
+            values[name] = {"q": -20e-15, "i": -1e-12}[kind]
+    return values
+
+
+@pytest.fixture
+def storage_run(corner):
+    pair_ = storage_pair()
+    _, names = compare.storage_deck(pair_, corner)
+    setups = {library: {"rise": 40e-12, "fall": 190e-12} for library in pair_.sides}
+    return pair_, names, storage_values(corner, names), setups
+
+
+def test_storage_figures_of_a_settled_run(corner, storage_run):
+    pair_, _, values, setups = storage_run
+    item = compare.storage_figures(pair_, corner, values, setups)["kit"]
+    assert item.clock_to_q == {"rise": 300e-12, "fall": 320e-12}
+    assert item.mean_clock_to_q == pytest.approx(310e-12)
+    assert item.setup == {"rise": 40e-12, "fall": 190e-12}
+    assert item.energy == pytest.approx(corner.vdd * (20e-15 - 1e-12 * compare.EDGE_TIME))
+
+
+def test_storage_figures_refuse_a_cell_that_passes_d_while_closed(corner, storage_run):
+    pair_, _, values, setups = storage_run
+    values["v_sc12t_2"] = corner.vdd
+    with pytest.raises(compare.CompareError, match="ends window 2"):
+        compare.storage_figures(pair_, corner, values, setups)
+
+
+def test_storage_figures_refuse_missing_or_unusable_measurements(corner, storage_run):
+    pair_, _, values, setups = storage_run
+    missing = dict(values)
+    del missing["q_kit_4"]
+    negative = dict(values, d_kit_fall=-1e-12)
+    returned = dict(values, **{f"q_sc12t_{number}": 1e-12 for number in compare.CLOCK_WINDOWS})
+    for spoiled, message in ((missing, "no measurement"), (negative, "clock-to-Q fall"), (returned, "energy per clock edge")):
+        with pytest.raises(compare.CompareError, match=message):
+            compare.storage_figures(pair_, corner, spoiled, setups)
+
+
+def test_setup_session_takes_one_clock_slew_and_one_data_slew(corner):
+    settings = config.settings()
+    session = compare.setup_session(storage_pair().storage["sc12t"], corner, CASES / "none.spice", settings)
+    assert session.slews == [pytest.approx(compare.SOURCE_SLEW)]
+    assert [(copy.edge, copy.clock_slew, copy.data_slew) for copy in session.copies] == [("rise", 0, 0), ("fall", 0, 0)]
+    assert len(settings["constraints"]["slews"]) > 1 and len(settings["tables"]["slews"]) > 1
+    assert compare.setup_limits(session, [42e-12, 189e-12]) == {"rise": 42e-12, "fall": 189e-12}
+    with pytest.raises(compare.CompareError, match="2 copies"):
+        compare.setup_limits(session, [42e-12])
+
+
+# The library's figures of a latch, from tables that are planes in their indexes
+def test_library_figures_by_hand(corner):
+    found = compare.library_figures(storage_pair(), corner, CASES / "storage.lib")
+    print(found)
+
+    # A load of four D pins, 2 fF each for a rising Q and 1 fF for a falling one
+    assert found["load"] == {"rise": pytest.approx(8e-15), "fall": pytest.approx(4e-15)}
+
+    # cell_rise 0.2 + 0.1 + 10 x 0.008 ns and cell_fall 0.25 + 0.05 + 30 x 0.004 ns
+    assert found["clock_to_q"] == {"rise": pytest.approx(0.38e-9), "fall": pytest.approx(0.42e-9)}
+
+    # Setup 0.05 + 0.01 + 0.02 ns for D rising and 0.15 - 0.01 + 0.03 ns for D falling
+    assert found["setup"] == {"rise": pytest.approx(0.08e-9), "fall": pytest.approx(0.17e-9)}
+
+    # 28 fJ for Q rising, 22 fJ for Q falling, 8 fF at 1.8 V, and 6 fJ for each falling clock edge, over four edges
+    assert found["energy"] == pytest.approx((28 + 22 + 8 * 1.8 ** 2 + 2 * 6) / 4 * 1e-15)
+
+
+def test_library_figures_refuse_missing_or_garbled_libraries(corner, tmp_path):
+    text = (CASES / "storage.lib").read_text()
+    cases = {"has no cell": text.replace("cell (dlx_x)", "cell (dlx_y)"),
+             "does not parse": text[:len(text) // 2],
+             "not in ns and pF": text.replace('time_unit : "1ns"', 'time_unit : "1ps"'),
+             "setup_falling timing": text.replace("setup_falling", "setup_rising"),
+             "do not fit": text.replace('values ("0.053, 0.351", \\', 'values ("0.053", \\')}
+    for message, spoiled in cases.items():
+        path = tmp_path / "spoiled.lib"
+        path.write_text(spoiled)
+        with pytest.raises(compare.CompareError, match=message):
+            compare.library_figures(storage_pair(), corner, path)
+    with pytest.raises(compare.CompareError, match="no library"):
+        compare.library_figures(storage_pair(), corner, tmp_path / "absent.lib")
+
+
+def test_lookup_of_one_index_between_points_and_outside():
+    cell = compare.liberty_cell(CASES / "storage.lib", "dlx_x")
+    table = compare.pin_group(cell, "GATE").get_groups("internal_power")[0].get_groups("fall_power")[0]
+    assert compare.lookup(table, 0.05) == pytest.approx(0.005)
+    assert compare.lookup(table, 0.125) == pytest.approx(0.0065)
+    with pytest.raises(compare.CompareError, match="outside"):
+        compare.lookup(table, 0.2)
+
+
+# Agreement with the library, at the figures of the tt bench run
+LATCH = ((291.6, 292.9, 42.3, 188.8, 34.10), (290.5, 294.2, 53.0, 206.0, 34.50))
+FLIP_FLOP = ((313.9, 342.8, 94.4, 74.9, 43.47), (317.3, 346.7, 105.4, 83.0, 43.43))
+
+
+def library_values(rise, fall, setup_rise, setup_fall, energy):
+    return {"load": {"rise": 8e-15, "fall": 8e-15}, "clock_to_q": {"rise": rise * PS, "fall": fall * PS},
+            "setup": {"rise": setup_rise * PS, "fall": setup_fall * PS}, "energy": energy * FJ}
+
+
+def test_library_check_passes_the_bench_run():
+    for bench, library in (LATCH, FLIP_FLOP):
+        rows, failed = compare.library_check(clocked(*bench), library_values(*library))
+        print(rows)
+        assert failed == []
+        assert [row["figure"] for row in rows] == ["clock_to_q_rise_ps", "clock_to_q_fall_ps", "setup_rise_ps",
+                                                   "setup_fall_ps", "energy_per_edge_fJ"]
+
+
+@pytest.mark.parametrize("figure", range(5))
+@pytest.mark.parametrize("factor", (2.0, 0.5))
+def test_library_check_catches_a_factor_of_two(figure, factor):
+    for bench, library in (LATCH, FLIP_FLOP):
+        spoiled = list(bench)
+        spoiled[figure] *= factor
+        _, failed = compare.library_check(clocked(*spoiled), library_values(*library))
+        print(failed)
+        assert failed
+
+
+def test_library_check_catches_swapped_edges():
+    # The flip-flop's clock-to-Q and setups, and the latch's setups
+    (rise, fall, setup_rise, setup_fall, energy), library = FLIP_FLOP
+    for bench in ((fall, rise, setup_rise, setup_fall, energy), (rise, fall, setup_fall, setup_rise, energy)):
+        _, failed = compare.library_check(clocked(*bench), library_values(*library))
+        print(failed)
+        assert failed
+    (rise, fall, setup_rise, setup_fall, energy), library = LATCH
+    _, failed = compare.library_check(clocked(rise, fall, setup_fall, setup_rise, energy), library_values(*library))
+    assert failed
+
+
+def test_library_check_holds_the_order_of_edges_only_where_they_lie_apart():
+    # Edges 1% apart in the library may come in either order, edges 9% apart may not
+    _, failed = compare.library_check(clocked(293.0, 292.0, 42.3, 188.8, 34.1), library_values(290.5, 294.2, 53.0, 206.0, 34.5))
+    assert failed == []
+    _, failed = compare.library_check(clocked(332.0, 330.0, 94.4, 74.9, 43.5), library_values(317.3, 346.7, 105.4, 83.0, 43.4))
+    print(failed)
+    assert failed == ["the slower Q edge is rise in the bench and fall in the library"]
+
+
+# Results of latches and flip-flops
+def test_render_of_latch_and_flip_flop_rows():
+    results = json.loads((CASES / "storage_results.json").read_text())
+    page = compare.render(results)
+    print(page[page.index("Latches and flip-flops"):])
+    assert "     - 188.8 (D fall)\n     - 195.3 (D rise)\n" in page
+    assert "   * - dfxtp_1\n     - clock_to_q_fall_ps\n     - 342.83\n     - 346.68\n     - -1.1\n     - 5\n" in page
+    del results["storage"]["cells"][0]["kit"]["setup_edge"]
+    with pytest.raises(compare.CompareError, match="lack"):
+        compare.render(results)
+
+
+def test_rebuilt_results_name_the_rows_that_one_side_lacks():
+    committed = json.loads((CASES / "results.json").read_text())
+    built = json.loads((CASES / "storage_results.json").read_text())
+    found = compare.rebuilt_differences(committed, built)
+    print(found)
+    assert "results.storage: not in the committed results" in found
+    assert "results.storage: not in the rebuilt results" in compare.rebuilt_differences(built, committed)
+
+
+def test_pair_of_a_latch_gives_both_sides_its_clock_data_and_output(tmp_path):
+    kit = "sky130_fd_sc_hd__dlxtp_1"
+    (tmp_path / "dlx_x.spice").write_text(".subckt dlx_x D GATE VGND VNB VPB VPWR Q\n.ends\n")
+    (tmp_path / f"{kit}.spice").write_text(f".subckt {kit} D GATE VGND VNB VPB VPWR Q\n.ends\n")
+    (tmp_path / "dlx_x.lef").write_text("MACRO dlx_x\n SIZE 5.98 BY 4.08 ;\nEND dlx_x\n")
+    library = tmp_path / "library.toml"
+    library.write_text(f'[dlx_x]\nrole = "latch"\nclock = "GATE"\ndata = "D"\noutput = "Q"\nkit = "{kit}"\n')
+    pair_ = compare.pair("dlx_x", tmp_path, tmp_path, library)
+    assert pair_.logic is None
+    assert [(cell.name, cell.role, cell.clock, cell.data, cell.output) for cell in pair_.storage.values()] == \
+        [("dlx_x", "latch", "GATE", "D", "Q"), (kit, "latch", "GATE", "D", "Q")]
+    assert pair_.sides["kit"].area == pytest.approx(15.0144, abs=1e-3)
+    library.write_text(f'[dlx_x]\nrole = "tap"\nkit = "{kit}"\n')
+    with pytest.raises(compare.CompareError, match="role tap"):
+        compare.pair("dlx_x", tmp_path, tmp_path, library)

@@ -11,7 +11,7 @@ from sc12t import datasheet
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("xor2_1", "dlxtp_1", "tap_1")
+CELLS = ("xor2_1", "dlxtp_1", "dfxtp_1", "tap_1")
 
 
 def arguments(case, out, *names):
@@ -64,14 +64,44 @@ def test_ratio_is_sc12t_over_kit(tmp_path):
     assert "make compare on 2026-12-20, sources at 16d2dd4-dirty" in page and "corner tt_027C_1v80" in page
 
 
-def test_latch_without_liberty(tmp_path):
+def test_latch_page(tmp_path):
     page = written(CASES, tmp_path, "dlxtp_1")["dlxtp_1"]
     print(page)
-    assert "This cell is not characterised yet." in page
-    assert "Latch with inputs D and GATE and output Q." in page
+    assert "Latch with drive strength 1. Q follows D while GATE is high and holds it while GATE is low." in page
+    assert "| GATE | input, clock | 2.90 |  |  |" in page and "| Q | output |  | `IQ` | 8.00 |" in page
     assert "| Transistors | 4 |" in page
-    assert "## Timing" not in page and "## Leakage" not in page
-    assert "has not been run for this cell" in page
+
+    # Check GATE to Q and D to Q at the entry, and the ss figures from a library in ps
+    assert "| Q | GATE | rising edge | 320.0 | 370.0 | 480.0 | 555.0 | 224.0 | 259.0 |" in page
+    assert "| Q | D | positive unate | 270.0 | 300.0 | 405.0 | 450.0 | 189.0 | 210.0 |" in page
+
+    # Check setup and hold by clock slew and data slew, to the closing edge
+    assert "between the D edge and the falling edge of GATE, which closes the latch" in page
+    assert "| setup | rise | 1.5 | 0.01 | -150.0 | -225.0 | -105.0 |" in page
+    assert "| setup | fall | 0.01 | 1.5 | 520.0 | 780.0 | 364.0 |" in page
+    assert "| hold | fall | 1.5 | 0.01 | -60.0 | -90.0 | -42.0 |" in page
+    assert "| high | 1.5 | 270.0 | 405.0 | 189.0 |" in page and "| low |" not in page
+
+    # Check the leakage of a corner and of a state
+    assert "| ss_125C_1v60 | ss | 1.6 | 125 | 1.50 |" in page
+    assert "| `!D & !GATE & Q` | 0.500 | 0.750 | 0.350 |" in page
+
+    # Check the bench row, whose setup edges differ between the two sides
+    assert "| Clock-to-Q, Q rise (ps) | 290.0 | 360.0 | 0.81 |" in page
+    assert "| Setup, D fall (ps) | 190.0 | 40.0 | 4.75 |" in page
+    assert "| Setup, larger (ps) | 190.0 | 200.0 | 0.95 |" in page
+    assert "| Energy per clock edge (fJ) | 34.00 | 30.00 | 1.13 |" in page
+
+
+def test_flip_flop_page(tmp_path):
+    page = written(CASES, tmp_path, "dfxtp_1")["dfxtp_1"]
+    print(page)
+    assert "Flip-flop with drive strength 1. Q takes the value of D at each rising edge of CLK." in page
+    assert "| Q | CLK | rising edge | 320.0 | 370.0 |" in page and "| Q | D |" not in page
+    assert "measured between the D edge and the rising edge of CLK." in page
+    assert "| setup | rise | 0.01 | 0.01 | 90.0 | 115.0 | 75.0 |" in page
+    assert "| high | 0.01 | 140.0 | 210.0 | 98.0 |" in page and "| low | 1.5 | 460.0 | 690.0 | 322.0 |" in page
+    assert "The comparison with sky130_fd_sc_hd__dfxtp_1 has not been run for this cell." in page
 
 
 def test_tap_page(tmp_path):
@@ -85,7 +115,10 @@ def test_tap_page(tmp_path):
 # Each fault with the words that its error must hold
 FAULTS = {"missing Liberty": "no Liberty file", "garbled Liberty": "does not parse as Liberty",
           "LEF without SIZE": "gives no SIZE", "garbled JSON": "is no JSON", "CDL without sizing": "no '* Sizing:' paragraph",
-          "cell missing from a Liberty": "has no cell xor2_1", "cell missing from the routes": "has no entry for xor2_1"}
+          "cell missing from a Liberty": "has no cell xor2_1", "cell missing from the routes": "has no entry for xor2_1",
+          "latch missing from a Liberty": "has no cell dlxtp_1", "setup index not that of its template": "is not that of its template",
+          "pulse width missing": "0 min_pulse_width timing groups", "garbled bench row of a latch": "has no number setup_ps",
+          "latch without a clock pin": "does not name its clock"}
 
 
 @pytest.mark.parametrize("fault", FAULTS)
@@ -104,8 +137,18 @@ def test_faulty_input_fails(case, tmp_path, capsys, fault):
         edited(case / "cells" / "xor2_1.cdl", "* Sizing:", "* Widths:")
     elif fault == "cell missing from a Liberty":
         edited(case / "lib" / "sc12t__tt_027C_1v80.lib", "cell (xor2_1)", "cell (xor2_2)")
-    else:
+    elif fault == "cell missing from the routes":
         edited(case / "routes.toml", "[xor2_1]", "[xor2_2]")
+    elif fault == "latch missing from a Liberty":
+        edited(case / "lib" / "sc12t__ff_n40C_1v95.lib", "cell (dlxtp_1)", "cell (dlxtp_2)")
+    elif fault == "setup index not that of its template":
+        edited(case / "lib" / "sc12t__tt_027C_1v80.lib", '                    index_2 ("0.01, 1.5");', '                    index_2 ("10, 1500");')
+    elif fault == "pulse width missing":
+        edited(case / "lib" / "sc12t__tt_027C_1v80.lib", "timing_type : min_pulse_width;", "timing_type : minimum_period;")
+    elif fault == "garbled bench row of a latch":
+        edited(case / "cell_compare.json", '"setup_ps": 190.0', '"setup_ps": "190"')
+    else:
+        edited(case / "library.toml", 'clock = "GATE"\n', "")
 
     # Expect one line of error and no pages
     out = tmp_path / "out"

@@ -8,7 +8,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sc12t.charz import config, deck, liberty, ngspice, results, verilog
+from sc12t.charz import config, deck, liberty, ngspice, results, seqdeck, sequential, verilog
 from sc12t.charz.logic import LogicError
 
 
@@ -17,7 +17,8 @@ def library_name(corner):
 
 
 def simulate(decks, runs, jobs):
-    """Run every deck on a pool of workers, each in its own folder; return {(cell, corner): values} and the cost."""
+    """Run every deck and constraint session on a pool of workers, each in its own folder, the costliest first;
+    return {(cell, corner) or (cell, corner, group): values} and the cost of each."""
     folders = queue.Queue()
     for number in range(jobs):
         folders.put(Path(runs) / f"worker{number}")
@@ -25,17 +26,34 @@ def simulate(decks, runs, jobs):
     def one(item):
         folder = folders.get()
         try:
-            return ngspice.run(item.text(), folder, f"{item.cell.name}__{item.corner.name}", item.expected())
+            if isinstance(item, sequential.ConstraintSession):
+                return item.run(folder)
+            stem = f"{item.cell.name}__{item.corner.name}"
+            values, wall, cpu = ngspice.run(item.text(), folder, stem, item.expected())
+            if isinstance(item, seqdeck.SequentialDeck):
+                # The leakage deck starts from the inner nets that the transient left
+                leaking, more_wall, more_cpu = ngspice.run(item.leakage_text(values), folder, f"{stem}__leakage", item.leakage_expected())
+                values, wall, cpu = {**values, **leaking}, wall + more_wall, cpu + more_cpu
+            return values, wall, cpu
         finally:
             folders.put(folder)
 
+    def key(item):
+        return (item.cell.name, item.corner.name, item.group) if isinstance(item, sequential.ConstraintSession) else (item.cell.name, item.corner.name)
+
+    ordered = sorted(decks, key=lambda item: -len(item.copies) * (item.steps + 2 if isinstance(item, sequential.ConstraintSession) else 1)
+                     * (3 if isinstance(item.cell, sequential.SeqCell) else 1))
     found, cost = {}, []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        for item, (values, wall, cpu) in zip(decks, pool.map(one, decks)):
-            print(f"charz: {item.cell.name} at {item.corner.name}: {len(item.copies)} copies, {len(values)} measurements, "
-                  f"{wall:.1f} s wall, {cpu:.1f} s CPU", flush=True)
-            found[item.cell.name, item.corner.name] = values
-            cost.append((item.cell.name, item.corner.name, wall, cpu))
+        for item, (values, wall, cpu) in zip(ordered, pool.map(one, ordered)):
+            if isinstance(item, sequential.ConstraintSession):
+                print(f"charz: {item.cell.name} {item.group} at {item.corner.name}: one session of {len(item.copies)} copies and "
+                      f"{item.steps + 2} transients, {wall:.1f} s wall, {cpu:.1f} s CPU", flush=True)
+            else:
+                print(f"charz: {item.cell.name} at {item.corner.name}: {len(item.copies)} copies, {len(values)} measurements, "
+                      f"{wall:.1f} s wall, {cpu:.1f} s CPU", flush=True)
+            found[key(item)] = values
+            cost.append((*key(item), wall, cpu))
     return found, cost
 
 
@@ -57,7 +75,12 @@ def main(argv=None):
         areas = {cell.name: liberty.lef_area(Path(args.lef) / f"{cell.name}.lef", cell.name) for cell in cells}
         decks = [deck.Deck(cell, corner, settings, Path(args.netlists) / f"{cell.name}.spice")
                  for cell in cells if cell.role == "logic" for corner in corners]
-        values, cost = simulate(decks, args.runs, max(1, min(args.jobs, len(decks) or 1)))
+        clocked = [cell for cell in cells if isinstance(cell, sequential.SeqCell)]
+        decks += [seqdeck.SequentialDeck(cell, corner, settings, Path(args.netlists) / f"{cell.name}.spice")
+                  for cell in clocked for corner in corners]
+        sessions = [sequential.ConstraintSession(cell, corner, settings, Path(args.netlists) / f"{cell.name}.spice", group)
+                    for cell in clocked for corner in corners for group in cell.groups()]
+        values, cost = simulate(decks + sessions, args.runs, max(1, min(args.jobs, len(decks) + len(sessions) or 1)))
 
         # Write one library for each corner
         paths = {}
@@ -67,6 +90,14 @@ def main(argv=None):
                 if cell.role == "logic":
                     item = next(item for item in decks if item.cell is cell and item.corner is corner)
                     items.append(results.collect(item, values[cell.name, corner.name]))
+                elif isinstance(cell, sequential.SeqCell):
+                    item = next(item for item in decks if item.cell is cell and item.corner is corner)
+                    result = seqdeck.collect(item, values[cell.name, corner.name])
+                    for session in (session for session in sessions if session.cell is cell and session.corner is corner):
+                        result.constraints[session.group] = session.tables(values[cell.name, corner.name, session.group])
+                        result.constraint_slews = session.slews
+                        result.references[session.group] = [copy.references for copy in session.copies]
+                    items.append(result)
                 else:
                     items.append(cell)
             paths[corner.name] = liberty.write(Path(args.lib) / f"{library_name(corner)}.lib", library_name(corner), corner,
@@ -77,12 +108,14 @@ def main(argv=None):
         for path in verilog.write(paths[config.typical(corners).name], args.verilog, settings["tables"]["specify_entry"]):
             print(f"charz: wrote {path}", flush=True)
     except (config.ConfigError, LogicError, deck.DeckError, ngspice.SimulationError, results.ResultError,
-            liberty.LibertyError, verilog.VerilogError) as error:
+            liberty.LibertyError, verilog.VerilogError, sequential.SequentialError) as error:
         print(f"charz: error: {error}", file=sys.stderr)
         return 1
 
-    cpu = sum(entry[3] for entry in cost)
-    print(f"charz: {len(cost)} decks, {cpu:.1f} s of ngspice CPU ({cpu / 60:.2f} core-minutes), "
+    cpu = sum(entry[-1] for entry in cost)
+    searched = sum(entry[-1] for entry in cost if len(entry) == 5)
+    print(f"charz: {len(cost) - len(sessions)} decks and {len(sessions)} constraint sessions, {cpu:.1f} s of ngspice CPU "
+          f"({cpu / 60:.2f} core-minutes, {searched / 60:.2f} of them in the sessions), "
           f"{time.monotonic() - began:.1f} s wall", flush=True)
     return 0
 

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sc12t.charz.logic import CellLogic
+from sc12t.charz.sequential import SeqCell
 
 ROOT = Path(__file__).resolve().parents[2]
 SETTINGS = ROOT / "tech" / "charz.toml"
@@ -15,7 +16,7 @@ LIBRARY = ROOT / "cells" / "library.toml"
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 KIT = "sky130"
 PROCESSES = ("tt", "ss", "ff")
-ROLES = ("logic", "tap", "fill")
+ROLES = ("logic", "tap", "fill", "latch", "flip-flop")
 
 
 class ConfigError(ValueError):
@@ -108,6 +109,18 @@ def settings(path=SETTINGS):
         raise ConfigError(f"{path}: specify_entry must be a slew and a load index of the tables")
     if not isinstance(options, str):
         raise ConfigError(f"{path}: transient.options must be a string of ngspice options")
+    try:
+        constraints, idle = data["constraints"], number(data["sequential"]["idle"])
+        indices, steps = constraints["slews"], constraints["steps"]
+        pushout, glitch, guard, hold = (number(constraints[key]) for key in ("pushout_pct", "glitch_pct", "guard", "settle"))
+    except (KeyError, TypeError, ValueError) as error:
+        raise ConfigError(f"{path}: missing or unreadable constraint setting {error}") from None
+    if not (isinstance(indices, list) and len(indices) >= 2 and all(type(at) is int and 0 <= at < len(slews) for at in indices)
+            and indices == sorted(set(indices))):
+        raise ConfigError(f"{path}: constraints.slews must be two or more rising indices of the slews")
+    if type(steps) is not int or steps < 1 or not 0 < pushout < 100 or not 0 < glitch < 50 or guard <= 0 or hold <= 0 or idle <= 0:
+        raise ConfigError(f"{path}: constraints need steps from 1, pushout_pct within 0 to 100, glitch_pct within 0 to 50, "
+                          "and guard, settle and sequential.idle above 0")
     if start < 0 or settle <= 0 or step <= 0 or not 0 < settled < 50 or gmin <= 0:
         raise ConfigError(f"{path}: start must be 0 or more, settle, max_step and gmin above 0, and settled_pct within 0 to 50")
     return data
@@ -143,6 +156,8 @@ def cell(name, netlist, path=LIBRARY):
     missing = [supply for supply in SUPPLIES if supply not in ports]
     if missing:
         raise ConfigError(f"{name}: the netlist has no port {', '.join(missing)}")
+    if role in ("latch", "flip-flop"):
+        return sequential_cell(name, path, entry, ports)
     if role != "logic":
         if set(ports) != set(SUPPLIES):
             raise ConfigError(f"{name} has role {role} but signal ports {', '.join(p for p in ports if p not in SUPPLIES)}")
@@ -158,3 +173,18 @@ def cell(name, netlist, path=LIBRARY):
     if type(drive) is not int or drive < 1:
         raise ConfigError(f"{path}: {name} has drive {drive!r}; give a whole number from 1")
     return Cell(name, role, ports, CellLogic(name, inputs, functions), drive, entry.get("footprint", name.rsplit("_", 1)[0]))
+
+
+def sequential_cell(name, path, entry, ports):
+    """A latch or a flip-flop: its clock, data and output pins must be the netlist's signal ports."""
+    try:
+        clock, data, output = (entry[key] for key in ("clock", "data", "output"))
+    except KeyError as error:
+        raise ConfigError(f"{path}: {name} has role {entry['role']} but no {error.args[0]} pin") from None
+    signals = [port for port in ports if port not in SUPPLIES]
+    if sorted(signals) != sorted({clock, data, output}) or len({clock, data, output}) != 3:
+        raise ConfigError(f"{name}: the netlist's signal ports are {', '.join(signals)}, not clock {clock}, data {data} and output {output}")
+    drive = entry.get("drive", 1)
+    if type(drive) is not int or drive < 1:
+        raise ConfigError(f"{path}: {name} has drive {drive!r}; give a whole number from 1")
+    return SeqCell(name, entry["role"], ports, clock, data, output, drive, entry.get("footprint", name.rsplit("_", 1)[0]))

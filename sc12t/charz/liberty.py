@@ -38,22 +38,23 @@ def lef_area(path, name):
 
 
 class Writer:
-    def __init__(self, corner, settings, slews, loads_per_drive):
+    def __init__(self, corner, settings, slews, loads_per_drive, constraint_slews=()):
         self.corner, self.settings = corner, settings
         self.slews = list(slews)
         self.loads_per_drive = list(loads_per_drive)
+        self.constraint_slews = list(constraint_slews)
         self.lines = []
 
     def put(self, depth, text):
         self.lines.append("    " * depth + text)
 
-    def table(self, depth, kind, template, values, slews, loads=None, scale=NS):
+    def table(self, depth, kind, template, values, slews, loads=None, scale=NS, second=PF):
         self.put(depth, f"{kind} ({template}) {{")
         self.put(depth + 1, f'index_1 ("{row(slews, NS)}");')
         if loads is None:
             self.put(depth + 1, f'values ("{row(values, scale)}");')
         else:
-            self.put(depth + 1, f'index_2 ("{row(loads, PF)}");')
+            self.put(depth + 1, f'index_2 ("{row(loads, second)}");')
             rows = [f'"{row(line, scale)}"' for line in values]
             self.put(depth + 1, "values (" + ", \\\n".join(rows[:1] + ["    " * (depth + 2) + text for text in rows[1:]]) + ");")
         self.put(depth, "}")
@@ -71,6 +72,14 @@ class Writer:
         self.put(1, "technology (cmos);")
         self.put(1, f'comment : "{size} delay and slew tables (input slew by load), thresholds {thresholds["delay"]:g}% for delay '
                     f'and {thresholds["slew_lower"]:g}% to {thresholds["slew_upper"]:g}% for slew, straight ramp inputs";')
+        if self.constraint_slews:
+            constraints = self.settings["constraints"]
+            count = len(self.constraint_slews)
+            self.put(1, f'comment : "{count}x{count} setup and hold tables (clock slew by data slew) and {count}-point pulse width '
+                        f'tables of latches and flip-flops, each point the passing end of a bisection ({constraints["steps"]} halvings) '
+                        f'in one ngspice session for each constraint group and corner, by a {constraints["pushout_pct"]:g}% push-out '
+                        f'of the delay to Q (a latch\'s hold: Q moves by under {constraints["glitch_pct"]:g}% of the swing); the table size '
+                        f'follows from the measured cost of one session";')
         self.put(1, "nom_process : 1;")
         self.put(1, f"nom_voltage : {number(corner.vdd)};")
         self.put(1, f"nom_temperature : {number(corner.temp)};")
@@ -105,6 +114,17 @@ class Writer:
         self.put(2, "variable_1 : input_transition_time;")
         self.put(2, f'index_1 ("{row(self.slews, NS)}");')
         self.put(1, "}")
+        if self.constraint_slews:
+            self.put(1, "lu_table_template (constraint_template) {")
+            self.put(2, "variable_1 : related_pin_transition;")
+            self.put(2, "variable_2 : constrained_pin_transition;")
+            self.put(2, f'index_1 ("{row(self.constraint_slews, NS)}");')
+            self.put(2, f'index_2 ("{row(self.constraint_slews, NS)}");')
+            self.put(1, "}")
+            self.put(1, "lu_table_template (pulse_template) {")
+            self.put(2, "variable_1 : related_pin_transition;")
+            self.put(2, f'index_1 ("{row(self.constraint_slews, NS)}");')
+            self.put(1, "}")
 
     def pg_pins(self, depth):
         for supply, kind in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")):
@@ -195,6 +215,96 @@ class Writer:
             self.put(3, "}")
         self.put(2, "}")
 
+    def sequential_cell(self, result, area):
+        cell = result.cell
+        self.put(1, f"cell ({cell.name}) {{")
+        self.put(2, f"area : {number(area)};")
+        self.put(2, f'cell_footprint : "{cell.footprint}";')
+        self.put(2, f"cell_leakage_power : {number(result.mean_leakage / NW)};")
+        for when, watts in result.leakage:
+            self.put(2, "leakage_power () {")
+            self.put(3, f'when : "{when}";')
+            self.put(3, f"value : {number(watts / NW)};")
+            self.put(2, "}")
+        if cell.latch:
+            self.put(2, 'latch ("IQ", "IQ_N") {')
+            self.put(3, f'enable : "{cell.clock}";')
+            self.put(3, f'data_in : "{cell.data}";')
+        else:
+            self.put(2, 'ff ("IQ", "IQ_N") {')
+            self.put(3, f'clocked_on : "{cell.clock}";')
+            self.put(3, f'next_state : "{cell.data}";')
+        self.put(2, "}")
+        self.pg_pins(2)
+        closing = "falling" if cell.latch else "rising"
+        for pin in cell.inputs:
+            capacitance = result.capacitance[pin]
+            self.put(2, f"pin ({pin}) {{")
+            self.put(3, "direction : input;")
+            self.put(3, f"clock : {'true' if pin == cell.clock else 'false'};")
+            self.put(3, f"capacitance : {number((capacitance['rise'] + capacitance['fall']) / 2 / PF)};")
+            for edge in EDGES:
+                self.put(3, f"{edge}_capacitance : {number(capacitance[edge] / PF)};")
+            self.put(3, f"max_transition : {number(self.slews[-1] / NS)};")
+            self.put(3, "related_power_pin : VPWR;")
+            self.put(3, "related_ground_pin : VGND;")
+            for when, energies in result.quiet.get(pin, []):
+                self.put(3, "internal_power () {")
+                if when:
+                    self.put(4, f'when : "{when}";')
+                for edge in EDGES:
+                    self.table(4, f"{edge}_power", "input_energy_template", energies[edge], result.slews, scale=PJ)
+                self.put(3, "}")
+            if pin == cell.clock:
+                pulses = result.constraints["pulse"]
+                self.put(3, "timing () {")
+                self.put(4, f'related_pin : "{cell.clock}";')
+                self.put(4, "timing_type : min_pulse_width;")
+                for level, kind in (("high", "rise_constraint"), ("low", "fall_constraint")):
+                    if level in pulses:
+                        self.table(4, kind, "pulse_template", pulses[level], result.constraint_slews)
+                self.put(3, "}")
+            else:
+                for group in ("setup", "hold"):
+                    tables = result.constraints[group]
+                    self.put(3, "timing () {")
+                    self.put(4, f'related_pin : "{cell.clock}";')
+                    self.put(4, f"timing_type : {group}_{closing};")
+                    for edge in EDGES:
+                        self.table(4, f"{edge}_constraint", "constraint_template", tables[edge], result.constraint_slews,
+                                   result.constraint_slews, second=NS)
+                    self.put(3, "}")
+            self.put(2, "}")
+        self.put(2, f"pin ({cell.output}) {{")
+        self.put(3, "direction : output;")
+        self.put(3, 'function : "IQ";')
+        self.put(3, f"max_capacitance : {number(result.loads[-1] / PF)};")
+        self.put(3, f"max_transition : {number(self.slews[-1] / NS)};")
+        self.put(3, "related_power_pin : VPWR;")
+        self.put(3, "related_ground_pin : VGND;")
+        self.put(3, 'power_down_function : "(!VPWR + VGND)";')
+        for related in result.delay:
+            self.put(3, "timing () {")
+            self.put(4, f'related_pin : "{related}";')
+            if related == cell.clock:
+                self.put(4, "timing_sense : non_unate;")
+                self.put(4, "timing_type : rising_edge;")
+            else:
+                self.put(4, "timing_sense : positive_unate;")
+                self.put(4, "timing_type : combinational;")
+            for edge in EDGES:
+                self.table(4, f"cell_{edge}", "delay_template", result.delay[related][edge], result.slews, result.loads)
+                self.table(4, f"{edge}_transition", "delay_template", result.slew[related][edge], result.slews, result.loads)
+            self.put(3, "}")
+        for related in result.energy:
+            self.put(3, "internal_power () {")
+            self.put(4, f'related_pin : "{related}";')
+            for edge in EDGES:
+                self.table(4, f"{edge}_power", "energy_template", result.energy[related][edge], result.slews, result.loads, scale=PJ)
+            self.put(3, "}")
+        self.put(2, "}")
+        self.put(1, "}")
+
     def text(self):
         return "\n".join(self.lines + ["}"]) + "\n"
 
@@ -202,10 +312,14 @@ class Writer:
 def write(path, name, corner, settings, items, areas):
     """Write one library of characterised cells and bare cells (tap, fill), in the given order."""
     tables = settings["tables"]
-    writer = Writer(corner, settings, [slew * NS for slew in tables["slews"]], [load * PF for load in tables["loads_per_drive"]])
+    constraint_slews = next((item.constraint_slews for item in items if hasattr(item, "constraints")), ())
+    writer = Writer(corner, settings, [slew * NS for slew in tables["slews"]], [load * PF for load in tables["loads_per_drive"]],
+                    constraint_slews)
     writer.header(name)
     for item in items:
-        if hasattr(item, "arcs"):
+        if hasattr(item, "constraints"):
+            writer.sequential_cell(item, areas[item.cell.name])
+        elif hasattr(item, "arcs"):
             writer.cell(item, areas[item.cell.name])
         else:
             writer.bare_cell(item, areas[item.name])

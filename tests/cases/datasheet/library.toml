@@ -8,7 +8,21 @@ kit = "sky130_fd_sc_hd__xor2_1"
 
 [dlxtp_1]
 role = "latch"
+drive = 1
+footprint = "dlxtp"
+clock = "GATE"
+data = "D"
+output = "Q"
 kit = "sky130_fd_sc_hd__dlxtp_1"
+
+[dfxtp_1]
+role = "flip-flop"
+drive = 1
+footprint = "dfxtp"
+clock = "CLK"
+data = "D"
+output = "Q"
+kit = "sky130_fd_sc_hd__dfxtp_1"
 
 [tap_1]
 role = "tap"

@@ -1,10 +1,20 @@
-/* Hand-written library of the datasheet tests at ff_n40C_1v95: one xor2 cell of two timing groups and a tap */
+/* Library of the datasheet tests at ff_n40C_1v95: a hand-written xor2 cell of two timing groups and a tap, and a latch and a flip-flop that the Liberty writer wrote from set figures */
 library (sc12t__ff_n40C_1v95) {
     delay_model : table_lookup;
     time_unit : "1ns";
     voltage_unit : "1V";
     leakage_power_unit : "1nW";
     capacitive_load_unit (1, pf);
+    lu_table_template (constraint_template) {
+        variable_1 : related_pin_transition;
+        variable_2 : constrained_pin_transition;
+        index_1 ("0.01, 1.5");
+        index_2 ("0.01, 1.5");
+    }
+    lu_table_template (pulse_template) {
+        variable_1 : related_pin_transition;
+        index_1 ("0.01, 1.5");
+    }
     cell (xor2_1) {
         area : 11.2608;
         cell_footprint : "xor2";
@@ -67,5 +77,332 @@ library (sc12t__ff_n40C_1v95) {
         cell_footprint : "tap";
         dont_touch : true;
         dont_use : true;
+    }
+    cell (dlxtp_1) {
+        area : 24.3984;
+        cell_footprint : "dlxtp";
+        cell_leakage_power : 0.7;
+        leakage_power () {
+            when : "!D & !GATE & !Q";
+            value : 1.26;
+        }
+        leakage_power () {
+            when : "!D & !GATE & Q";
+            value : 0.35;
+        }
+        leakage_power () {
+            when : "D & GATE & Q";
+            value : 0.49;
+        }
+        latch ("IQ", "IQ_N") {
+            enable : "GATE";
+            data_in : "D";
+        }
+        pg_pin (VGND) {
+            pg_type : primary_ground;
+            voltage_name : VGND;
+            related_bias_pin : VNB;
+        }
+        pg_pin (VNB) {
+            pg_type : pwell;
+            voltage_name : VNB;
+            physical_connection : device_layer;
+        }
+        pg_pin (VPB) {
+            pg_type : nwell;
+            voltage_name : VPB;
+            physical_connection : device_layer;
+        }
+        pg_pin (VPWR) {
+            pg_type : primary_power;
+            voltage_name : VPWR;
+            related_bias_pin : VPB;
+        }
+        pin (D) {
+            direction : input;
+            clock : false;
+            capacitance : 0.0017;
+            rise_capacitance : 0.0018;
+            fall_capacitance : 0.0016;
+            max_transition : 0.1225;
+            related_power_pin : VPWR;
+            related_ground_pin : VGND;
+            timing () {
+                related_pin : "GATE";
+                timing_type : setup_falling;
+                rise_constraint (constraint_template) {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.01, 1.5");
+                    values ("0.035, 0.21", \
+                        "-0.105, 0.049");
+                }
+                fall_constraint (constraint_template) {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.01, 1.5");
+                    values ("0.133, 0.364", \
+                        "0.126, 0.287");
+                }
+            }
+            timing () {
+                related_pin : "GATE";
+                timing_type : hold_falling;
+                rise_constraint (constraint_template) {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.01, 1.5");
+                    values ("-0.0042, -0.14", \
+                        "0.126, 0.0112");
+                }
+                fall_constraint (constraint_template) {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.01, 1.5");
+                    values ("-0.091, -0.301", \
+                        "-0.042, -0.231");
+                }
+            }
+        }
+        pin (GATE) {
+            direction : input;
+            clock : true;
+            capacitance : 0.0029;
+            rise_capacitance : 0.0029;
+            fall_capacitance : 0.0029;
+            max_transition : 0.1225;
+            related_power_pin : VPWR;
+            related_ground_pin : VGND;
+            timing () {
+                related_pin : "GATE";
+                timing_type : min_pulse_width;
+                rise_constraint (pulse_template) {
+                    index_1 ("0.01, 1.5");
+                    values ("0.098, 0.189");
+                }
+            }
+        }
+        pin (Q) {
+            direction : output;
+            function : "IQ";
+            max_capacitance : 0.008;
+            max_transition : 0.1225;
+            related_power_pin : VPWR;
+            related_ground_pin : VGND;
+            power_down_function : "(!VPWR + VGND)";
+            timing () {
+                related_pin : "GATE";
+                timing_sense : non_unate;
+                timing_type : rising_edge;
+                cell_rise (delay_template) {
+                    index_1 ("0.01, 0.0387, 0.1225");
+                    index_2 ("0.0005, 0.002, 0.008");
+                    values ("0.14, 0.147, 0.154", \
+                        "0.175, 0.182, 0.189", \
+                        "0.21, 0.217, 0.224");
+                }
+                rise_transition (delay_template) {
+                    index_1 ("0.01, 0.0387, 0.1225");
+                    index_2 ("0.0005, 0.002, 0.008");
+                    values ("0.021, 0.028, 0.035", \
+                        "0.056, 0.063, 0.07", \
+                        "0.091, 0.098, 0.105");
+                }
+                cell_fall (delay_template) {
+                    index_1 ("0.01, 0.0387, 0.1225");
+                    index_2 ("0.0005, 0.002, 0.008");
+                    values ("0.175, 0.182, 0.189", \
+                        "0.21, 0.217, 0.224", \
+                        "0.245, 0.252, 0.259");
+                }
+                fall_transition (delay_template) {
+                    index_1 ("0.01, 0.0387, 0.1225");
+                    index_2 ("0.0005, 0.002, 0.008");
+                    values ("0.014, 0.021, 0.028", \
+                        "0.049, 0.056, 0.063", \
+                        "0.084, 0.091, 0.098");
+                }
+            }
+            timing () {
+                related_pin : "D";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise (delay_template) {
+                    index_1 ("0.01, 0.0387, 0.1225");
+                    index_2 ("0.0005, 0.002, 0.008");
+                    values ("0.105, 0.112, 0.119", \
+                        "0.14, 0.147, 0.154", \
+                        "0.175, 0.182, 0.189");
+                }
+                rise_transition (delay_template) {
+                    index_1 ("0.01, 0.0387, 0.1225");
+                    index_2 ("0.0005, 0.002, 0.008");
+                    values ("0.021, 0.028, 0.035", \
+                        "0.056, 0.063, 0.07", \
+                        "0.091, 0.098, 0.105");
+                }
+                cell_fall (delay_template) {
+                    index_1 ("0.01, 0.0387, 0.1225");
+                    index_2 ("0.0005, 0.002, 0.008");
+                    values ("0.126, 0.133, 0.14", \
+                        "0.161, 0.168, 0.175", \
+                        "0.196, 0.203, 0.21");
+                }
+                fall_transition (delay_template) {
+                    index_1 ("0.01, 0.0387, 0.1225");
+                    index_2 ("0.0005, 0.002, 0.008");
+                    values ("0.014, 0.021, 0.028", \
+                        "0.049, 0.056, 0.063", \
+                        "0.084, 0.091, 0.098");
+                }
+            }
+        }
+    }
+    cell (dfxtp_1) {
+        area : 37.536;
+        cell_footprint : "dfxtp";
+        cell_leakage_power : 1.05;
+        leakage_power () {
+            when : "!CLK & !D & !Q";
+            value : 0.84;
+        }
+        leakage_power () {
+            when : "!CLK & D & Q";
+            value : 0.42;
+        }
+        leakage_power () {
+            when : "CLK & D & !Q";
+            value : 1.68;
+        }
+        leakage_power () {
+            when : "CLK & !D & Q";
+            value : 1.26;
+        }
+        ff ("IQ", "IQ_N") {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pg_pin (VGND) {
+            pg_type : primary_ground;
+            voltage_name : VGND;
+            related_bias_pin : VNB;
+        }
+        pg_pin (VNB) {
+            pg_type : pwell;
+            voltage_name : VNB;
+            physical_connection : device_layer;
+        }
+        pg_pin (VPB) {
+            pg_type : nwell;
+            voltage_name : VPB;
+            physical_connection : device_layer;
+        }
+        pg_pin (VPWR) {
+            pg_type : primary_power;
+            voltage_name : VPWR;
+            related_bias_pin : VPB;
+        }
+        pin (CLK) {
+            direction : input;
+            clock : true;
+            capacitance : 0.0029;
+            rise_capacitance : 0.0029;
+            fall_capacitance : 0.0029;
+            max_transition : 0.1225;
+            related_power_pin : VPWR;
+            related_ground_pin : VGND;
+            timing () {
+                related_pin : "CLK";
+                timing_type : min_pulse_width;
+                rise_constraint (pulse_template) {
+                    index_1 ("0.01, 1.5");
+                    values ("0.098, 0.189");
+                }
+                fall_constraint (pulse_template) {
+                    index_1 ("0.01, 1.5");
+                    values ("0.105, 0.322");
+                }
+            }
+        }
+        pin (D) {
+            direction : input;
+            clock : false;
+            capacitance : 0.0017;
+            rise_capacitance : 0.0018;
+            fall_capacitance : 0.0016;
+            max_transition : 0.1225;
+            related_power_pin : VPWR;
+            related_ground_pin : VGND;
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                rise_constraint (constraint_template) {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.01, 1.5");
+                    values ("0.075, 0.25", \
+                        "-0.065, 0.089");
+                }
+                fall_constraint (constraint_template) {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.01, 1.5");
+                    values ("0.023, 0.254", \
+                        "0.016, 0.177");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_rising;
+                rise_constraint (constraint_template) {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.01, 1.5");
+                    values ("-0.0042, -0.14", \
+                        "0.126, 0.0112");
+                }
+                fall_constraint (constraint_template) {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.01, 1.5");
+                    values ("-0.091, -0.301", \
+                        "-0.042, -0.231");
+                }
+            }
+        }
+        pin (Q) {
+            direction : output;
+            function : "IQ";
+            max_capacitance : 0.008;
+            max_transition : 0.1225;
+            related_power_pin : VPWR;
+            related_ground_pin : VGND;
+            power_down_function : "(!VPWR + VGND)";
+            timing () {
+                related_pin : "CLK";
+                timing_sense : non_unate;
+                timing_type : rising_edge;
+                cell_rise (delay_template) {
+                    index_1 ("0.01, 0.0387, 0.1225");
+                    index_2 ("0.0005, 0.002, 0.008");
+                    values ("0.14, 0.147, 0.154", \
+                        "0.175, 0.182, 0.189", \
+                        "0.21, 0.217, 0.224");
+                }
+                rise_transition (delay_template) {
+                    index_1 ("0.01, 0.0387, 0.1225");
+                    index_2 ("0.0005, 0.002, 0.008");
+                    values ("0.021, 0.028, 0.035", \
+                        "0.056, 0.063, 0.07", \
+                        "0.091, 0.098, 0.105");
+                }
+                cell_fall (delay_template) {
+                    index_1 ("0.01, 0.0387, 0.1225");
+                    index_2 ("0.0005, 0.002, 0.008");
+                    values ("0.175, 0.182, 0.189", \
+                        "0.21, 0.217, 0.224", \
+                        "0.245, 0.252, 0.259");
+                }
+                fall_transition (delay_template) {
+                    index_1 ("0.01, 0.0387, 0.1225");
+                    index_2 ("0.0005, 0.002, 0.008");
+                    values ("0.014, 0.021, 0.028", \
+                        "0.049, 0.056, 0.063", \
+                        "0.084, 0.091, 0.098");
+                }
+            }
+        }
     }
 }
