@@ -53,7 +53,7 @@ Leakage is the cell_leakage_power of each corner's library.
 
 ## Comparison with the kit
 
-The figures come from the bench run "python -m sc12t.compare on 2026-12-20, sources at a056779" at corner tt_027C_1v80, with a fan-out of 4 and a source slew of 0.1 ns. Each side is measured on the arc given in the table.
+The figures come from the bench run "python -m sc12t.compare on 2026-12-20, sources at bcdcae9" at corner tt_027C_1v80, with a fan-out of 4 and a source slew of 0.1 ns. Each side is measured on the arc given in the table.
 
 | Figure | sc12t | kit | sc12t/kit |
 |---|---|---|---|
