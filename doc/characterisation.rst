@@ -277,6 +277,19 @@ and ``tests/test_charz_second_method.py`` characterises an ideal inverter (a con
 10 kOhm, 5 fF of input capacitance and 1 GOhm of leakage) and compares its delay, slew, input
 capacitance, internal energy and leakage with an analytic calculation within 1%.
 
+The sign-off also works each latch and flip-flop at its setup, hold and pulse width and disturbs it
+30% short of them, at one grid point. ``tests/test_search.py`` tests the bisection without a
+simulator (a limit just inside and just outside the bracket, brackets in both orders, and a search
+in which every offset or no offset passes, which must fail) and the session's reading of ngspice's
+replies. ``tests/test_sequential.py`` checks the waveforms, the push-out and glitch criteria just
+inside and outside their limits, the deck's plan and the views, and runs the extracted dfxtp_1 of
+``tests/cases/charz`` twice in ngspice. One run shows that a copy without its conditioning edge,
+its slave latch left on the new value, ends on the same value as a conditioned copy but never
+moves Q, so it never passes. The other compares the setup of a D rise at 10 ps slews, found by
+bisection, with a plain sweep of offsets 4 ps apart in one transient, built from waveforms of its
+own, which must put the boundary within one of its steps of the bisection and more than two steps
+from the D fall's setup.
+
 The cell_compare bench (see Results) also calculates inv_1's delays and energy at a fan-out of four
 from the gate oxide and extracted wiring of its load and the typical library's tables, and stops
 when its own simulation differs by more than 10% in a delay or 15% in the energy, or when the

@@ -10,8 +10,8 @@ dlxtp_1 and dfxtp_1, with their Liberty and Verilog views. Rows C5 to C10, C13, 
 P1, on the layout routes and the row template, and C18 and C21, on the constraint search, have
 their fixes and tests. C11, C12, C15 and C16 are
 covered on the lclayout route, and C14 by the template page, and all five wait for the stick
-generator, which no cell has needed yet. R13 has its measurements but an open
-projection, and every other row is still open.
+generator, which no cell has needed yet. R13 has its measurements, which show the
+characterisation over its budget, and every other row is still open.
 
 Severity is high where the failure would pass unreported or would stop the stage from working,
 medium where it would be seen at once or cost only time or margin, and low where a requirement is
@@ -143,9 +143,10 @@ Row P1 comes from a routed block reported with the task that set the two-crossin
        wall time, constraint table sizes are chosen to fit, and a step over budget goes back to
        review.
      - Every CI run prints each step's CPU and wall time, and the CI budget gives the measured
-       core-minutes of each step, of one characterisation deck and of the whole characterisation.
-       The projection to 15 cells at three corners is open until the constraint decks of the
-       sequential cells are measured (``plan:budget:charz_projection``).
+       core-minutes of each step, of each characterisation deck and constraint session, and of the
+       whole characterisation. The characterisation measured 59.6 core-minutes in CI at 3ec4f7f
+       (62.6 with extraction and the cell_compare bench), over its 60, and projects to about 262
+       with the Razor register, so the step is back for review (``plan:budget:charz_projection``).
    * - R14
      - repair_timing caps hold buffers at a share of the instance count, so a stage of about 300
        instances gets about 100 pads where it needs hundreds.
@@ -523,8 +524,9 @@ Row P1 comes from a routed block reported with the task that set the two-crossin
      - Each constraint point is found by bisection in one ngspice session for each group and
        corner (``sc12t.charz.session`` and ``sc12t.charz.search``), which loads the models once and
        reruns a short transient with the data sources altered. The session's cost still grows with
-       its copies: a 3 x 3 setup session of dfxtp_1 at tt took 282 s of CPU and a 2 x 2 one 82 s
-       (runs of 2026-12-20 outside CI), so the tables are 2 x 2 and the Liberty header says so.
+       its copies: a 3 x 3 setup session of dfxtp_1 at tt (18 copies, 14 transients) took 282 s of
+       CPU and a 2 x 2 one (8 copies, 12 transients) 82 s, in runs of 2026-12-20 outside CI, so the
+       tables are 2 x 2 and the Liberty header says so.
      - The CPU of every session in every CI run's ``make charz`` log, and the measured session cost
        and the Razor register's projection in the CI budget page.
    * - C19

@@ -8,7 +8,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from sc12t.charz import config, liberty, ngspice, seqdeck, sequential, verilog
-from sc12t.charz.sequential import ConstraintSession, SeqCell, Timeline, clock_points, data_points
+from sc12t.charz.sequential import ConstraintSession, SeqCell, Timeline, clock_points
 from sc12t.charz.session import Session, read_step
 
 CASES = Path(__file__).parent / "cases" / "charz"
@@ -378,3 +378,92 @@ def test_leakage_deck_steers_every_inner_net_at_the_state_levels(settings, tt):
         assert line.split()[1:3] == ["hi" if levels["CLK"] else "lo", "hi" if levels["D"] else "lo"]
         assert all(f"v(x{item.number}.{net})=0.5" in text for net in made.nets)
     assert made.leakage_expected() == [f"{kind}{item.number}" for item in leaking for kind in ("leak", "held")]
+
+
+# Picking the greatest
+@pytest.mark.parametrize("first, second", [(120 * PS, 150 * PS), (150 * PS, 120 * PS)])
+def test_a_pulse_width_takes_the_longer_of_its_two_stored_values(settings, tt, first, second):
+    session = ConstraintSession(flop(), tt, one_point(settings), FLOP, "pulse")
+    limits = [first if item.value else second for item in session.copies]
+    tables = session.tables(limits)
+    assert set(tables) == {"high", "low"}
+    assert all(table.tolist() == [150 * PS] for table in tables.values())
+
+
+@pytest.mark.parametrize("values", [[[0.09, 0.3], [0.01, 0.2]], [[0.2, 0.01], [0.3, 0.09]]])
+def test_verilog_checks_take_the_greatest_entry_in_either_place(values):
+    text = "library (x) { cell (c) { pin (D) { timing () { related_pin : \"CLK\"; timing_type : setup_rising; " \
+           "rise_constraint (t) { index_1 (\"0.01, 1.5\"); index_2 (\"0.01, 1.5\"); values (" + \
+           ", ".join(f'"{a}, {b}"' for a, b in values) + "); } } } } }"
+    group = parse_liberty(text).get_groups("cell")[0].get_groups("pin")[0].get_groups("timing")[0]
+    assert verilog.greatest(group, "rise_constraint") == 0.3
+    with pytest.raises(verilog.VerilogError):
+        verilog.greatest(group, "fall_constraint")
+
+
+@pytest.mark.parametrize("share, passes", [(0.0199, True), (0.0201, False)])
+def test_an_end_value_just_inside_or_outside_the_settled_share(settings, tt, share, passes):
+    session = ConstraintSession(flop(), tt, one_point(settings), FLOP, "setup")
+    for item in session.copies:
+        item.references = 300 * PS
+    ends = [abs(session.stored(item) * tt.vdd - share * tt.vdd) for item in session.copies]
+    assert judged(session, [0.0] * 2, [300 * PS] * 2, ends)[0] == [passes] * 2
+
+
+# Collecting the deck of clocked edges
+def plausible_values(made):
+    """Measurements that collect() takes: every Q on its rail, delays and slews above zero."""
+    made.text()
+    values = {}
+    for item in made.copies:
+        for name in item.names:
+            if name.startswith("v"):
+                place = int(name[1:].split("_")[0])
+                values[name] = (made.stored_before(item, place + 1) or 0) * made.vdd
+            elif name.startswith(("d", "s")):
+                values[name] = 3e-10
+            else:
+                values[name] = 1e-14 if name.startswith("q") else 0.5
+    for item in made.copies:
+        if item.kind == "leakage":
+            values[f"leak{item.number}"], values[f"held{item.number}"] = 1e-9, item.stored * made.vdd
+    return values
+
+
+def test_a_plausible_deck_collects_into_full_tables(settings, tt):
+    made = seqdeck.SequentialDeck(flop(), tt, settings, FLOP)
+    result = seqdeck.collect(made, plausible_values(made))
+    assert set(result.delay) == {"CLK"} and result.delay["CLK"]["rise"].shape == (5, 5)
+    assert [when for when, _ in result.quiet["D"]] == ["!CLK", "CLK"]
+    assert len(result.leakage) == 8 and set(result.capacitance) == {"CLK", "D"}
+
+
+@pytest.mark.parametrize("change, message", [
+    ("end off", "more than"), ("held off", "holds Q"), ("negative leakage", "leakage of"), ("missing", "missing"),
+    ("zero delay", "delay of 0"),
+])
+def test_a_deck_with_a_bad_measurement_fails(settings, tt, change, message):
+    made = seqdeck.SequentialDeck(flop(), tt, settings, FLOP)
+    values = plausible_values(made)
+    clock = next(item for item in made.copies if item.kind == "clock")
+    leaking = next(item for item in made.copies if item.kind == "leakage" and item.stored)
+    if change == "end off":
+        values[f"v3_{clock.number}"] -= 0.0201 * made.vdd
+    elif change == "held off":
+        values[f"held{leaking.number}"] -= 0.0201 * made.vdd
+    elif change == "negative leakage":
+        values[f"leak{leaking.number}"] = -1e-12
+    elif change == "missing":
+        del values[f"qp6_{clock.number}"]
+    else:
+        values[f"d6_{clock.number}"] = 0.0
+    with pytest.raises(sequential.SequentialError, match=message):
+        seqdeck.collect(made, values)
+
+
+def test_an_end_just_inside_the_settled_share_is_taken(settings, tt):
+    made = seqdeck.SequentialDeck(flop(), tt, settings, FLOP)
+    values = plausible_values(made)
+    clock = next(item for item in made.copies if item.kind == "clock")
+    values[f"v3_{clock.number}"] -= 0.0199 * made.vdd
+    seqdeck.collect(made, values)

@@ -78,12 +78,6 @@ class Bisection:
             raise SearchError(f"the search has taken {self.done} of its {self.steps} steps")
         return list(self.passing)
 
-    def width(self):
-        """The width of each bracket now."""
-        if self.phase < 2:
-            return [abs(second - first) for first, second in self.ends]
-        return [abs(good - bad) for good, bad in zip(self.passing, self.failing)]
-
 
 def run(judge, brackets, steps, names=None):
     """Search every bracket with judge(offsets) -> outcomes; return the passing ends."""

@@ -1,5 +1,4 @@
-# ngspice deck of clocked edges for a latch or a flip-flop at one corner: delays, slews, energies,
-# input capacitance and leakage, with every measured edge conditioned by the edges before it
+# Deck of clocked edges for latches and flip-flops
 
 import re
 from dataclasses import dataclass, field
@@ -219,10 +218,6 @@ class SequentialDeck:
 
     def leakage_expected(self):
         return [f"{kind}{copy.number}" for copy in self.copies if copy.kind == "leakage" for kind in ("leak", "held")]
-
-    def edge_time(self, place):
-        """The 50% time of an event at a place."""
-        return self.begins[place] + self.longest / 2
 
     def _measures(self, copy):
         number, vdd = copy.number, self.vdd

@@ -1,11 +1,11 @@
-# Sequential characterisation: constraints by bisection in one ngspice session, and a deck of clocked edges
+# Constraint search of latches and flip-flops
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
 from sc12t.charz import search
-from sc12t.charz.deck import NS, PF, DeckError, model_library
+from sc12t.charz.deck import NS, PF, model_library
 from sc12t.charz.ngspice import SimulationError
 from sc12t.charz.session import Session, read_step
 
@@ -54,11 +54,6 @@ class SeqCell:
 def ramp(slew, settings):
     thresholds = settings["thresholds"]
     return slew / ((thresholds["slew_upper"] - thresholds["slew_lower"]) / 100)
-
-
-def edge_points(start, ramp_, low, high):
-    """The corners of a straight ramp from low to high that starts at start."""
-    return [(start, low), (start + ramp_, high)]
 
 
 class Timeline:

@@ -1,4 +1,4 @@
-# One interactive ngspice session, driven through its pipes
+# Interactive ngspice session
 
 import math
 import os
