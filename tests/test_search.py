@@ -88,8 +88,8 @@ def test_a_step_reads_values_and_allowed_failures():
 
 @pytest.mark.parametrize("lines, message", [
     (["t0 = 1e-9\n"], "no value for 1 of 2"),
-    (["t0 = 1e-9\n", "t1 = nan\n"], "no finite number"),
-    (["t0 = 1e-9\n", "t1 = 1.2.3\n"], "no finite number"),
+    (["t0 = 1e-9\n", "t1 = nan\n"], "gave t1 as 'nan'"),
+    (["t0 = 1e-9\n", "t1 = 1.2.3\n"], "no number"),
     (["t0 = 1e-9\n", "t1 = 2e-9\n", "t1 = 2e-9\n"], "twice"),
     (["Error: measure  t1  when(WHEN) : out of interval\n", " meas tran t1 when v(q1)=0.9 rise=1 failed!\n", "t0 = 1e-9\n"], "t1"),
     (["t0 = 1e-9\n", "t1 = 2e-9\n", "Error: no such vector v(q9)\n"], "no such vector"),

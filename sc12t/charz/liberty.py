@@ -146,7 +146,7 @@ class Writer:
         self.pg_pins(2)
         self.put(1, "}")
 
-    def cell(self, result, area):
+    def cell_head(self, result, area):
         cell = result.cell
         self.put(1, f"cell ({cell.name}) {{")
         self.put(2, f"area : {number(area)};")
@@ -157,6 +157,10 @@ class Writer:
             self.put(3, f'when : "{when}";')
             self.put(3, f"value : {number(watts / NW)};")
             self.put(2, "}")
+
+    def cell(self, result, area):
+        cell = result.cell
+        self.cell_head(result, area)
         self.pg_pins(2)
         for pin in cell.inputs:
             self.input_pin(result, pin)
@@ -165,9 +169,16 @@ class Writer:
         self.put(1, "}")
 
     def input_pin(self, result, pin):
+        self.input_pin_body(result, pin)
+        self.put(2, "}")
+
+    def input_pin_body(self, result, pin, clock=None):
+        """An input pin up to its timing groups, which a latch's or a flip-flop's pins add."""
         capacitance = result.capacitance[pin]
         self.put(2, f"pin ({pin}) {{")
         self.put(3, "direction : input;")
+        if clock is not None:
+            self.put(3, f"clock : {'true' if clock else 'false'};")
         self.put(3, f"capacitance : {number((capacitance['rise'] + capacitance['fall']) / 2 / PF)};")
         for edge in EDGES:
             self.put(3, f"{edge}_capacitance : {number(capacitance[edge] / PF)};")
@@ -181,7 +192,6 @@ class Writer:
             for edge in EDGES:
                 self.table(4, f"{edge}_power", "input_energy_template", energies[edge], result.slews, scale=PJ)
             self.put(3, "}")
-        self.put(2, "}")
 
     def output_pin(self, result, pin):
         cell = result.cell
@@ -217,15 +227,7 @@ class Writer:
 
     def sequential_cell(self, result, area):
         cell = result.cell
-        self.put(1, f"cell ({cell.name}) {{")
-        self.put(2, f"area : {number(area)};")
-        self.put(2, f'cell_footprint : "{cell.footprint}";')
-        self.put(2, f"cell_leakage_power : {number(result.mean_leakage / NW)};")
-        for when, watts in result.leakage:
-            self.put(2, "leakage_power () {")
-            self.put(3, f'when : "{when}";')
-            self.put(3, f"value : {number(watts / NW)};")
-            self.put(2, "}")
+        self.cell_head(result, area)
         if cell.latch:
             self.put(2, 'latch ("IQ", "IQ_N") {')
             self.put(3, f'enable : "{cell.clock}";')
@@ -238,23 +240,7 @@ class Writer:
         self.pg_pins(2)
         closing = "falling" if cell.latch else "rising"
         for pin in cell.inputs:
-            capacitance = result.capacitance[pin]
-            self.put(2, f"pin ({pin}) {{")
-            self.put(3, "direction : input;")
-            self.put(3, f"clock : {'true' if pin == cell.clock else 'false'};")
-            self.put(3, f"capacitance : {number((capacitance['rise'] + capacitance['fall']) / 2 / PF)};")
-            for edge in EDGES:
-                self.put(3, f"{edge}_capacitance : {number(capacitance[edge] / PF)};")
-            self.put(3, f"max_transition : {number(self.slews[-1] / NS)};")
-            self.put(3, "related_power_pin : VPWR;")
-            self.put(3, "related_ground_pin : VGND;")
-            for when, energies in result.quiet.get(pin, []):
-                self.put(3, "internal_power () {")
-                if when:
-                    self.put(4, f'when : "{when}";')
-                for edge in EDGES:
-                    self.table(4, f"{edge}_power", "input_energy_template", energies[edge], result.slews, scale=PJ)
-                self.put(3, "}")
+            self.input_pin_body(result, pin, pin == cell.clock)
             if pin == cell.clock:
                 pulses = result.constraints["pulse"]
                 self.put(3, "timing () {")

@@ -38,14 +38,25 @@ def read_measurements(text, expected):
         if not match or match[1] not in wanted:
             continue
         name, word = match[1], match[2]
-        if not re.fullmatch(NUMBER, word):
-            raise SimulationError(f"ngspice gave {name} as {word!r}, which is no number")
-        value = float(word)
-        if not math.isfinite(value):
-            raise SimulationError(f"ngspice gave {name} as {word}")
+        value = number(name, word)
         if name in found and found[name] != value:
             raise SimulationError(f"ngspice gave {name} twice, as {found[name]:g} and {value:g}")
         found[name] = value
+    return complete(found, expected)
+
+
+def number(name, word):
+    """A measurement's value, which must be a finite number."""
+    if not re.fullmatch(NUMBER, word):
+        raise SimulationError(f"ngspice gave {name} as {word!r}, which is no number")
+    value = float(word)
+    if not math.isfinite(value):
+        raise SimulationError(f"ngspice gave {name} as {word}")
+    return value
+
+
+def complete(found, expected):
+    """The measurements, once every expected name is among them."""
     missing = [name for name in expected if name not in found]
     if missing:
         raise SimulationError(f"ngspice gave no value for {len(missing)} of {len(expected)} measurements, first {missing[0]}")

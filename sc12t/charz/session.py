@@ -1,13 +1,12 @@
 # Interactive ngspice session
 
-import math
 import os
 import re
 import subprocess
 import time
 from pathlib import Path
 
-from sc12t.charz.ngspice import NUMBER, SimulationError, spiceinit
+from sc12t.charz.ngspice import NUMBER, SimulationError, complete, number, spiceinit
 
 PROMPT = re.compile(r"^ngspice \d+ -> ")
 # A measurement prints its value, and a max or min also the time at which it fell
@@ -120,17 +119,13 @@ def read_step(lines, expected, may_fail=()):
         match = RESULT.match(line)
         if not match or match[1] not in wanted:
             continue
-        name, word = match[1], match[2]
-        if not re.fullmatch(NUMBER, word) or not math.isfinite(float(word)):
-            raise SimulationError(f"ngspice gave {name} as {word!r}, which is no finite number")
+        name = match[1]
+        value = number(name, match[2])
         if name in found or name in failed:
             raise SimulationError(f"ngspice gave {name} twice in one step")
-        found[name] = float(word)
+        found[name] = value
     for name in failed:
         if name in found:
             raise SimulationError(f"ngspice gave {name} and also failed it in one step")
         found[name] = None
-    missing = [name for name in expected if name not in found]
-    if missing:
-        raise SimulationError(f"ngspice gave no value for {len(missing)} of {len(expected)} measurements, first {missing[0]}")
-    return found
+    return complete(found, expected)
