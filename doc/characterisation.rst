@@ -207,6 +207,9 @@ stays within 10% of the swing of its value after D moves.
      - a pulse of the clock ramp plus the guard
 
 The storing edge is the rising clock edge of the flip-flop and the falling GATE edge of the latch.
+A pulse width is searched for storing either value, because the latch needs a longer pulse to
+store 0 than to store 1 (188 ps against 141 ps at tt and the quickest slew, in a session of
+2026-12-20 outside CI), and the table takes the longer of the two.
 The reference is the copy itself at the passing end of its bracket, measured in the first step of
 the session, so it has the same slews and load as the copy. The other end of the bracket lies as
 far on the other side (a pulse of zero width), where the cell must lose the value. The search first

@@ -10,7 +10,6 @@ from sc12t.charz.ngspice import SimulationError
 from sc12t.charz.session import Session, read_step
 
 EDGES = ("rise", "fall")
-ROLES = ("latch", "flip-flop")
 
 
 class SequentialError(ValueError):
