@@ -71,7 +71,10 @@ wall time is the sum of theirs.
 
 The characterisation, the extraction and the cell_compare bench, which share the 60 core-minutes of
 the characterisation's line, came to 62.6 core-minutes in this run, so that line is over its budget
-by 2.6 core-minutes with eight cells, and the projection below breaks it by far more.
+by 2.6 core-minutes with eight cells. A second run, on a clean clone of 0539331 with the same
+decks and sessions, took 51.6 core-minutes for the characterisation and 54.9 for the line, so the
+same work lands on either side of the budget from one run to the next. The projection below breaks
+it by far more either way.
 ``plan:budget:charz_projection`` in ``signoff/pending`` holds it open, and the finding goes back to
 review (R13).
 
