@@ -56,16 +56,6 @@ def edited(tmp_path, source, old, new):
     return path
 
 
-@pytest.fixture(scope="module")
-def settings():
-    return config.settings()
-
-
-@pytest.fixture(scope="module")
-def tt():
-    return next(corner for corner in config.corners() if corner.process == "tt")
-
-
 @pytest.fixture
 def kit(tmp_path, monkeypatch):
     """A stand-in PDK_ROOT with the two files that the characteriser looks for."""

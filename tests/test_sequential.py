@@ -17,16 +17,6 @@ LATCH = CASES / "dlxtp_1.spice"
 NS, PS, PF = 1e-9, 1e-12, 1e-12
 
 
-@pytest.fixture(scope="module")
-def settings():
-    return config.settings()
-
-
-@pytest.fixture(scope="module")
-def tt():
-    return next(corner for corner in config.corners() if corner.process == "tt")
-
-
 def flop():
     return SeqCell("dfxtp_1", "flip-flop", ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"], "CLK", "D", "Q")
 
@@ -110,14 +100,14 @@ def judged(session, offsets, crossing_delays, ends):
     for item, delay, end in zip(session.copies, crossing_delays, ends):
         values[f"e{item.number}"] = end
         values[f"t{item.number}"] = None if delay is None else session.trigger(item, offsets[item.number]) + delay
-    return session.judge(values, offsets, [copy_.references for copy_ in session.copies])
+    return session.judge(values, offsets, [copy_.reference for copy_ in session.copies])
 
 
 @pytest.mark.parametrize("factor, passes", [(1.099, True), (1.101, False)])
 def test_a_push_out_just_inside_or_outside_ten_percent(settings, tt, factor, passes):
     session = ConstraintSession(flop(), tt, one_point(settings), FLOP, "setup")
     for item in session.copies:
-        item.references = 300 * PS
+        item.reference = 300 * PS
     offsets = [0.0] * len(session.copies)
     ends = [session.stored(item) * tt.vdd for item in session.copies]
     found, _ = judged(session, offsets, [factor * 300 * PS] * len(session.copies), ends)
@@ -127,7 +117,7 @@ def test_a_push_out_just_inside_or_outside_ten_percent(settings, tt, factor, pas
 def test_a_copy_that_ends_on_the_wrong_value_or_never_crosses_fails(settings, tt):
     session = ConstraintSession(flop(), tt, one_point(settings), FLOP, "setup")
     for item in session.copies:
-        item.references = 300 * PS
+        item.reference = 300 * PS
     offsets = [0.0] * len(session.copies)
     right = [session.stored(item) * tt.vdd for item in session.copies]
     wrong = [tt.vdd - volts for volts in right]
@@ -405,7 +395,7 @@ def test_verilog_checks_take_the_greatest_entry_in_either_place(values):
 def test_an_end_value_just_inside_or_outside_the_settled_share(settings, tt, share, passes):
     session = ConstraintSession(flop(), tt, one_point(settings), FLOP, "setup")
     for item in session.copies:
-        item.references = 300 * PS
+        item.reference = 300 * PS
     ends = [abs(session.stored(item) * tt.vdd - share * tt.vdd) for item in session.copies]
     assert judged(session, [0.0] * 2, [300 * PS] * 2, ends)[0] == [passes] * 2
 

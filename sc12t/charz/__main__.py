@@ -96,7 +96,6 @@ def main(argv=None):
                     for session in (session for session in sessions if session.cell is cell and session.corner is corner):
                         result.constraints[session.group] = session.tables(values[cell.name, corner.name, session.group])
                         result.constraint_slews = session.slews
-                        result.references[session.group] = [copy.references for copy in session.copies]
                     items.append(result)
                 else:
                     items.append(cell)

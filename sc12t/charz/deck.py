@@ -13,6 +13,18 @@ class DeckError(ValueError):
     pass
 
 
+def supply_measures(tag, number, source, begin, end):
+    """The .meas lines of the charges and end currents of one copy's supplies and moved input over a window, and their names."""
+    lines = [
+        f".meas tran qp{tag} integ i(vp{number}) from={begin:.6g} to={end:.6g}",
+        f".meas tran qg{tag} integ i(vg{number}) from={begin:.6g} to={end:.6g}",
+        f".meas tran qi{tag} integ i({source}) from={begin:.6g} to={end:.6g}",
+        f".meas tran ip{tag} find i(vp{number}) at={end:.6g}",
+        f".meas tran ig{tag} find i(vg{number}) at={end:.6g}",
+    ]
+    return lines, [f"{kind}{tag}" for kind in ("qp", "qg", "qi", "ip", "ig")]
+
+
 @dataclass
 class Copy:
     """One instance of the cell in the deck."""
@@ -143,14 +155,9 @@ class Deck:
                     f".meas tran v{tag} find v({output}) at={end:.6g}",
                 ]
                 copy.names += [f"d{tag}", f"s{tag}", f"v{tag}"]
-            lines += [
-                f".meas tran qp{tag} integ i(vp{number}) from={begin:.6g} to={end:.6g}",
-                f".meas tran qg{tag} integ i(vg{number}) from={begin:.6g} to={end:.6g}",
-                f".meas tran qi{tag} integ i(vin{number}) from={begin:.6g} to={end:.6g}",
-                f".meas tran ip{tag} find i(vp{number}) at={end:.6g}",
-                f".meas tran ig{tag} find i(vg{number}) at={end:.6g}",
-            ]
-            copy.names += [f"qp{tag}", f"qg{tag}", f"qi{tag}", f"ip{tag}", f"ig{tag}"]
+            measures, names = supply_measures(tag, number, f"vin{number}", begin, end)
+            lines += measures
+            copy.names += names
         return lines
 
     def expected(self):

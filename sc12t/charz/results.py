@@ -44,16 +44,19 @@ def switching(cell, copy, edge):
     return [output for output, tree in cell.logic.functions.items() if evaluate(tree, before) != evaluate(tree, after)]
 
 
-def energy(deck, copy, edge, values):
-    """Internal energy of one edge: the mean of what the supply gives and ground takes back, less the loads' CV2/2 and leakage."""
-    tag = f"{edge[0]}{copy.number}"
-    vdd = deck.vdd
-    begin, end = next((begin, end) for name, begin, end in deck.windows() if name == edge)
+def window_energy(vdd, values, tag, begin, end, loads):
+    """Internal energy of one window: the mean of what the supply gives and ground takes back, less the loads' CV2/2 and leakage."""
     given, returned = -values[f"qp{tag}"], values[f"qg{tag}"]
     standing = vdd * (-values[f"ip{tag}"] + values[f"ig{tag}"]) / 2
-    loads = sum((deck.loads[copy.load] if copy.arc and output == copy.arc.output else deck.loads[0]) * vdd ** 2 / 2
-                for output in switching(deck.cell, copy, edge))
     return vdd * (given + returned) / 2 - loads - standing * (end - begin)
+
+
+def energy(deck, copy, edge, values):
+    """Internal energy of one input edge of a copy."""
+    begin, end = next((begin, end) for name, begin, end in deck.windows() if name == edge)
+    loads = sum((deck.loads[copy.load] if copy.arc and output == copy.arc.output else deck.loads[0]) * deck.vdd ** 2 / 2
+                for output in switching(deck.cell, copy, edge))
+    return window_energy(deck.vdd, values, f"{edge[0]}{copy.number}", begin, end, loads)
 
 
 def settled(deck, copy, edge, values):

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from sc12t.charz.deck import NS, PF, model_library
+from sc12t.charz.deck import NS, PF, model_library, supply_measures
+from sc12t.charz.results import window_energy
 from sc12t.charz.sequential import EDGES, SequentialError, data_points, ramp
 
 # Each copy makes one event at each of these places, or none. Places 3 and 6 are measured, and get
@@ -241,15 +242,9 @@ class SequentialDeck:
                     f" targ v(q{number}) val={second * vdd:.6g} {out_edge}=1 td={begin:.6g}",
                 ]
                 copy.names += [f"d{tag}", f"s{tag}"]
-            lines += [
-                f".meas tran v{tag} find v(q{number}) at={end:.6g}",
-                f".meas tran qp{tag} integ i(vp{number}) from={begin:.6g} to={end:.6g}",
-                f".meas tran qg{tag} integ i(vg{number}) from={begin:.6g} to={end:.6g}",
-                f".meas tran qi{tag} integ i({source}) from={begin:.6g} to={end:.6g}",
-                f".meas tran ip{tag} find i(vp{number}) at={end:.6g}",
-                f".meas tran ig{tag} find i(vg{number}) at={end:.6g}",
-            ]
-            copy.names += [f"v{tag}", f"qp{tag}", f"qg{tag}", f"qi{tag}", f"ip{tag}", f"ig{tag}"]
+            measures, names = supply_measures(tag, number, source, begin, end)
+            lines += [f".meas tran v{tag} find v(q{number}) at={end:.6g}", *measures]
+            copy.names += [f"v{tag}", *names]
         return lines
 
     def expected(self):
@@ -270,7 +265,6 @@ class SeqResult:
     leakage: list = field(default_factory=list)      # (when, W)
     constraints: dict = field(default_factory=dict)  # group: {edge or level: table}, in s
     constraint_slews: list = field(default_factory=list)
-    references: dict = field(default_factory=dict)   # group: the reference delays of the search, in s
 
     @property
     def mean_leakage(self):
@@ -297,12 +291,8 @@ def collect(deck, values):
     limit = deck.settings["transient"]["settled_pct"] / 100 * vdd
 
     def energy(copy, place):
-        tag = f"{place}_{copy.number}"
-        begin, end = deck.window(place)
-        given, returned = -values[f"qp{tag}"], values[f"qg{tag}"]
-        standing = vdd * (-values[f"ip{tag}"] + values[f"ig{tag}"]) / 2
         load = deck.loads[copy.load] * vdd ** 2 / 2 if deck.switches(copy, place) else 0.0
-        return vdd * (given + returned) / 2 - load - standing * (end - begin)
+        return window_energy(vdd, values, f"{place}_{copy.number}", *deck.window(place), load)
 
     def check_settled(copy, place):
         expected = deck.stored_before(copy, place + 1)

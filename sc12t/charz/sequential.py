@@ -27,7 +27,6 @@ class SeqCell:
     output: str
     drive: int = 1
     footprint: str = ""
-    logic = None
 
     @property
     def inputs(self):
@@ -132,7 +131,7 @@ class ConstraintCopy:
     clock_slew: int          # index into the constraint slews
     data_slew: int = 0
     bracket: tuple = ()      # (reference end, failing end), in s
-    references: float = None
+    reference: float = None  # the delay to Q at the reference end, once measured
     value: int = 1           # a pulse-width copy's stored value
 
 
@@ -314,21 +313,21 @@ class ConstraintSession:
                                       + f", storing {copy.value}" * (self.group == "pulse") for copy in self.copies])
         expected, may_fail = self.names()
         session = Session(self.text(), folder, stem)
-        references = [None] * len(self.copies)
+        for copy in self.copies:
+            copy.reference = None
         try:
             while not bisection.finished:
                 offsets = bisection.offsets()
                 values = read_step(session.send(self.step_commands(offsets)), expected, may_fail)
-                passes, delays = self.judge(values, offsets, references)
+                passes, delays = self.judge(values, offsets, [copy.reference for copy in self.copies])
                 if bisection.phase == 0:
                     # The reference end: data settled well before the clock, or a wide pulse
                     for copy, passed in zip(self.copies, passes):
                         if not passed:
                             raise SequentialError(f"{self.cell.name} at {self.corner.name}: the reference of {self.group} copy "
                                                   f"{copy.number} ({copy.edge}) does not store its value; see {session.log.name}")
-                    references = delays
                     for copy, delay in zip(self.copies, delays):
-                        copy.references = delay
+                        copy.reference = delay
                 bisection.update(passes)
         except search.SearchError as error:
             session.close()
