@@ -6,14 +6,15 @@ VENV := .venv
 PY := $(VENV)/bin/python
 TIME := /usr/bin/time -f "time: %C: %e s wall, %U s user, %S s system"
 
-CELLS := inv_1 xor2_1 mux2_1 tap_1 fill_1 fill_2 dlxtp_1 dfxtp_1
+CELLS := inv_1 xor2_1 mux2_1 tap_1 fill_1 fill_2 dlxtp_1 dfxtp_1 razor_dfxtp_1
 
-# Cells that the cell_compare bench sets beside their kit cells: those with logic, latches and flip-flops
+# Cells that the cell_compare bench sets beside their kit cells: those with logic, latches, flip-flops and the
+# Razor register, whose kit side is its schematic on the kit cells of its leaf cells
 COMPARED := $(shell awk '/^\[/ { if (name != "" && compared) print name; name = substr($$0, 2, length($$0) - 2); compared = 1 } \
-	/^role *=/ { compared = ($$0 ~ /"(latch|flip-flop)"/) } END { if (name != "" && compared) print name }' cells/library.toml)
+	/^role *=/ { compared = ($$0 ~ /"(latch|flip-flop|razor)"/) } END { if (name != "" && compared) print name }' cells/library.toml)
 COMPARE_CELLS := $(filter $(COMPARED),$(CELLS))
 KIT_NETLISTS := $(shell awk '/^\[/ { if (kit != "" && compared) print "build/extracted/" kit ".spice"; kit = ""; compared = 1 } \
-	/^role *=/ { compared = ($$0 ~ /"(latch|flip-flop)"/) } /^kit *=/ { kit = $$3; gsub(/"/, "", kit) } \
+	/^role *=/ { compared = ($$0 ~ /"(latch|flip-flop|razor)"/) } /^kit *=/ { kit = $$3; gsub(/"/, "", kit) } \
 	END { if (kit != "" && compared) print "build/extracted/" kit ".spice" }' cells/library.toml)
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -23,17 +24,17 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 BUILT_LIB := $(CORNERS:%=build/lib/sc12t__%.lib)
 BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
 CHARZ_SOURCES := tech/charz.toml cells/library.toml signoff/cells.limits.toml $(wildcard sc12t/charz/*.py)
-LAYOUT_SOURCES := tech/template.toml tech/sky130_rules.toml tech/lclayout_sky130.py \
-	$(wildcard sc12t/*.py sc12t/layout/*.py)
+LAYOUT_SOURCES := tech/template.toml tech/sky130_rules.toml tech/lclayout_sky130.py sc12t/template.py \
+	$(filter-out sc12t/layout/tile.py,$(wildcard sc12t/layout/*.py))
 
 # Cells that `make routes` tries again, and how many lclayout runs it starts at once
-ROUTE_CELLS ?= $(CELLS)
+ROUTE_CELLS ?= $(filter-out $(TILED),$(CELLS))
 JOBS ?= 2
 
 # ngspice runs that the characteriser starts at once, each on one thread
 CHARZ_JOBS ?= $(shell nproc)
 
-.PHONY: all test venv cells routes lef charz lib compare results unit signoff pending clean
+.PHONY: all test venv cells tiled routes lef charz lib compare results unit signoff edges pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -56,13 +57,27 @@ build/gds/%.gds: cells/%.cdl cells/routes.toml $$(wildcard cells/$$*.py cells/pl
 	@mkdir -p build/gds
 	$(TIME) $(PY) -m sc12t.layout.build $* --gds $@
 
-build/lef/%.lef: build/gds/%.gds cells/%.cdl | venv
+build/lef/%.lef: build/gds/%.gds cells/%.cdl sc12t/lef.py | venv
 	@mkdir -p build/lef
 	$(TIME) $(PY) -m sc12t.lef --gds $< --cell $* --cdl cells/$*.cdl --out $@
 
 build/lef/sc12t_site.lef: tech/template.toml sc12t/lef.py | venv
 	@mkdir -p build/lef
 	$(TIME) $(PY) -m sc12t.lef --site --out $@
+
+# Tiled cells, wired between finished leaf cells on the kept met1 tracks by cells/NAME.toml
+TILED := razor_dfxtp_1
+tile_leaves = $(shell sed -n 's/^cell *= *"\([^"]*\)".*/\1/p' cells/$(1).toml)
+
+$(TILED:%=build/gds/%.gds): build/gds/%.gds: cells/%.toml cells/%.cdl sc12t/layout/tile.py $(LAYOUT_SOURCES) \
+		$$(addprefix build/gds/,$$(addsuffix .gds,$$(call tile_leaves,$$*))) | venv
+	@mkdir -p build/gds
+	$(TIME) $(PY) -m sc12t.layout.tile cells/$*.toml --gds $@
+
+# Its LVS and extraction read the leaf cells' schematics too
+$(TILED:%=build/extracted/%.spice): build/extracted/%.spice: $$(addprefix cells/,$$(addsuffix .cdl,$$(call tile_leaves,$$*)))
+
+tiled: $(TILED:%=build/gds/%.gds) $(TILED:%=build/lef/%.lef)
 
 doc/layout_routes.rst: cells/routes.toml cells/library.toml sc12t/layout/routes.py $(GDS) | venv
 	$(TIME) $(PY) -m sc12t.layout.routes cells/routes.toml --out $@
@@ -95,7 +110,8 @@ compare: build/compare/cell_compare.json
 build/extracted/sky130_fd_sc_hd__%.spice: signoff/cells.toml
 	$(TIME) signoff extract signoff/cells.toml sky130_fd_sc_hd__$*
 
-COMPARE_INPUTS := $(COMPARE_CELLS:%=build/extracted/%.spice) $(KIT_NETLISTS) $(BUILT_LEF) $(BUILT_LIB) sc12t/compare.py
+COMPARE_INPUTS := $(COMPARE_CELLS:%=build/extracted/%.spice) $(COMPARE_CELLS:%=cells/%.cdl) $(KIT_NETLISTS) $(BUILT_LEF) \
+	$(BUILT_LIB) sc12t/compare.py
 
 build/compare/cell_compare.json: $(COMPARE_INPUTS) doc/cell_compare.json | venv
 	$(TIME) $(PY) -m sc12t.compare $(COMPARE_CELLS) --jobs $(CHARZ_JOBS) --against doc/cell_compare.json
@@ -113,7 +129,14 @@ unit: venv $(GDS)
 # Sign-off
 signoff: cells charz
 	$(TIME) signoff run signoff/cells.toml
-	@$(MAKE) --no-print-directory pending
+	@$(MAKE) --no-print-directory edges pending
+
+# The Razor window's edges at each corner, from the sign-off's razor_edges bench
+EDGE_ROWS := window main_latest shadow_latest main_bracketed shadow_bracketed t_d period
+
+edges:
+	@echo "razor_edges at each corner (row, corner, value, unit):"
+	@grep -E "^($(subst $(eval) ,|,$(EDGE_ROWS)))," build/signoff/cells/spec/values.csv | cut -d, -f1-4 | sed 's/^/  /' | grep .
 
 pending:
 	@echo "signoff/pending:"

@@ -249,6 +249,109 @@ last analysis, and could be tested only through ngspice. The machine's shared li
 Python binding, which the project does not import, and a crash inside it would take the
 characteriser's own process with it, where a pipe session fails alone with its exit status and log.
 
+The Razor register
+------------------
+
+razor_dfxtp_1 stores two values: the main flip-flop takes RESTORE ? shadow : D at CLK's rising edge,
+and the shadow latch is open while CLKD is low and holds from CLKD's rising edge. ERR is Q xor
+shadow. ``cells/library.toml`` gives it the role ``razor``, and the characteriser (``sc12t.charz.razor``)
+writes it as a statetable with the internal nodes IQ (main) and IQS (shadow). Q's ``state_function``
+is IQ and ERR's is IQ ^ IQS. OpenSTA 3.1 reads this without a warning, while a ``ff`` group whose
+``next_state`` names a latch's variable draws its Warning 1130.
+
+The register's deck of clocked edges is split into eight families at each corner, each its own
+ngspice run of at most 32 copies, so that they run side by side. Each copy makes up to nine edges in
+turn, of which the sixth and the ninth are measured and take the table's slew. The others only set
+the copy's state, are as quick as the quickest slew, and are each followed by ``razor.idle``
+(1.5 ns). A measured edge gets the slowest ramp plus ``razor.settle`` (6 ns), in which ERR, the
+slowest output, ends its edge at the largest load at ss_125C_1v60; the check that every output ends
+its window within 2% of its rail stops the run where it doesn't. ERR depends on the value that the
+other storage node holds, so each arc to ERR is measured in both of its side states, in two
+families, and the table keeps the slower delay (with its slew) and the mean energy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - family
+     - copies
+     - edges that are measured
+     - side states
+   * - clock_q
+     - CLK slew and load, Q loaded
+     - CLK up with D high (Q rises), CLK up with D low (Q falls)
+     - shadow 0
+   * - clock_err_0, clock_err_1
+     - CLK slew and load, ERR loaded
+     - as clock_q
+     - shadow 0, shadow 1
+   * - delayed_0, delayed_1
+     - CLKD slew and load, ERR loaded
+     - CLKD down with D unlike the shadow, twice, so the shadow opens on the other value
+     - Q 0, Q 1
+   * - data_0, data_1
+     - D slew and load, ERR loaded
+     - with CLKD low, D up and D down through the open shadow
+     - Q 0, Q 1
+   * - quiet
+     - slew of each input; 12 leakage states
+     - edges of CLK, CLKD, D (CLK low, CLKD high) and RESTORE that move no output; the states'
+       conditioning
+     - CLK and RESTORE low in every leakage state
+
+Eight constraint groups are searched at each corner by the same 10% push-out as for the latch and
+the flip-flop, each in its own session, but RESTORE's two groups in two sessions each, one for Q
+storing 1 and one for 0, whose tables are merged entry by entry. In the run of 2026-12-20 that
+measured it (outside CI), one session of both values took about 500 s of CPU at each corner, against
+about 200 s for a session of eight copies. The copies condition both storage nodes first with quick
+edges, so that the edge under test moves the judged output. Only the edges under test take the
+table's slews, which keeps each transient short. ERR serves as the view of the shadow: in the groups
+of CLKD, CLK stores the opposite of the value under test first and stays high, so ERR is high
+exactly when the shadow holds the new value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - Liberty
+     - the copy moves
+     - judged
+   * - setup_clk, hold_clk
+     - D, ``setup_rising`` and ``hold_rising`` to CLK, when !RESTORE
+     - D before (after) CLK's rise, with CLKD high and RESTORE low
+     - Q, push-out
+   * - setup_clkd, hold_clkd
+     - D, ``setup_rising`` and ``hold_rising`` to CLKD
+     - D before (after) CLKD's rise, which closes the shadow
+     - ERR, push-out (setup, from the D edge) or a glitch under 10% (hold)
+   * - setup_restore, hold_restore
+     - RESTORE, ``setup_rising`` and ``hold_rising`` to CLK
+     - RESTORE's edge before (after) CLK's rise, with the shadow unlike D, for Q storing 1 and 0
+     - Q, push-out
+   * - pulse_clkd
+     - CLKD, ``min_pulse_width``, ``fall_constraint``
+     - the rise that ends a low pulse of CLKD, for the shadow taking 1 and 0
+     - ERR, push-out from CLKD's fall
+   * - lead_clkd
+     - CLKD, ``non_seq_hold_rising`` to CLK, when RESTORE
+     - CLKD's fall before CLK's rise at a restore edge, with D unlike the shadow, for both values
+     - Q, push-out; the table holds minus the smallest lead that still loads the shadow
+
+A restore and a lead are searched for both stored values, because a select pin must work storing
+either level, and their tables keep the worse. The lead is the largest time by which CLKD may fall
+before CLK rises at a restore edge while the main flip-flop still takes the shadow's old value (the
+shadow reopens when CLKD falls, and D then reaches the flip-flop through the shadow and the mux).
+Liberty has no lead constraint, so it is a ``non_seq_hold_rising`` of CLKD against CLK whose value is
+minus the lead: CLKD's fall must come no earlier than CLK's rise less the lead.
+
+Every deck and session runs with trtol 2. Against trtol 0.15, in scratch runs of 2026-12-20 outside
+CI, the register's CLK to Q deck at tt came within 0.12% in delay, 0.6% in slew and 0.07% in
+charge, in 122 s against 215 s of CPU, and its setup of D to CLK gave the same table. The sessions
+also take a largest step of 0.1 ns (``constraints.max_step``) where the decks take 0.02 ns, because
+a session judges a 10% push-out rather than a delay to 5%. The register's setup of D to CLK at tt
+gave the same table with either step, in 144 s against 229 s of CPU, and the setup of dfxtp_1 that
+the unit tests bisect stays on their plain sweep (97.75 ps), where trtol 7 puts it one step off
+(94.79 ps).
+
 Verilog models
 --------------
 

@@ -6,12 +6,13 @@ case, its severity, the fix that the project adopted (or the reason for none) an
 that covers it. A row names its covering test only once that test runs in CI and catches the case.
 Until then it says "not built yet" and names the stage of the work that will build the test. The
 library so far holds the row template and the cells inv_1, xor2_1, mux2_1, tap_1, fill_1, fill_2,
-dlxtp_1 and dfxtp_1, with their Liberty and Verilog views. Rows C5 to C10, C13, C17, C19, C20 and
-P1, on the layout routes and the row template, and C18 and C21, on the constraint search, have
-their fixes and tests. C11, C12, C15 and C16 are
-covered on the lclayout route, and C14 by the template page, and all five wait for the stick
-generator, which no cell has needed yet. R13 has its measurements, which show the
-characterisation over its budget, and every other row is still open.
+dlxtp_1, dfxtp_1 and the Razor register razor_dfxtp_1, with their Liberty and Verilog views and the
+register's razor_window bench. Rows C5 to C10, C13, C17, C19, C20 and P1, on the layout routes and
+the row template, C18 and C21, on the constraint search, and C2 to C4, R3, R4, R25 and R31, on the
+Razor register, have their fixes and tests. C11, C12, C15 and C16 are covered on the lclayout route,
+and C14 by the template page, and all five wait for the stick generator, which no cell has needed
+yet. R13 has its measurements, which show the characterisation over its budget, and R26, R29 and
+R30 are covered for the register alone. Every other row is still open.
 
 Severity is high where the failure would pass unreported or would stop the stage from working,
 medium where it would be seen at once or cost only time or margin, and low where a requirement is
@@ -25,8 +26,8 @@ second review of the plan, made by reading it. Nothing was simulated for that re
 to R29 come from the review of the change that adopted R15 to R20, made on the kit's
 sky130_fd_sc_hd delays as stand-ins and one Icarus run, with nothing of sc12t simulated. Rows R30
 to R32 were found by reading the plan while the specification was written. The adopted fixes of
-rows R15 onwards are written as requirements in the Razor adder stage specification, and R31 and
-R32 are still without a fix. Row C5 comes from the review of the second plan change, which worked
+rows R15 onwards are written as requirements in the Razor adder stage specification, and R32 is
+still without a fix. Rows C1 to C5 come from the review of the second plan change, which worked
 cases by reading the plan and lclayout's code, and rows C6 to C9 from the review of the layout
 route change, made the same way. Rows C10 to C16 come from the review of the poly contact change:
 C10 from a measurement that started it, C11 to C14 from a reviewer who worked cases through small
@@ -66,14 +67,17 @@ Row P1 comes from a routed block reported with the task that set the two-crossin
      - high
      - The cell bench uses t_d unequal to half a period and moves D again between the delayed edge
        and the next main edge, in both polarities.
-     - razor_window, fault shadow_clock_undelayed. Not built yet (Razor register).
+     - razor_window's rows ``late`` and ``early`` at every corner (t_d is 0.4 of the period, and D
+       moves again after the delayed edge and after CLK's fall). The fault shadow_clock_undelayed
+       is not planted yet (``plan:fault:shadow_clock_undelayed``).
    * - R4
      - A restore mux with its select and data inputs swapped is right whenever D equals the shadow
        at the restore edge.
      - high
      - D differs from the shadow at the restore edge, for shadow 0 and shadow 1. Normal captures
        are checked with shadow 1 and D 1.
-     - razor_window, fault restore_mux_swapped. Not built yet (Razor register).
+     - razor_window's row ``restore`` at every corner, with shadow 0 and shadow 1, and the fault
+       restore_mux_swapped, which fails that row.
    * - R5
      - Operands driven at clock-to-Q after the main edge, or at CLK's falling edge, reach the input
        shadows while they are open and raise ERR in almost every cycle.
@@ -248,7 +252,8 @@ Row P1 comes from a routed block reported with the task that set the two-crossin
      - low
      - ERR after a restore is judged against D at the delayed edge, high when D differs from the
        restored value and low when it equals it.
-     - razor_window restore cases with D moving between the edges. Not built yet (Razor register).
+     - razor_window's row ``after_restore`` at every corner, with D moving between the restore edge
+       and the delayed edge, both equal to and unlike the restored value.
    * - R26
      - No clock failure could ever be recorded. A minimum low width of CLKD emitted as $width is
        ignored by Icarus, a pulse narrower than a gate's delay vanishes in Icarus before any check,
@@ -258,8 +263,9 @@ Row P1 comes from a routed block reported with the task that set the two-crossin
      - A bench monitor measures CLKD's low pulse at the CLKD pin of every Razor register and counts
        a missing pulse as a clock failure. Every sweep step characterises the width in the deck of
        its Razor constraints, and a corner or step without it fails.
-     - supply_sweep and stage benches, clock failures. Not built yet (Razor register, supply
-       sweep).
+     - The minimum low width of CLKD is characterised at every corner (group ``pulse_clkd``) and
+       carried in the register's Liberty. The bench monitor, the sweep's width and the clock
+       failures are not built yet (supply sweep, stage benches).
    * - R27
      - The flag budget must hold at tt and 1.80 V at -40 and 125 C, but none of the three library
        corners is there, so its timing run has no Liberty and fails. Two more full corners would
@@ -288,8 +294,10 @@ Row P1 comes from a routed block reported with the task that set the two-crossin
      - The models of razor_dfxtp_1, dfxtp_1 and dlxtp_1 compare event times in behavioural code
        and drive X on a setup or hold violation. The bench sets their limits from the Liberty of
        its corner or sweep step, since the SDF can't carry them, and fails if a model has none.
-     - An Icarus test of each model that violates its setup and hold and expects X. Not built yet
-       (sequential cells, Razor register).
+     - razor_dfxtp_1's model: ``tests/test_razor_model.py`` violates each limit 0.01 ns inside and
+       outside it in Icarus. The models of dfxtp_1 and dlxtp_1 still rely on ``$setuphold`` and
+       ``$width``, and the benches that set limits are not built yet
+       (``plan:rule:model_timing_checks``, ``plan:rule:model_limits_per_step``).
    * - R30
      - At a restore edge the main flip-flop samples the shadow through the restore mux while CLKD
        falls and the shadow reopens. Where CLKD falls at a register sooner after CLK than the
@@ -299,15 +307,22 @@ Row P1 comes from a routed block reported with the task that set the two-crossin
      - high
      - A hold check from CLKD's falling edge through the shadow and the restore mux (RESTORE high)
        to the main flip-flop's D against CLK, on the extracted stages at every corner.
-     - STA of both stages. Not built yet (Razor register, tiled stage).
+     - The register's Liberty carries the largest lead of CLKD's fall over CLK's rise at a restore
+       edge as a ``non_seq_hold_rising`` of CLKD to CLK when RESTORE (C2), so STA of a stage sees it
+       at every register. STA of both stages is not built yet (tiled stage).
    * - R31
      - Nothing states what the Razor register's model does when the main flip-flop's own setup or
        hold is violated. A model that keeps the old Q counts such a capture as an ordinary late
        datum, and one that drives X makes ERR X. Found by reading; nothing was simulated.
      - medium
-     - Not fixed yet. The behaviour must be stated, and counted by the sweep, when the model of
-       razor_dfxtp_1 is written.
-     - razor_dfxtp_1 model test. Not built yet (Razor register).
+     - The model of razor_dfxtp_1 states it: a D-to-CLK setup violation leaves Q at its old value,
+       and a hold violation returns Q to it, so ERR rises when the shadow holds the new datum and
+       no X is made (C3). Only a violation of D to CLKD, or a CLKD low pulse under its width, makes
+       the shadow X. A violation of RESTORE to CLK, or a lead past its limit, makes Q X. Counting
+       by the sweep is not built yet (supply sweep).
+     - ``test_setup_d_clk``, ``test_hold_d_clk``, ``test_setup_d_clkd``, ``test_hold_d_clkd``,
+       ``test_setup_restore``, ``test_hold_restore``, ``test_clkd_low_width`` and
+       ``test_clkd_lead_at_restore`` in ``tests/test_razor_model.py``.
    * - R32
      - The stage's setup row holds at tt and 1.80 V from -40 to 125 C and names STA beside the
        ngspice critical-delay bench, but Liberty is characterised only at the three corners, so
@@ -318,6 +333,45 @@ Row P1 comes from a routed block reported with the task that set the two-crossin
        125 C within the characterisation budget, or the ngspice critical-delay bench alone holds
        the row at those temperatures, with the reason written beside it.
      - Critical-delay bench, STA. Not built yet (stage comparison).
+   * - C1
+     - With only the six central cells, tap_1 and the fillers, ORFS stops: synthesis buffers every
+       input port, floorplan looks up the tie cells, and repair, clock tree synthesis and hold
+       repair need a buffer.
+     - high
+     - buf_2 and conb_1 are built with the block, through every check, and the platform names them
+       as its buffer, clock buffer, hold buffer and tie cells.
+     - signoff's routed check on the block. Not built yet (platform and routed block).
+   * - C2
+     - At a restore edge the shadow reopens when CLKD falls, and new D reaches the main flip-flop
+       through the latch and the mux. If CLKD leads CLK by more than that path, the register loads D
+       instead of its shadow, and nothing in the Liberty relates CLKD to CLK.
+     - high
+     - The largest lead for which Q still takes the shadow is characterised at every corner
+       (group ``lead_clkd``, for both stored values, the smaller kept) and carried as a
+       ``non_seq_hold_rising`` of CLKD to CLK when RESTORE. razor_window restores with CLKD leading
+       by that limit, and prints a restore past it.
+     - razor_window's row ``restore_lead`` at every corner (binding), and ``restore_past_lead``
+       (printed, not binding).
+   * - C3
+     - If the model drives Q to X on a D-to-CLK setup violation, ERR and the flag go X, and the
+       sweep counts a flag failure where the shadow has simply caught a late datum.
+     - high
+     - A D-to-CLK violation leaves Q at its old value, so ERR rises when the shadow holds the new
+       value, and only a D-to-CLKD violation makes the shadow X.
+     - ``test_setup_d_clk``, ``test_hold_d_clk``, ``test_setup_d_clkd`` and ``test_hold_d_clkd`` in
+       ``tests/test_razor_model.py``. razor_edge_sweep is not built yet (edge sweep).
+   * - C4
+     - A planted fault that voids a bench run is not a catch, and with the shadow clocked from CLK a
+       search for the latest arrival that the shadow catches has no bracket.
+     - high
+     - The fixed cases are their own rows (``early``, ``late``, ``restore``, ``after_restore``,
+       ``restore_lead``), each fault is aimed at one of them, a failed measurement counts as a
+       deviation of the whole swing rather than voiding the run, and the searches of razor_edges
+       print their bound and a 0 in ``main_bracketed`` or ``shadow_bracketed`` when they find no
+       bracket. Q and ERR alone are judged, the shadow as ERR xor Q.
+     - signoff's faults check of ``signoff/cells.toml``: restore_mux_swapped fails ``restore`` and
+       comparator_inverted fails ``early``. ``tests/test_window.py`` for the searches without a
+       bracket and for failed measurements.
    * - C5
      - The plan sent a cell whose finished lclayout layout is not clean to gdstk. That would take
        xor2_1 off lclayout over a rail-clearance defect that the project can cure (an mcon's met1

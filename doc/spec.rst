@@ -1,7 +1,9 @@
 Razor adder stage specification
 ===============================
 
-None of the parts that this specification describes is built yet.
+Of the parts that this specification describes, only the Razor register razor_dfxtp_1 is built,
+with its Liberty, its Verilog model and its razor_window bench. The stage, its benches and the
+supply sweep are not built yet.
 
 The stage razor_add8 adds two 8-bit operands and a carry between two banks of Razor registers
 (razor_dfxtp_1), 17 at the inputs (A[7:0], B[7:0], CI) and 9 at the outputs (S[7:0], CO). Every

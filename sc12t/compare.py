@@ -20,13 +20,14 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import LibertyParserError, parse_liberty
 
-from sc12t.charz import config, ngspice, sequential
+from sc12t.charz import config, ngspice, razor, sequential
 from sc12t.charz.deck import model_library
 from sc12t.charz.liberty import LibertyError, lef_area
 from sc12t.charz.logic import CellLogic
 
 ROOT = config.ROOT
 KIT_LEF = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
+KIT_PREFIX = "sky130_fd_sc_hd__"
 NS, FF, FJ, PS = 1e-9, 1e-15, 1e-15, 1e-12
 
 # Stimulus: the source ramp feeds a driver of the same cell, which drives the cell under test and
@@ -53,6 +54,11 @@ HELD = (0, 0, 0, 1, 1, 1, 0, 0)
 CLOCK_TO_Q = {"rise": 3, "fall": 6}
 CLOCK_WINDOWS = (3, 4, 6, 7)
 
+# Razor register: CLK, D and Q are measured as a flip-flop's. CLKD rises once, halfway through the second
+# window, so the shadow latch holds 0 through the measured edges and ERR follows Q. RESTORE stays low.
+REGISTER_PINS = ("CLK", "D", "Q")
+SHADOW_CLOSES = 1.5
+
 # Agreement of a latch's or a flip-flop's figures with the library's tables. The setup tables hold only
 # the two ends of the constraint slews (0.01 and 1.5 ns), so a lookup at the source slew draws a straight
 # line across a curve and comes out some 20% high; the setup tolerance allows for that. The two edges of a
@@ -78,6 +84,8 @@ class Side:
     ports: list
     netlist: Path
     area: float
+    parts: list = None               # the kit cells of a composite
+    text: str = None                 # a composite's netlist, which the bench writes
 
 
 @dataclass
@@ -85,7 +93,8 @@ class Pair:
     cell: str
     logic: CellLogic                 # None for a latch or a flip-flop
     sides: dict                      # library: Side
-    storage: dict = None             # library: SeqCell of a latch or a flip-flop
+    storage: dict = None             # library: SeqCell of a latch or a flip-flop, or a Razor register's main flip-flop
+    registers: dict = None           # library: RazorCell of a Razor register
 
 
 @dataclass
@@ -129,12 +138,15 @@ def kit_area(name):
         raise CompareError(str(error)) from None
 
 
-def pair(name, netlists, lefs, library=config.LIBRARY):
+def pair(name, netlists, lefs, library=config.LIBRARY, schematics=config.ROOT / "cells", written=Path("build/compare")):
     """The sc12t cell and its nearest kit cell, with the same signal pins."""
     try:
         own = config.cell(name, Path(netlists) / f"{name}.spice", library)
+        if isinstance(own, razor.RazorCell):
+            return register_pair(own, netlists, lefs, library, schematics, written)
         if own.role != "logic" and not isinstance(own, sequential.SeqCell):
-            raise CompareError(f"{name} has role {own.role}; the bench compares cells with logic, latches and flip-flops")
+            raise CompareError(f"{name} has role {own.role}; the bench compares cells with logic, latches, flip-flops "
+                               "and Razor registers")
         kit = config.read_toml(library)[name].get("kit")
         if not kit:
             raise CompareError(f"{library} names no kit cell for {name}")
@@ -152,6 +164,87 @@ def pair(name, netlists, lefs, library=config.LIBRARY):
         storage = {"sc12t": own, "kit": sequential.SeqCell(kit, own.role, kit_ports, own.clock, own.data, own.output, own.drive)}
         return Pair(name, None, sides, storage)
     return Pair(name, own.logic, sides)
+
+
+def schematic_instances(path, name):
+    """(instance, nets, subcircuit) of each instance of a CDL subcircuit. A device line has no kit cell, so it
+    stops the bench."""
+    path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"there is no schematic {path}")
+    text = re.sub(r"\n\+", " ", path.read_text())
+    body = re.search(rf"^\.subckt[ \t]+{re.escape(name)}\b[^\n]*\n(.*?)^\.ends\b", text, re.S | re.M | re.I)
+    if not body:
+        raise CompareError(f"{path} has no .SUBCKT {name}")
+    found = []
+    for line in body[1].splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if not words or words[0].startswith("*"):
+            continue
+
+        # Take the subcircuit after a CDL separator, or else the last word
+        if words[0][0] not in "xX" or len(words) < 3 or ("/" in words and words.index("/") != len(words) - 2):
+            raise CompareError(f"{path}: {line.strip()!r} is no subcircuit instance, so it has no kit cell")
+        found.append((words[0], [word for word in words[1:-1] if word != "/"], words[-1]))
+    if not found:
+        raise CompareError(f"{path}: {name} holds no subcircuit instances")
+    return found
+
+
+def register_pair(own, netlists, lefs, library, schematics, written):
+    """The Razor register beside the same schematic on the kit's cells: each leaf cell of its CDL becomes the leaf's
+    kit cell, wired pin by pin, in a subcircuit that the bench writes."""
+    name, composite = own.name, f"kit_{own.name}"
+    cdl = Path(schematics) / f"{name}.cdl"
+    if not cdl.is_file():
+        raise CompareError(f"there is no schematic {cdl}")
+    try:
+        entries = config.read_toml(library)
+        ports = config.subckt_ports(cdl, name)
+        area = lef_area(Path(lefs) / f"{name}.lef", name)
+    except (config.ConfigError, LibertyError) as error:
+        raise CompareError(str(error)) from None
+    if sorted(ports) != sorted(own.ports):
+        raise CompareError(f"{cdl} gives {name} ports {' '.join(ports)} and its netlist {' '.join(own.ports)}")
+
+    # Replace each leaf cell by its kit cell
+    lines, parts = [], []
+    for instance, nets, leaf in schematic_instances(cdl, name):
+        entry = entries.get(leaf)
+        kit = entry.get("kit") if isinstance(entry, dict) else None
+        if not kit:
+            raise CompareError(f"{library} names no kit cell for {leaf}, instance {instance} of {name}")
+        try:
+            leaf_ports = config.subckt_ports(Path(schematics) / f"{leaf}.cdl", leaf)
+            kit_ports = config.subckt_ports(Path(netlists) / f"{kit}.spice", kit)
+        except config.ConfigError as error:
+            raise CompareError(str(error)) from None
+        if len(nets) != len(leaf_ports):
+            raise CompareError(f"{cdl}: instance {instance} joins {len(nets)} nets to the {len(leaf_ports)} pins of {leaf}")
+        if sorted(leaf_ports) != sorted(kit_ports):
+            raise CompareError(f"{leaf} has ports {' '.join(leaf_ports)} and {kit} has {' '.join(kit_ports)}")
+        joined = dict(zip(leaf_ports, nets))
+        lines.append(f"{instance} {' '.join(joined[pin] for pin in kit_ports)} {kit}")
+        parts.append(kit)
+    text = "\n".join([f"* {composite}: the schematic of {name} on the kit's cells, written by python -m sc12t.compare",
+                      *(f".include {(Path(netlists) / f'{kit}.spice').resolve()}" for kit in dict.fromkeys(parts)),
+                      f".subckt {composite} {' '.join(ports)}", *lines, f".ends {composite}"]) + "\n"
+
+    sides = {"sc12t": Side("sc12t", name, own.ports, Path(netlists) / f"{name}.spice", area),
+             "kit": Side("kit", composite, ports, Path(written) / f"{composite}.spice", sum(kit_area(kit) for kit in parts),
+                         parts, text)}
+    storage = {library: sequential.SeqCell(side.name, "flip-flop", side.ports, *REGISTER_PINS, own.drive)
+               for library, side in sides.items()}
+    return Pair(name, None, sides, storage, {"sc12t": own, "kit": razor.RazorCell(composite, ports, own.drive)})
+
+
+def write_composites(items):
+    """Write the netlist of each composite side."""
+    for item in items:
+        for side in item.sides.values():
+            if side.text is not None:
+                side.netlist.parent.mkdir(parents=True, exist_ok=True)
+                side.netlist.write_text(side.text)
 
 
 def typical_corner(path=config.CORNERS):
@@ -287,7 +380,8 @@ def storage_deck(pair_, corner):
     """The bench deck of a latch or a flip-flop beside its kit cell, and the names of its measurements.
 
     Both cells take the same clock and D, straight ramps of the source slew. Each Q drives the D pins of
-    FANOUT copies of its own cell, whose clocks are held low."""
+    FANOUT copies of its own cell, whose clocks are held low. A Razor register's CLKD and each load's rise once
+    to close the shadow latches, and its ERR is measured at each window's end."""
     vdd, half = corner.vdd, corner.vdd / 2
     ramp = SOURCE_SLEW / 0.6
     windows_ = clocked_windows()
@@ -299,15 +393,18 @@ def storage_deck(pair_, corner):
              "vlo lo 0 0", f"vaux aux 0 {vdd:g}"]
     for event in ("clock", "data"):
         lines.append(f"v{event} {event} 0 pwl({toggled([begin for kind, begin, _ in windows_ if kind == event], ramp, vdd)})")
+    if pair_.registers:
+        lines.append(f"vdelayed delayed 0 pwl({toggled([START + SHADOW_CLOSES * EDGE_TIME], ramp, vdd)})")
     names = []
     for library, side in pair_.sides.items():
         cell, supply, output = pair_.storage[library], f"p_{library}", f"q_{library}"
+        held = {"CLKD": "delayed", "RESTORE": "lo"} if pair_.registers else {}
         nets = {"VPWR": supply, "VPB": supply, "VGND": "0", "VNB": "0", cell.clock: "clock", cell.data: "data",
-                cell.output: output}
+                cell.output: output, **held, "ERR": f"err_{library}"}
         lines += [f"* {side.name}", f"xdut_{library} {' '.join(nets[port] for port in side.ports)} {side.name}"]
         for number in range(FANOUT):
             nets = {"VPWR": "aux", "VPB": "aux", "VGND": "0", "VNB": "0", cell.clock: "lo", cell.data: output,
-                    cell.output: f"{library}_q{number}"}
+                    cell.output: f"{library}_q{number}", **held, "ERR": f"{library}_err{number}"}
             lines.append(f"xload_{library}_{number} {' '.join(nets[port] for port in side.ports)} {side.name}")
         lines.append(f"vp_{library} {supply} 0 {vdd:g}")
 
@@ -320,6 +417,9 @@ def storage_deck(pair_, corner):
         for number, (_, begin, finish) in enumerate(windows_):
             lines.append(f".meas tran v_{library}_{number} find v({output}) at={finish:.6g}")
             names.append(f"v_{library}_{number}")
+            if pair_.registers:
+                lines.append(f".meas tran e_{library}_{number} find v(err_{library}) at={finish:.6g}")
+                names.append(f"e_{library}_{number}")
             if number in CLOCK_WINDOWS:
                 lines += [f".meas tran q_{library}_{number} integ i(vp_{library}) from={begin:.6g} to={finish:.6g}",
                           f".meas tran i_{library}_{number} find i(vp_{library}) at={finish:.6g}"]
@@ -330,10 +430,13 @@ def storage_deck(pair_, corner):
 
 
 def setup_session(cell, corner, netlist, settings):
-    """The library's setup search for one cell at one clock slew and one data slew, both the source slew."""
+    """The library's setup search for one cell at one clock slew and one data slew, both the source slew; for a
+    Razor register, that of D to CLK with RESTORE low."""
     settings = copy.deepcopy(settings)
     settings["tables"]["slews"] = [SOURCE_SLEW / NS]
     settings["constraints"]["slews"] = [0]
+    if isinstance(cell, razor.RazorCell):
+        return razor.RazorSession(cell, corner, settings, Path(netlist), "setup_clk")
     return sequential.ConstraintSession(cell, corner, settings, Path(netlist), "setup")
 
 
@@ -349,7 +452,8 @@ def setup_limits(session, limits):
 
 def storage_figures(pair_, corner, values, setups):
     """{library: Clocked} from the deck's measurements and each side's setups; a Q that ends a window away
-    from its rail, a delay of zero or less or an energy per clock edge below zero stops the bench."""
+    from its rail, a Razor register's ERR that does not follow Q, a delay of zero or less or an energy per
+    clock edge below zero stops the bench."""
     found = {}
     windows_ = clocked_windows()
     for library, side in pair_.sides.items():
@@ -359,6 +463,9 @@ def storage_figures(pair_, corner, values, setups):
                 volts, rail = values[f"v_{library}_{number}"], HELD[number] * corner.vdd
                 if abs(volts - rail) > SETTLED_SHARE * corner.vdd:
                     raise CompareError(f"{side.name}: Q ends window {number} ({event}) at {volts:.4g} V, not {rail:g} V")
+                if pair_.registers and abs(values[f"e_{library}_{number}"] - rail) > SETTLED_SHARE * corner.vdd:
+                    raise CompareError(f"{side.name}: ERR ends window {number} ({event}) at {values[f'e_{library}_{number}']:.4g} V, "
+                                       f"not {rail:g} V, so the shadow latch does not hold 0")
             for edge in CLOCK_TO_Q:
                 item.clock_to_q[edge] = values[f"d_{library}_{edge}"]
                 if item.clock_to_q[edge] <= 0:
@@ -623,12 +730,15 @@ def side_record(side, item):
 
 
 def storage_record(side, item):
-    return {"cell": side.name, "area_um2": round(side.area, 4),
-            "clock_to_q_rise_ps": round(item.clock_to_q["rise"] / PS, 2), "clock_to_q_fall_ps": round(item.clock_to_q["fall"] / PS, 2),
-            "clock_to_q_ps": round(item.mean_clock_to_q / PS, 2),
-            "setup_rise_ps": round(item.setup["rise"] / PS, 2), "setup_fall_ps": round(item.setup["fall"] / PS, 2),
-            "setup_ps": round(item.setup[item.setup_edge] / PS, 2), "setup_edge": item.setup_edge,
-            "energy_per_edge_fJ": round(item.energy / FJ, 3)}
+    record = {"cell": side.name, "area_um2": round(side.area, 4),
+              "clock_to_q_rise_ps": round(item.clock_to_q["rise"] / PS, 2), "clock_to_q_fall_ps": round(item.clock_to_q["fall"] / PS, 2),
+              "clock_to_q_ps": round(item.mean_clock_to_q / PS, 2),
+              "setup_rise_ps": round(item.setup["rise"] / PS, 2), "setup_fall_ps": round(item.setup["fall"] / PS, 2),
+              "setup_ps": round(item.setup[item.setup_edge] / PS, 2), "setup_edge": item.setup_edge,
+              "energy_per_edge_fJ": round(item.energy / FJ, 3)}
+    if side.parts:
+        record["parts"] = list(side.parts)
+    return record
 
 
 def storage_row(item, corner, outcomes, library_path, storage):
@@ -638,7 +748,7 @@ def storage_row(item, corner, outcomes, library_path, storage):
     setups = {library: limits for library, (limits, _, _) in zip(item.storage, searches)}
     found = storage_figures(item, corner, values, setups)
     own = item.storage["sc12t"]
-    row = {"cell": item.cell, "role": own.role, "clock": own.clock}
+    row = {"cell": item.cell, "role": (item.registers or item.storage)["sc12t"].role, "clock": own.clock}
     for library, side in item.sides.items():
         row[library] = storage_record(side, found[library])
     storage["cells"].append(row)
@@ -708,7 +818,7 @@ def runs_of(item, corner, settings):
     else:
         text, names = storage_deck(item, corner)
     found = [functools.partial(bench_run, text, f"cell_compare_{item.cell}", names)]
-    for library, cell in (item.storage or {}).items():
+    for library, cell in (item.registers or item.storage or {}).items():
         found.append(functools.partial(setup_run, setup_session(cell, corner, item.sides[library].netlist, settings)))
     return found
 
@@ -809,7 +919,7 @@ def render_storage(results):
         rows, check_rows = [], []
         for row in storage["cells"]:
             own, kit = row["sc12t"], row["kit"]
-            rows.append([row["cell"], kit["cell"].replace("sky130_fd_sc_hd__", ""),
+            rows.append([row["cell"], kit_cells(kit),
                          f"{own['area_um2']:.2f}", f"{kit['area_um2']:.2f}",
                          f"{own['clock_to_q_ps']:.1f}", f"{kit['clock_to_q_ps']:.1f}",
                          f"{own['setup_ps']:.1f} (D {own['setup_edge']})", f"{kit['setup_ps']:.1f} (D {kit['setup_edge']})",
@@ -839,15 +949,41 @@ def render_storage(results):
                  "straight line across a curve, and the setup has the widest tolerance. The bench stops if a figure lies "
                  "outside its tolerance, or if the slower Q edge or the D edge with the larger setup is not the same in "
                  f"both where the library's two edges lie more than {storage['edge_margin_pct']:g}% apart.")
+        registers = [row for row in storage["cells"] if row["role"] == "razor"]
+        register = [register_text(row, fanout) for row in registers]
     except (KeyError, TypeError) as error:
         raise CompareError(f"the results lack {error}") from None
     return ["Latches and flip-flops beside the kit", "-------------------------------------", "",
-            *wrapped(text), "", *wrapped(setup), "",
+            *wrapped(text), "", *wrapped(setup), "", *(line for paragraph in register for line in (*wrapped(paragraph), "")),
             *table(["cell", "kit cell", "area sc12t (um2)", "area kit (um2)", "clock-to-Q sc12t (ps)", "clock-to-Q kit (ps)",
                     "setup sc12t (ps)", "setup kit (ps)", "energy per clock edge sc12t (fJ)",
                     "energy per clock edge kit (fJ)"], rows),
             "", "Check against the library", "~~~~~~~~~~~~~~~~~~~~~~~~~", "", *wrapped(check), "",
             *table(["cell", "figure", "bench", "library", "difference (%)", "tolerance (%)"], check_rows), ""]
+
+
+def kit_cells(record):
+    """The kit cell of a row, or the kit cells of a composite joined by plus signs, without the kit's prefix."""
+    parts = record.get("parts") or [record["cell"]]
+    if not isinstance(parts, list) or not all(isinstance(part, str) for part in parts):
+        raise CompareError(f"the parts of {record['cell']} are no list of cell names")
+    return " + ".join(part.replace(KIT_PREFIX, "") for part in parts)
+
+
+def register_text(row, fanout):
+    """The paragraph of a Razor register's row in doc/results.rst."""
+    kit = row["kit"]
+    if not kit.get("parts"):
+        raise CompareError(f"the kit side of {row['cell']} names no parts")
+    *others, last = kit_cells(kit).split(" + ")
+    return (f"The Razor register {row['cell']} is set beside its own schematic built from the kit's cells "
+            f"{', '.join(others)}{' and ' if others else ''}{last}, each in place of the sc12t leaf cell of the same function, and the "
+            "kit's area is the sum of theirs. Both registers take CLK and D as a flip-flop does, with RESTORE low. CLKD "
+            "rises once, halfway through the second window, so the shadow latch holds 0 through the measured edges and "
+            "ERR follows Q. The energy per clock edge therefore includes the comparator's output but not the clocking "
+            f"of the shadow latch. Each of the {fanout} loads is a copy of the same register whose CLK is held low and "
+            "whose CLKD is the register's. The setup is that of D to the rising edge of CLK with RESTORE low, found by "
+            "the library's search for the register.")
 
 
 def wrapped(text):
@@ -861,6 +997,8 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--lef", default="build/lef")
+    parser.add_argument("--schematics", default="cells",
+                        help="folder of the CDL schematics, from which a Razor register's kit composite is built")
     parser.add_argument("--lib", default="build/lib",
                         help="folder of the rebuilt libraries, for the hand calculation and the check of latches and flip-flops")
     parser.add_argument("--hand", default="inv_1", help="cell whose delays and energy also get a hand calculation")
@@ -890,7 +1028,8 @@ def main(argv=None):
         corner = typical_corner()
         results = {"generated_by": "python -m sc12t.compare (make compare); do not edit", "run": run_label(),
                    "corner": corner.name, "fanout": FANOUT, "source_slew_ns": SOURCE_SLEW / NS, "cells": []}
-        items = [pair(name, args.netlists, args.lef) for name in args.cells]
+        items = [pair(name, args.netlists, args.lef, schematics=args.schematics, written=args.runs) for name in args.cells]
+        write_composites(items)
         settings = config.settings()
         planned = [runs_of(item, corner, settings) for item in items]
         done = iter(simulate([run for runs_ in planned for run in runs_], args.runs,

@@ -479,3 +479,232 @@ def test_pair_of_a_latch_gives_both_sides_its_clock_data_and_output(tmp_path):
     library.write_text(f'[dlx_x]\nrole = "tap"\nkit = "{kit}"\n')
     with pytest.raises(compare.CompareError, match="role tap"):
         compare.pair("dlx_x", tmp_path, tmp_path, library)
+
+
+# Razor register beside its schematic on the kit's cells
+REGISTER_PORTS = "CLK CLKD D RESTORE VGND VNB VPB VPWR ERR Q"
+KIT_PORTS = {"inv_1": "A VGND VNB VPB VPWR Y", "dlxtp_1": "D GATE VGND VNB VPB VPWR Q",
+             "mux2_1": "S A1 A0 VGND VNB VPB VPWR X", "dfxtp_1": "CLK D VGND VNB VPB VPWR Q", "xor2_1": "A B VGND VNB VPB VPWR X"}
+
+
+@pytest.fixture
+def register_case(tmp_path):
+    """Netlists, a LEF view, schematics and a cell list of the Razor register; the kit's mux2_1 lists its pins in another order."""
+    (tmp_path / "razor_dfxtp_1.spice").write_text(f".subckt razor_dfxtp_1 {REGISTER_PORTS}\n.ends\n")
+    for leaf, ports in KIT_PORTS.items():
+        (tmp_path / f"sky130_fd_sc_hd__{leaf}.spice").write_text(f".subckt sky130_fd_sc_hd__{leaf} {ports}\n.ends\n")
+    (tmp_path / "razor_dfxtp_1.lef").write_text("MACRO razor_dfxtp_1\n SIZE 25.3 BY 4.08 ;\nEND razor_dfxtp_1\n")
+    schematics = tmp_path / "cells"
+    schematics.mkdir()
+    for path in (CASES / "cells").glob("*.cdl"):
+        (schematics / path.name).write_text(path.read_text())
+    library = tmp_path / "library.toml"
+    library.write_text("".join(f'[{leaf}]\nkit = "sky130_fd_sc_hd__{leaf}"\n' for leaf in KIT_PORTS)
+                       + '[razor_dfxtp_1]\nrole = "razor"\ndrive = 1\n')
+    return tmp_path, schematics, library
+
+
+def paired_register(case):
+    folder, schematics, library = case
+    return compare.pair("razor_dfxtp_1", folder, folder, library, schematics, folder / "runs")
+
+
+def test_register_pair_wires_the_kit_cells_pin_by_pin(register_case):
+    pair_ = paired_register(register_case)
+    kit = pair_.sides["kit"]
+    print(kit.text)
+    assert kit.name == "kit_razor_dfxtp_1" and kit.ports == REGISTER_PORTS.split()
+    assert kit.parts == [f"sky130_fd_sc_hd__{leaf}" for leaf in ("inv_1", "dlxtp_1", "mux2_1", "dfxtp_1", "xor2_1")]
+    lines = kit.text.splitlines()
+    assert lines[0].startswith("* kit_razor_dfxtp_1") and "python -m sc12t.compare" in lines[0]
+    assert sum(line.startswith(".include ") for line in lines) == 5
+    assert f".subckt kit_razor_dfxtp_1 {REGISTER_PORTS}" in lines
+
+    # Expect the kit's mux2_1 wired by pin name, not by position
+    assert "xrestore RESTORE shadow D VGND VNB VPB VPWR restored sky130_fd_sc_hd__mux2_1" in lines
+    assert "xgate CLKD VGND VNB VPB VPWR shadow_gate sky130_fd_sc_hd__inv_1" in lines
+
+    # Expect the kit's areas summed, the main flip-flop's pins and a register on each side
+    assert kit.area == pytest.approx(58.8064, abs=1e-3)
+    assert pair_.sides["sc12t"].area == pytest.approx(25.3 * 4.08)
+    assert [(cell.role, cell.clock, cell.data, cell.output) for cell in pair_.storage.values()] == [("flip-flop", "CLK", "D", "Q")] * 2
+    assert [cell.name for cell in pair_.registers.values()] == ["razor_dfxtp_1", "kit_razor_dfxtp_1"]
+    compare.write_composites([pair_])
+    assert kit.netlist.read_text() == kit.text
+
+
+# Each fault of the register's inputs with the words that its error must hold
+REGISTER_FAULTS = {"leaf without a kit cell": "names no kit cell for mux2_1", "kit netlist missing": "no netlist",
+                   "kit cell with other pins": "has ports", "device in the schematic": "no subcircuit instance",
+                   "schematic missing": "there is no schematic", "instance short of a net": "joins 5 nets to the 6 pins of inv_1",
+                   "schematic with other ports": "gives razor_dfxtp_1 ports"}
+
+
+@pytest.mark.parametrize("fault", REGISTER_FAULTS)
+def test_register_pair_refuses_faulty_inputs(register_case, fault):
+    folder, schematics, library = register_case
+    cdl = schematics / "razor_dfxtp_1.cdl"
+    if fault == "leaf without a kit cell":
+        library.write_text(library.read_text().replace('kit = "sky130_fd_sc_hd__mux2_1"\n', ""))
+    elif fault == "kit netlist missing":
+        (folder / "sky130_fd_sc_hd__xor2_1.spice").unlink()
+    elif fault == "kit cell with other pins":
+        (folder / "sky130_fd_sc_hd__dlxtp_1.spice").write_text(".subckt sky130_fd_sc_hd__dlxtp_1 D GATE_N VGND VNB VPB VPWR Q\n.ends\n")
+    elif fault == "device in the schematic":
+        device = "Mgate shadow_gate CLKD VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"
+        cdl.write_text(cdl.read_text().replace("xgate CLKD", f"{device}\nxgate CLKD"))
+    elif fault == "schematic missing":
+        cdl.unlink()
+    elif fault == "instance short of a net":
+        cdl.write_text(cdl.read_text().replace("xgate CLKD VGND", "xgate CLKD"))
+    else:
+        cdl.write_text(cdl.read_text().replace("ERR Q\n", "ERR Q QN\n"))
+    with pytest.raises(compare.CompareError) as error:
+        paired_register(register_case)
+    print(f"{fault}: {error.value}")
+    assert REGISTER_FAULTS[fault] in str(error.value)
+
+
+def test_register_deck_closes_the_shadow_once_and_measures_err(corner, register_case):
+    text, names = compare.storage_deck(paired_register(register_case), corner)
+    lines = text.splitlines()
+    assert len(names) == 2 * (2 + 2 * len(compare.EVENTS) + 2 * len(compare.CLOCK_WINDOWS))
+    assert sum(name.startswith("e_") for name in names) == 2 * len(compare.EVENTS)
+
+    # Expect CLKD to rise once, halfway through the second window, before the first measured edge
+    words = next(line for line in lines if line.startswith("vdelayed")).split("pwl(")[1].rstrip(")").split()
+    times = [float(word) for word in words[0::2]]
+    closes = compare.START + compare.SHADOW_CLOSES * compare.EDGE_TIME
+    assert times == pytest.approx([0.0, closes, closes + compare.SOURCE_SLEW / 0.6])
+    assert closes < compare.clocked_windows()[compare.CLOCK_WINDOWS[0]][1]
+
+    # Expect the register and each load on the delayed clock with RESTORE low, and ERR left open
+    dut = next(line for line in lines if line.startswith("xdut_kit")).split()
+    assert dut[1:] == ["clock", "delayed", "data", "lo", "0", "0", "p_kit", "p_kit", "err_kit", "q_kit", "kit_razor_dfxtp_1"]
+    load = next(line for line in lines if line.startswith("xload_sc12t_3")).split()
+    assert load[1:] == ["lo", "delayed", "q_sc12t", "lo", "0", "0", "aux", "aux", "sc12t_err3", "sc12t_q3", "razor_dfxtp_1"]
+    assert any(line.startswith(".include ") and line.endswith("kit_razor_dfxtp_1.spice") for line in lines)
+
+
+@pytest.fixture
+def register_run(corner, register_case):
+    pair_ = paired_register(register_case)
+    _, names = compare.storage_deck(pair_, corner)
+    values = {}
+    for name in names:
+        kind, library, rest = name.split("_", 2)
+        if kind in ("v", "e"):
+            values[name] = compare.HELD[int(rest)] * corner.vdd
+        else:
+            values[name] = {"d": 380e-12, "q": -30e-15, "i": -1e-12}[kind]
+    setups = {library: {"rise": 200e-12, "fall": 210e-12} for library in pair_.sides}
+    return pair_, values, setups
+
+
+def test_register_figures_hold_err_to_q_just_inside_and_just_past_the_share(corner, register_run):
+    pair_, values, setups = register_run
+    found = compare.storage_figures(pair_, corner, values, setups)
+    assert found["kit"].setup_edge == "fall" and found["sc12t"].mean_clock_to_q == pytest.approx(380e-12)
+    values["e_kit_3"] = corner.vdd * (1 - compare.SETTLED_SHARE * 0.99)
+    compare.storage_figures(pair_, corner, values, setups)
+    values["e_kit_3"] = corner.vdd * (1 - compare.SETTLED_SHARE * 1.01)
+    with pytest.raises(compare.CompareError, match="ERR ends window 3"):
+        compare.storage_figures(pair_, corner, values, setups)
+
+
+def test_register_figures_refuse_a_missing_err_measurement(corner, register_run):
+    pair_, values, setups = register_run
+    del values["e_sc12t_5"]
+    with pytest.raises(compare.CompareError, match="no measurement e_sc12t_5"):
+        compare.storage_figures(pair_, corner, values, setups)
+
+
+def test_register_setup_session_is_that_of_d_to_clk(corner, register_case):
+    pair_ = paired_register(register_case)
+    runs = compare.runs_of(pair_, corner, config.settings())
+    assert len(runs) == 3
+    sessions = [run.args[0] for run in runs[1:]]
+    assert [(session.cell.name, session.group, session.moved(), session.related()) for session in sessions] == \
+        [("razor_dfxtp_1", "setup_clk", "D", "CLK"), ("kit_razor_dfxtp_1", "setup_clk", "D", "CLK")]
+    assert sessions[1].netlist == pair_.sides["kit"].netlist
+    session = sessions[0]
+    assert session.slews == [pytest.approx(compare.SOURCE_SLEW)]
+    assert [(copy.edge, copy.clock_slew, copy.data_slew) for copy in session.copies] == [("rise", 0, 0), ("fall", 0, 0)]
+    assert compare.setup_limits(session, [201e-12, 208e-12]) == {"rise": 201e-12, "fall": 208e-12}
+
+
+def register_storage_pair():
+    ports = REGISTER_PORTS.split()
+    netlist = CASES / "none.spice"
+    sides = {"sc12t": compare.Side("sc12t", "razor_x", ports, netlist, 103.224),
+             "kit": compare.Side("kit", "kit_razor_x", ports, netlist, 58.8064)}
+    storage = {library: sequential.SeqCell(side.name, "flip-flop", ports, *compare.REGISTER_PINS) for library, side in sides.items()}
+    return compare.Pair("razor_x", None, sides, storage)
+
+
+def test_register_library_figures_by_hand(corner):
+    found = compare.library_figures(register_storage_pair(), corner, CASES / "razor.lib")
+    print(found)
+
+    # A load of four D pins, 4 fF each for a rising Q and 3 fF for a falling one
+    assert found["load"] == {"rise": pytest.approx(16e-15), "fall": pytest.approx(12e-15)}
+
+    # cell_rise 0.3 + 0.1 + 10 x 0.016 ns and cell_fall 0.35 + 0.05 + 20 x 0.012 ns
+    assert found["clock_to_q"] == {"rise": pytest.approx(0.56e-9), "fall": pytest.approx(0.64e-9)}
+
+    # Setup to CLK, not to CLKD: 0.2 + 0.01 + 0.02 ns for D rising and 0.25 - 0.01 + 0.03 ns for D falling
+    assert found["setup"] == {"rise": pytest.approx(0.23e-9), "fall": pytest.approx(0.27e-9)}
+
+    # 46 fJ for Q rising, 36 fJ for Q falling, 16 fF at 1.8 V, and 8 fJ for each falling CLK edge, over four edges
+    assert found["energy"] == pytest.approx((46 + 36 + 16 * 1.8 ** 2 + 2 * 8) / 4 * 1e-15)
+
+
+def test_register_library_figures_refuse_a_library_without_the_setup_to_clk(corner, tmp_path):
+    text = (CASES / "razor.lib").read_text()
+    spoiled = tmp_path / "spoiled.lib"
+    spoiled.write_text(text.replace('"CLK";\n                timing_type : setup_rising;', '"CLKD";\n                timing_type : setup_rising;'))
+    with pytest.raises(compare.CompareError, match="0 groups"):
+        compare.library_figures(register_storage_pair(), corner, spoiled)
+    spoiled.write_text(text.replace('"CLK";\n                rise_power', '"CLKD";\n                rise_power'))
+    with pytest.raises(compare.CompareError, match="internal_power of Q to CLK"):
+        compare.library_figures(register_storage_pair(), corner, spoiled)
+
+
+def test_render_of_a_register_row():
+    results = json.loads((CASES / "register_results.json").read_text())
+    page = compare.render(results)
+    print(page[page.index("The Razor register"):])
+    assert "   * - razor_dfxtp_1\n     - inv_1 + dlxtp_1 + mux2_1 + dfxtp_1 + xor2_1\n     - 103.22\n     - 58.81\n" in page
+    assert "built from the kit's cells inv_1, dlxtp_1, mux2_1, dfxtp_1 and xor2_1, each in place" in " ".join(page.split())
+    assert "   * - razor_dfxtp_1\n     - energy_per_edge_fJ\n" in page
+
+    # Expect the page of results without a register to keep its words
+    storage = json.loads((CASES / "storage_results.json").read_text())
+    assert "The Razor register" not in compare.render(storage)
+
+    # Expect a register row without its parts, or with garbled parts, to stop the page
+    del results["storage"]["cells"][-1]["kit"]["parts"]
+    with pytest.raises(compare.CompareError, match="names no parts"):
+        compare.render(results)
+    results["storage"]["cells"][-1]["kit"]["parts"] = "sky130_fd_sc_hd__inv_1"
+    with pytest.raises(compare.CompareError, match="no list of cell names"):
+        compare.render(results)
+
+
+def test_rebuilt_results_name_a_changed_part():
+    committed = json.loads((CASES / "register_results.json").read_text())
+    built = json.loads((CASES / "register_results.json").read_text())
+    built["storage"]["cells"][-1]["kit"]["parts"][2] = "sky130_fd_sc_hd__mux2i_1"
+    found = compare.rebuilt_differences(committed, built)
+    print(found)
+    assert found == ["results.storage.cells[2].kit.parts[2]: 'sky130_fd_sc_hd__mux2_1' against 'sky130_fd_sc_hd__mux2i_1'"]
+
+
+def test_schematic_instances_read_continued_lines_and_the_cell_separator(tmp_path):
+    cdl = tmp_path / "razor_dfxtp_1.cdl"
+    text = (CASES / "cells" / "razor_dfxtp_1.cdl").read_text()
+    cdl.write_text(text.replace("xmain CLK restored", "xmain CLK\n+ restored").replace("ERR xor2_1", "ERR / xor2_1"))
+    found = compare.schematic_instances(cdl, "razor_dfxtp_1")
+    print(found)
+    assert found == compare.schematic_instances(CASES / "cells" / "razor_dfxtp_1.cdl", "razor_dfxtp_1")
+    assert found[3] == ("xmain", ["CLK", "restored", "VGND", "VNB", "VPB", "VPWR", "Q"], "dfxtp_1")

@@ -11,7 +11,7 @@ from sc12t import datasheet
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("xor2_1", "dlxtp_1", "dfxtp_1", "tap_1")
+CELLS = ("xor2_1", "dlxtp_1", "dfxtp_1", "tap_1", "razor_dfxtp_1")
 
 
 def arguments(case, out, *names):
@@ -110,6 +110,101 @@ def test_tap_page(tmp_path):
     assert "ties the n-well and the substrate" in page
     assert "| Layout route | gdstk |" in page and "| Transistors | 0 |" in page
     assert "## Pins" not in page and "## Comparison" not in page
+
+
+def test_register_page(tmp_path):
+    page = written(CASES, tmp_path, "razor_dfxtp_1")["razor_dfxtp_1"]
+    print(page)
+    assert page.startswith(f"{datasheet.HEADER}\n# razor_dfxtp_1\n\nRazor register with drive strength 1.")
+    assert "| Q | output |  | `IQ` | 8.00 |" in page and "| ERR | output |  | `IQ ^ IQS` | 8.00 |" in page
+    assert "| CLKD | input, clock | 3.14 |  |  |" in page
+
+    # Check the function in words and the statetable's rows
+    assert "The main flip-flop, node IQ, drives Q." in page and "The shadow latch, node IQS, is transparent while CLKD is low" in page
+    assert "| CLK | CLKD | D | RESTORE | IQ | IQS | next IQ | next IQS |" in page
+    assert "| R | L | L | H | - | H | H | L |" in page and "| ~R | H | - | - | - | - | N | N |" in page
+
+    # Check the tiled layout, the leaf cells' transistors and the kit cells of the same schematic
+    assert "| Width in sites | 55 of sc12t_site (0.46 um) |" in page
+    assert "| Layout route | tiled from inv_1, dlxtp_1, mux2_1, dfxtp_1 and xor2_1 |" in page
+    assert "| Transistors | 24 |" in page
+    assert ("| Kit cells of the same schematic | sky130_fd_sc_hd__inv_1 + sky130_fd_sc_hd__dlxtp_1 + sky130_fd_sc_hd__mux2_1 + "
+            "sky130_fd_sc_hd__dfxtp_1 + sky130_fd_sc_hd__xor2_1 |") in page
+
+    # Check each arc at the entry, with the ss figures from a library in ps
+    assert "| Q | CLK | rising edge | 323.1 | 353.1 | 484.6 | 529.6 | 226.2 | 247.2 |" in page
+    assert "| ERR | CLKD | falling edge | 502.6 | 488.5 | 753.9 | 732.8 | 351.8 | 341.9 |" in page
+    assert "| ERR | D | non unate | 498.1 | 489.9 |" in page
+
+    # Check every constraint group at every corner
+    assert "| setup | D rise | CLK rise | `!RESTORE` | 0.01 | 0.01 | 152.0 | 228.0 | 106.4 |" in page
+    assert "| hold | D fall | CLK rise | `!RESTORE` | 1.5 | 0.01 | 167.0 | 250.5 | 116.9 |" in page
+    assert "| setup | D fall | CLKD rise |  | 0.01 | 1.5 | 552.0 | 828.0 | 386.4 |" in page
+    assert "| hold | D rise | CLKD rise |  | 1.5 | 0.01 | 83.0 | 124.5 | 58.1 |" in page
+    assert "| setup | RESTORE rise | CLK rise |  | 1.5 | 1.5 | 322.0 | 483.0 | 225.4 |" in page
+    assert "| hold | RESTORE fall | CLK rise |  | 0.01 | 0.01 | 4.0 | 6.0 | 2.8 |" in page
+    assert sum(line.startswith(("| setup |", "| hold |")) for line in page.splitlines()) == 6 * 2 * 4
+
+    # Check the lead with its sign turned and the low pulse of CLKD
+    assert "non_seq_hold_rising check of CLKD to CLK when `RESTORE`" in page
+    assert "| 0.01 | 0.01 | 262.0 | 393.0 | 183.4 |" in page and "| 1.5 | 1.5 | 297.0 | 445.5 | 207.9 |" in page
+    assert "| 0.01 | 203.0 | 304.5 | 142.1 |" in page and "| 1.5 | 448.0 | 672.0 | 313.6 |" in page
+
+    # Check the leakage and the bench row beside the kit composite
+    assert "| ss_125C_1v60 | ss | 1.6 | 125 | 7.23 |" in page and "| `CLK & CLKD` | 2.64 | 7.92 | 1.32 |" in page
+    assert ("| Cell | razor_dfxtp_1 | sky130_fd_sc_hd__inv_1 + sky130_fd_sc_hd__dlxtp_1 + sky130_fd_sc_hd__mux2_1 + "
+            "sky130_fd_sc_hd__dfxtp_1 + sky130_fd_sc_hd__xor2_1 |  |") in page
+    assert "| Area (um2) | 103.22 | 58.81 | 1.76 |" in page
+    assert "| Clock-to-Q, Q rise (ps) | 380.0 | 440.0 | 0.86 |" in page and "| Setup, larger (ps) | 210.0 | 370.0 | 0.57 |" in page
+    assert "CLKD rises once before the measured edges, so the shadow latch holds 0 and ERR follows Q." in page
+
+
+def test_register_width_just_inside_and_just_past_whole_sites(case, tmp_path):
+    edited(case / "lef" / "razor_dfxtp_1.lef", "SIZE 25.300 BY", "SIZE 25.3000002 BY")
+    assert "| Width in sites | 55 of sc12t_site (0.46 um) |" in written(case, tmp_path / "inside", "razor_dfxtp_1")["razor_dfxtp_1"]
+    edited(case / "lef" / "razor_dfxtp_1.lef", "SIZE 25.3000002 BY", "SIZE 25.3001 BY")
+    assert datasheet.main(arguments(case, tmp_path / "past", "razor_dfxtp_1")) == 1
+
+
+# Each fault of the register's inputs with the words that its error must hold
+REGISTER_FAULTS = {"statetable row short of an input": "is not 4 input states", "statetable symbol unknown": "is not 4 input states",
+                   "statetable missing": "0 statetable groups", "lead missing": "0 non_seq_hold_rising timing groups",
+                   "when unlike at one corner": "at different corners", "bench row without parts": "no parts",
+                   "leaf schematic missing": "no schematic", "leaf without a kit cell": "no kit cell for the leaf cell mux2_1",
+                   "garbled parts": "no list of cell names"}
+
+
+@pytest.mark.parametrize("fault", REGISTER_FAULTS)
+def test_faulty_register_input_fails(case, tmp_path, capsys, fault):
+    tt, ss, ff = (case / "lib" / f"sc12t__{corner}.lib" for corner in ("tt_027C_1v80", "ss_125C_1v60", "ff_n40C_1v95"))
+    if fault == "statetable row short of an input":
+        edited(tt, '"R L L L : - - : L L,', '"R L L : - - : L L,')
+    elif fault == "statetable symbol unknown":
+        edited(tt, "~R H - - : - - : N N", "~R H - - : - - : N Q")
+    elif fault == "statetable missing":
+        edited(tt, 'statetable ("CLK CLKD D RESTORE"', 'state_table ("CLK CLKD D RESTORE"')
+    elif fault == "lead missing":
+        edited(ss, "timing_type : non_seq_hold_rising;", "timing_type : non_seq_setup_rising;")
+    elif fault == "when unlike at one corner":
+        text = ff.read_text()
+        ff.write_text(text.replace('when : "!RESTORE";', 'when : "RESTORE";', 1))
+    elif fault == "bench row without parts":
+        edited(case / "cell_compare.json", '55.0,\n           "parts"', '55.0,\n           "kit_parts"')
+    elif fault == "leaf schematic missing":
+        (case / "cells" / "mux2_1.cdl").unlink()
+    elif fault == "leaf without a kit cell":
+        edited(case / "library.toml", 'kit = "sky130_fd_sc_hd__mux2_1"\n', "")
+    else:
+        edited(case / "cell_compare.json", '"parts": ["sky130_fd_sc_hd__inv_1",', '"parts": [7,')
+
+    # Expect one line of error and no pages
+    out = tmp_path / "out"
+    assert datasheet.main(arguments(case, out, *CELLS)) == 1
+    error = capsys.readouterr().err
+    print(f"{fault}: {error.strip()}")
+    assert error.startswith("datasheet: error: ") and error.count("\n") == 1
+    assert REGISTER_FAULTS[fault] in error
+    assert not out.exists() or not any(out.iterdir())
 
 
 # Each fault with the words that its error must hold

@@ -5,7 +5,7 @@
 import klayout.db as db
 import pytest
 
-from built_cells import GDS, finished, makefile_cells
+from built_cells import GDS, finished, makefile_cells, transistor_count
 from sc12t import template as row_template
 from sc12t.layout import gdsgen, record
 
@@ -64,7 +64,7 @@ def test_poly_contacts_keep_to_the_band(cell):
     print(f"{name}: {contacts.count()} poly contacts, centres at y = {centres}")
 
     # A cell with transistors has contacts to judge, so the test can't pass on an empty layout
-    assert (contacts.count() > 0) == bool(record.transistors(name))
+    assert (contacts.count() > 0) == bool(transistor_count(name))
     assert near_psdm.is_empty(), f"{name}: poly contacts within licon.9 of psdm at {near_psdm.bbox()}"
     assert near_diff.is_empty(), f"{name}: poly contacts within licon.14 of diffusion"
 
@@ -80,7 +80,7 @@ def test_implants_enclose_diffusion_and_taps(cell):
     name, layout, top = cell
     faults = implant_faults(layout, top)
     print(f"{name}: implant enclosure faults {faults}")
-    assert faults or not record.transistors(name), f"{name}: no diffusion to judge"
+    assert faults or not transistor_count(name), f"{name}: no diffusion to judge"
     assert not any(faults.values())
     region = regions(layout, top)
     assert (region("nsdm") & region("psdm")).is_empty()

@@ -3,7 +3,7 @@
 import klayout.db as db
 import pytest
 
-from built_cells import GDS, finished, makefile_cells
+from built_cells import GDS, finished, makefile_cells, tile_description, tiled_cells
 from sc12t import template as row_template
 from sc12t.layout import finish, gdsgen
 
@@ -116,11 +116,26 @@ def test_finish_accepts_met1_at_the_band_edges(template, tracks):
             assert not met1_in_bands(layout, cell, template, tracks)
 
 
-# Every cell of the library
-@pytest.mark.parametrize("name", makefile_cells())
+# Every leaf cell of the library
+@pytest.mark.parametrize("name", [name for name in makefile_cells() if name not in tiled_cells()])
 def test_built_cell_keeps_the_tracks_clear(template, tracks, name):
     layout, cell = finished(GDS / f"{name}.gds", name)
     found = met1_in_bands(layout, cell, template, tracks)
     met1 = db.Region(cell.begin_shapes_rec(layout.find_layer(*template["layers"]["met1"]))).merged()
     print(f"{name}: {met1.count()} met1 polygons, met1 in the bands of {found or 'no kept track'}")
     assert not found
+
+
+# Tiled cells: the kept tracks carry the tile's own nets and nothing else
+@pytest.mark.parametrize("name", tiled_cells())
+def test_tiled_cell_wires_only_its_nets_on_the_tracks(template, tracks, name):
+    layout, cell = finished(GDS / f"{name}.gds", name)
+    met1 = db.Region(cell.begin_shapes_rec(layout.find_layer(*template["layers"]["met1"]))).merged()
+    width = cell.bbox().width()
+    low = min(entry[2] for entry in tracks)
+    high = max(entry[3] for entry in tracks)
+    band = db.Region(db.Box(-width, um(low), 2 * width, um(high)))
+    touching = met1.interacting(band)
+    nets = [net["name"] for net in tile_description(name)["net"]]
+    print(f"{name}: {touching.count()} met1 shapes reach the kept tracks, for the nets {', '.join(nets)}")
+    assert touching.count() == len(nets)

@@ -22,10 +22,10 @@ module dfxtp_1 (Q, CLK, D
     always @(posedge CLK) IQ <= D;
     buf (Q, IQ);
     specify
-        (posedge CLK => (Q +: D)) = (0.3231, 0.3531);
+        (posedge CLK => (Q +: D)) = (0.3232, 0.3534);
         $setuphold(posedge CLK, posedge D, 0.3179, 0.0269, notifier);
         $setuphold(posedge CLK, negedge D, 0.3987, 0.1562, notifier);
-        $width(posedge CLK, 0.3945);
+        $width(posedge CLK, 0.3906);
         $width(negedge CLK, 0.4648);
     endspecify
 endmodule

@@ -22,8 +22,8 @@ module dlxtp_1 (Q, D, GATE
     always @(GATE or D) if (GATE) IQ <= D;
     buf (Q, IQ);
     specify
-        (D => Q) = (0.2099, 0.3050);
-        (posedge GATE => (Q +: D)) = (0.3023, 0.3070);
+        (D => Q) = (0.2100, 0.3050);
+        (posedge GATE => (Q +: D)) = (0.3026, 0.3070);
         $setuphold(negedge GATE, posedge D, 0.2963, 0.1832, notifier);
         $setuphold(negedge GATE, negedge D, 0.5172, -0.0593, notifier);
         $width(posedge GATE, 0.3672);

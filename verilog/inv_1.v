@@ -17,7 +17,7 @@ module inv_1 (Y, A
 `endif
     assign Y = ~A;
     specify
-        (A => Y) = (0.0961, 0.0785);
+        (A => Y) = (0.0960, 0.0785);
     endspecify
 endmodule
 `endcelldefine

@@ -18,9 +18,9 @@ module xor2_1 (X, A, B
 `endif
     assign X = (A ^ B);
     specify
-        if (~B) (A => X) = (0.1860, 0.1735);
+        if (~B) (A => X) = (0.1861, 0.1735);
         if (B) (A => X) = (0.1619, 0.1181);
-        if (~A) (B => X) = (0.1666, 0.1624);
+        if (~A) (B => X) = (0.1667, 0.1624);
         if (A) (B => X) = (0.1736, 0.1165);
     endspecify
 endmodule

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sc12t.charz.logic import CellLogic
+from sc12t.charz.razor import INPUTS as RAZOR_INPUTS, OUTPUTS as RAZOR_OUTPUTS, RazorCell
 from sc12t.charz.sequential import SeqCell
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -16,7 +17,7 @@ LIBRARY = ROOT / "cells" / "library.toml"
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 KIT = "sky130"
 PROCESSES = ("tt", "ss", "ff")
-ROLES = ("logic", "tap", "fill", "latch", "flip-flop")
+ROLES = ("logic", "tap", "fill", "latch", "flip-flop", "razor")
 
 
 class ConfigError(ValueError):
@@ -113,11 +114,20 @@ def settings(path=SETTINGS):
         constraints, idle = data["constraints"], number(data["sequential"]["idle"])
         indices, steps = constraints["slews"], constraints["steps"]
         pushout, glitch, guard, hold = (number(constraints[key]) for key in ("pushout_pct", "glitch_pct", "guard", "settle"))
+        session_step = number(constraints["max_step"])
     except (KeyError, TypeError, ValueError) as error:
         raise ConfigError(f"{path}: missing or unreadable constraint setting {error}") from None
     if not (isinstance(indices, list) and len(indices) >= 2 and all(type(at) is int and 0 <= at < len(slews) for at in indices)
             and indices == sorted(set(indices))):
         raise ConfigError(f"{path}: constraints.slews must be two or more rising indices of the slews")
+    try:
+        razor_idle, razor_settle = (number(data["razor"][key]) for key in ("idle", "settle"))
+    except (KeyError, TypeError, ValueError) as error:
+        raise ConfigError(f"{path}: missing or unreadable Razor register setting {error}") from None
+    if razor_idle <= 0 or razor_settle <= 0:
+        raise ConfigError(f"{path}: razor.idle and razor.settle must be above 0")
+    if session_step <= 0:
+        raise ConfigError(f"{path}: constraints.max_step must be above 0")
     if type(steps) is not int or steps < 1 or not 0 < pushout < 100 or not 0 < glitch < 50 or guard <= 0 or hold <= 0 or idle <= 0:
         raise ConfigError(f"{path}: constraints need steps from 1, pushout_pct within 0 to 100, glitch_pct within 0 to 50, "
                           "and guard, settle and sequential.idle above 0")
@@ -158,6 +168,8 @@ def cell(name, netlist, path=LIBRARY):
         raise ConfigError(f"{name}: the netlist has no port {', '.join(missing)}")
     if role in ("latch", "flip-flop"):
         return sequential_cell(name, path, entry, ports)
+    if role == "razor":
+        return razor_cell(name, path, entry, ports)
     if role != "logic":
         if set(ports) != set(SUPPLIES):
             raise ConfigError(f"{name} has role {role} but signal ports {', '.join(p for p in ports if p not in SUPPLIES)}")
@@ -188,3 +200,16 @@ def sequential_cell(name, path, entry, ports):
     if type(drive) is not int or drive < 1:
         raise ConfigError(f"{path}: {name} has drive {drive!r}; give a whole number from 1")
     return SeqCell(name, entry["role"], ports, clock, data, output, drive, entry.get("footprint", name.rsplit("_", 1)[0]))
+
+
+def razor_cell(name, path, entry, ports):
+    """A Razor register: its signal ports must be the register's inputs and outputs."""
+    signals = [port for port in ports if port not in SUPPLIES]
+    expected = RAZOR_INPUTS + RAZOR_OUTPUTS
+    if sorted(signals) != sorted(expected):
+        raise ConfigError(f"{name}: the netlist's signal ports are {', '.join(signals)}, not those of a Razor register "
+                          f"({', '.join(expected)})")
+    drive = entry.get("drive", 1)
+    if type(drive) is not int or drive < 1:
+        raise ConfigError(f"{path}: {name} has drive {drive!r}; give a whole number from 1")
+    return RazorCell(name, ports, drive, entry.get("footprint", name.rsplit("_", 1)[0]))

@@ -291,6 +291,82 @@ class Writer:
         self.put(2, "}")
         self.put(1, "}")
 
+    def constraint(self, depth, related, kind, tables, slews, when=None, edges=EDGES):
+        self.put(depth, "timing () {")
+        self.put(depth + 1, f'related_pin : "{related}";')
+        self.put(depth + 1, f"timing_type : {kind};")
+        if when:
+            self.put(depth + 1, f'when : "{when}";')
+            self.put(depth + 1, f'sdf_cond : "{when}";')
+        for edge in edges:
+            self.table(depth + 1, f"{edge}_constraint", "constraint_template", tables[edge], slews, slews, second=NS)
+        self.put(depth, "}")
+
+    def razor_cell(self, result, area):
+        """The Razor register: a statetable of the main flip-flop (IQ) and the shadow latch (IQS), open while CLKD is low."""
+        cell, slews, constraints = result.cell, result.constraint_slews, result.constraints
+        self.cell_head(result, area)
+        self.put(2, 'statetable ("CLK CLKD D RESTORE", "IQ IQS") {')
+        rows = []
+        for clock in ("R", "~R"):
+            for delayed in ("L", "H"):
+                for data in ("L", "H"):
+                    for restore in ("L", "H"):
+                        for shadow in ("L", "H"):
+                            main = ("N" if clock == "~R" else shadow if restore == "H" else data)
+                            rows.append(f"{clock:>2} {delayed} {data} {restore} : - {shadow} : {main} {data if delayed == 'L' else 'N'}")
+        self.put(3, 'table : "' + ", \\\n".join(rows[:1] + ["    " * 4 + text for text in rows[1:]]) + '";')
+        self.put(2, "}")
+        self.pg_pins(2)
+        for pin in cell.inputs:
+            self.input_pin_body(result, pin, pin in ("CLK", "CLKD"))
+            if pin == "CLKD":
+                self.put(3, "timing () {")
+                self.put(4, 'related_pin : "CLKD";')
+                self.put(4, "timing_type : min_pulse_width;")
+                self.table(4, "fall_constraint", "pulse_template", constraints["pulse_clkd"]["low"], slews)
+                self.put(3, "}")
+                self.constraint(3, "CLK", "non_seq_hold_rising", constraints["lead_clkd"], slews, "RESTORE", ("fall",))
+            elif pin == "D":
+                for group in ("setup", "hold"):
+                    self.constraint(3, "CLK", f"{group}_rising", constraints[f"{group}_clk"], slews, "!RESTORE")
+                for group in ("setup", "hold"):
+                    self.constraint(3, "CLKD", f"{group}_rising", constraints[f"{group}_clkd"], slews)
+            elif pin == "RESTORE":
+                for group in ("setup", "hold"):
+                    self.constraint(3, "CLK", f"{group}_rising", constraints[f"{group}_restore"], slews)
+            self.put(2, "}")
+        kinds = {"CLK": "rising_edge", "CLKD": "falling_edge", "D": "combinational"}
+        for output, function in (("Q", "IQ"), ("ERR", "IQ ^ IQS")):
+            self.put(2, f"pin ({output}) {{")
+            self.put(3, "direction : output;")
+            self.put(3, f'state_function : "{function}";')
+            if output == "Q":
+                self.put(3, 'internal_node : "IQ";')
+            self.put(3, f"max_capacitance : {number(result.loads[-1] / PF)};")
+            self.put(3, f"max_transition : {number(self.slews[-1] / NS)};")
+            self.put(3, "related_power_pin : VPWR;")
+            self.put(3, "related_ground_pin : VGND;")
+            self.put(3, 'power_down_function : "(!VPWR + VGND)";')
+            arcs = [arc for arc in result.delay if arc[1] == output]
+            for arc in arcs:
+                self.put(3, "timing () {")
+                self.put(4, f'related_pin : "{arc[0]}";')
+                self.put(4, "timing_sense : non_unate;")
+                self.put(4, f"timing_type : {kinds[arc[0]]};")
+                for edge in EDGES:
+                    self.table(4, f"cell_{edge}", "delay_template", result.delay[arc][edge], result.slews, result.loads)
+                    self.table(4, f"{edge}_transition", "delay_template", result.slew[arc][edge], result.slews, result.loads)
+                self.put(3, "}")
+            for arc in arcs:
+                self.put(3, "internal_power () {")
+                self.put(4, f'related_pin : "{arc[0]}";')
+                for edge in EDGES:
+                    self.table(4, f"{edge}_power", "energy_template", result.energy[arc][edge], result.slews, result.loads, scale=PJ)
+                self.put(3, "}")
+            self.put(2, "}")
+        self.put(1, "}")
+
     def text(self):
         return "\n".join(self.lines + ["}"]) + "\n"
 
@@ -303,7 +379,9 @@ def write(path, name, corner, settings, items, areas):
                     constraint_slews)
     writer.header(name)
     for item in items:
-        if hasattr(item, "constraints"):
+        if getattr(item.cell, "role", "") == "razor" if hasattr(item, "cell") else False:
+            writer.razor_cell(item, areas[item.cell.name])
+        elif hasattr(item, "constraints"):
             writer.sequential_cell(item, areas[item.cell.name])
         elif hasattr(item, "arcs"):
             writer.cell(item, areas[item.cell.name])

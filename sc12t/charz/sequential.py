@@ -231,7 +231,7 @@ class ConstraintSession:
         cell, vdd, transient = self.cell, self.vdd, self.settings["transient"]
         lines = [f"* {cell.name} {self.group} at {self.corner.name}, written by sc12t.charz.sequential",
                  model_library(self.corner), f".include {self.netlist.resolve()}", f".temp {self.corner.temp:g}",
-                 f".option {transient['options']} noinit", f"vhi hi 0 {vdd:g}", "vlo lo 0 0"]
+                 f".option {self.settings['transient']['options']} noinit", f"vhi hi 0 {vdd:g}", "vlo lo 0 0"]
         for copy in self.copies:
             clock, data = self.waves(copy, copy.bracket[0])
             nets = {"VPWR": "hi", "VPB": "hi", "VGND": "lo", "VNB": "lo", cell.clock: f"c{copy.number}",
@@ -254,8 +254,9 @@ class ConstraintSession:
             clock, data = self.waves(copy, offset)
             points = clock if self.altered() == "vc" else data
             commands.append(f"alter @{self.altered()}{copy.number}[pwl] = [ {pwl_text(points)} ]")
-        step = min(ramp(min(self.slews), self.settings) / 4, transient["max_step"] * NS)
-        commands.append(f"tran {step:.4g} {time.end:.6g} 0 {transient['max_step'] * NS:.4g}")
+        largest = self.settings["constraints"]["max_step"] * NS
+        step = min(ramp(min(self.slews), self.settings) / 4, largest)
+        commands.append(f"tran {step:.4g} {time.end:.6g} 0 {largest:.4g}")
         for copy, offset in zip(self.copies, offsets):
             commands += self.measures(copy)
         commands.append("destroy all")

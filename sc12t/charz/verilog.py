@@ -1,5 +1,6 @@
 # Verilog writer
 
+import itertools
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -103,11 +104,279 @@ def sequential(cell, library_name, entry, storage):
     return name, "\n".join(lines)
 
 
+# Razor register
+RAZOR_INPUTS = ("CLK", "CLKD", "D", "RESTORE")
+RAZOR_OUTPUTS = ("Q", "ERR")
+INPUT_CODES = {"L": "L", "H": "H", "R": "R", "F": "F", "-": "LHRF", "~R": "LHF", "~F": "LHR"}
+STATE_CODES = {"L": "L", "H": "H", "-": "LH"}
+NEXT_CODES = ("L", "H", "N", "X")
+
+
+def statetable_rows(table, name, inputs, nodes):
+    """The rows of a statetable as (inputs, states, next states), each a list of codes."""
+    rows = []
+    for number, text in enumerate(unquoted(table["table"]).replace("\\", " ").split(","), 1):
+        parts = [part.split() for part in text.split(":")]
+        if [len(part) for part in parts] != [len(inputs), len(nodes), len(nodes)]:
+            raise VerilogError(f"{name}: statetable row {number} ({' '.join(text.split())}) is not "
+                               f"{len(inputs)} inputs, {len(nodes)} states and {len(nodes)} next states")
+        for part, codes in zip(parts, (INPUT_CODES, STATE_CODES, NEXT_CODES)):
+            for code in part:
+                if code not in codes:
+                    raise VerilogError(f"{name}: statetable row {number} has {code!r}, which the model does not read")
+        rows.append(parts)
+    return rows
+
+
+def check_statetable(table, name, main, shadow):
+    """Refuse a statetable unless its rows store D or the shadow at CLK's rise and follow D while CLKD is low."""
+    inputs, nodes = (unquoted(arg).split() for arg in table.args)
+    if sorted(inputs) != sorted(RAZOR_INPUTS):
+        raise VerilogError(f"{name}: statetable inputs are {' '.join(inputs)}, not {' '.join(RAZOR_INPUTS)}")
+    rows = statetable_rows(table, name, inputs, nodes)
+
+    # Compare every input and state with the register's behaviour
+    for levels in itertools.product("LHRF", "LH", "LH", "LH", "LH", "LH"):
+        given = dict(zip((*RAZOR_INPUTS, main, shadow), levels))
+        case = ", ".join(f"{pin} {level}" for pin, level in given.items())
+        if given["CLK"] == "R":
+            wanted = {main: given[shadow] if given["RESTORE"] == "H" else given["D"]}
+        else:
+            wanted = {main: given[main]}
+        wanted[shadow] = given["D"] if given["CLKD"] == "L" else given[shadow]
+        found = {}
+        for number, (codes, states, following) in enumerate(rows, 1):
+            if all(given[pin] in INPUT_CODES[code] for pin, code in zip(inputs, codes)) and \
+                    all(given[node] in STATE_CODES[code] for node, code in zip(nodes, states)):
+                found[number] = {node: given[node] if code == "N" else code for node, code in zip(nodes, following)}
+        if not found:
+            raise VerilogError(f"{name}: no statetable row covers {case}")
+        for number, result in found.items():
+            for node in nodes:
+                if result[node] != wanted[node]:
+                    raise VerilogError(f"{name}: statetable row {number} gives {node} {result[node]}, not {wanted[node]}, for {case}")
+
+
+def means(text, pin, level):
+    """Whether a when is the one pin at one level."""
+    if text is None:
+        return False
+    tree = logic.parse(unquoted(text))
+    return logic.pins_of(tree) == {pin} and all(logic.evaluate(tree, {pin: value}) == (value == level) for value in (0, 1))
+
+
+def razor_group(pins, name, pin, related, kind, when=None):
+    """The one timing group of a pin by related pin and type, with the when that the model assumes."""
+    found = [group for group in pins[pin].get_groups("timing")
+             if unquoted(group["timing_type"]) == kind and unquoted(group["related_pin"]) == related]
+    if len(found) != 1:
+        raise VerilogError(f"{name} pin {pin} has {len(found)} {kind} groups of related pin {related}, not one")
+    condition = found[0]["when"]
+    if when is None and condition is not None:
+        raise VerilogError(f"{name} pin {pin}: the {kind} group of related pin {related} has when {unquoted(condition)}, "
+                           "which the model does not check")
+    if when is not None and not means(condition, *when):
+        raise VerilogError(f"{name} pin {pin}: the {kind} group of related pin {related} has when "
+                           f"{unquoted(condition) if condition is not None else 'none'}, not {'' if when[1] else '!'}{when[0]}")
+    return found[0]
+
+
+def razor(cell, library_name, entry, table):
+    """The Razor register: a main flip-flop and a shadow latch, with its timing checks in behavioural code."""
+    name = unquoted(cell.args[0])
+    pins = {unquoted(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    directions = {pin: unquoted(group["direction"]) for pin, group in pins.items()}
+    wanted = {**{pin: "input" for pin in RAZOR_INPUTS}, **{pin: "output" for pin in RAZOR_OUTPUTS}}
+    if directions != wanted:
+        raise VerilogError(f"{name}: a statetable cell is written as the Razor register, whose pins are "
+                           f"{', '.join(f'{pin} {kind}' for pin, kind in wanted.items())}, not "
+                           f"{', '.join(f'{pin} {kind}' for pin, kind in directions.items())}")
+
+    # Storage nodes from the output functions
+    functions = {pin: pins[pin]["state_function"] for pin in RAZOR_OUTPUTS}
+    for pin, function in functions.items():
+        if function is None:
+            raise VerilogError(f"{name}: output {pin} has no state_function")
+    main_tree = logic.parse(unquoted(functions["Q"]))
+    if main_tree[0] != "pin":
+        raise VerilogError(f"{name}: the state_function of Q is {unquoted(functions['Q'])}, not one node")
+    main = main_tree[1]
+    nodes = unquoted(table.args[1]).split() if len(table.args) == 2 else []
+    if len(table.args) != 2 or len(nodes) != 2 or main not in nodes:
+        raise VerilogError(f"{name}: the statetable must name two nodes, the main node {main} of Q and the shadow, "
+                           f"not {', '.join(unquoted(arg) for arg in table.args)}")
+    shadow = next(node for node in nodes if node != main)
+    error_tree = logic.parse(unquoted(functions["ERR"]))
+    if logic.pins_of(error_tree) != {main, shadow} or any(
+            logic.evaluate(error_tree, {main: a, shadow: b}) != a ^ b for a in (0, 1) for b in (0, 1)):
+        raise VerilogError(f"{name}: the state_function of ERR is {unquoted(functions['ERR'])}, not {main} ^ {shadow}")
+    check_statetable(table, name, main, shadow)
+
+    # Limits in ns, each the greatest value of its tables
+    not_restoring, restoring = ("RESTORE", 0), ("RESTORE", 1)
+    pairs = {"D_CLK": razor_group(pins, name, "D", "CLK", "setup_rising", not_restoring),
+             "D_CLKD": razor_group(pins, name, "D", "CLKD", "setup_rising"),
+             "RESTORE": razor_group(pins, name, "RESTORE", "CLK", "setup_rising")}
+    holds = {"D_CLK": razor_group(pins, name, "D", "CLK", "hold_rising", not_restoring),
+             "D_CLKD": razor_group(pins, name, "D", "CLKD", "hold_rising"),
+             "RESTORE": razor_group(pins, name, "RESTORE", "CLK", "hold_rising")}
+    pulse = razor_group(pins, name, "CLKD", "CLKD", "min_pulse_width")
+    lead = razor_group(pins, name, "CLKD", "CLK", "non_seq_hold_rising", restoring)
+
+    def worst(pin, group, kind):
+        try:
+            return greatest(group, kind)
+        except VerilogError as error:
+            raise VerilogError(f"{name} pin {pin}: {error}") from None
+
+    limits = {}
+    for suffix in pairs:
+        for kind, groups in (("SETUP", pairs), ("HOLD", holds)):
+            limits[f"{kind}_{suffix}"] = max(worst(suffix.split("_")[0], groups[suffix], edge)
+                                             for edge in ("rise_constraint", "fall_constraint"))
+    limits["WIDTH_CLKD_LOW"] = worst("CLKD", pulse, "fall_constraint")
+
+    # The table holds minus the lead, so its greatest value is the least lead
+    limits["LEAD_CLKD"] = -worst("CLKD", lead, "fall_constraint")
+
+    # Path delays at the specify entry
+    paths = [("posedge CLK", "Q +: D", razor_group(pins, name, "Q", "CLK", "rising_edge")),
+             ("posedge CLK", "ERR : D", razor_group(pins, name, "ERR", "CLK", "rising_edge")),
+             ("negedge CLKD", "ERR : D", razor_group(pins, name, "ERR", "CLKD", "falling_edge")),
+             ("D", "ERR", razor_group(pins, name, "ERR", "D", "combinational"))]
+    _, slew, load = entry_of(paths[0][2], "cell_rise", entry)
+    specify = []
+    for source, target, group in paths:
+        rise, fall = (entry_of(group, f"cell_{edge}", entry)[0] for edge in ("rise", "fall"))
+        specify.append(f"        ({source} => ({target})) = ({rise:.4f}, {fall:.4f});" if " " in target
+                       else f"        ({source} => {target}) = ({rise:.4f}, {fall:.4f});")
+
+    # Timing checks for the simulators that read them
+    references = {"D_CLK": f"posedge CLK &&& {logic.verilog(logic.parse(unquoted(pairs['D_CLK']['when'])))}",
+                  "D_CLKD": "posedge CLKD", "RESTORE": "posedge CLK"}
+    for suffix, reference in references.items():
+        data = suffix.split("_")[0]
+        specify += [f"        $setuphold({reference}, {edge} {data}, {worst(data, pairs[suffix], kind):.4f}, "
+                    f"{worst(data, holds[suffix], kind):.4f}, notifier);"
+                    for edge, kind in (("posedge", "rise_constraint"), ("negedge", "fall_constraint"))]
+    for clock in ("CLK", "CLKD"):
+        widths = [group for group in pins[clock].get_groups("timing")
+                  if unquoted(group["timing_type"]) == "min_pulse_width" and unquoted(group["related_pin"]) == clock]
+        specify += [f"        $width({level} {clock}, {worst(clock, group, kind):.4f});"
+                    for group in widths for level, kind in (("posedge", "rise_constraint"), ("negedge", "fall_constraint"))
+                    if group.get_groups(kind)]
+
+    lines = [f"// {name}: generated by sc12t.charz.verilog from the library {library_name}. Do not edit.",
+             f"// Its specify delays are cell_rise and cell_fall at input slew {slew:g} ns and load {load:g} pF, and its",
+             "// timing checks the greatest value of each constraint table.",
+             "// Icarus ignores the timing checks of a specify block, so the model compares event times itself.",
+             "// Each limit below, in ns, is the greatest value of its rise and fall tables, and LEAD_CLKD is minus",
+             "// the greatest value of CLKD's non-sequential hold. A bench sets them for its corner.",
+             "// A D-to-CLK setup or hold violation with RESTORE low leaves Q at its value from before the main",
+             "// edge, so ERR rises once the shadow holds the new datum. A D-to-CLKD setup or hold violation, or a",
+             "// CLKD low pulse shorter than WIDTH_CLKD_LOW, drives the shadow to X. A RESTORE-to-CLK setup or",
+             "// hold violation, or a restore edge that CLKD's fall leads by more than LEAD_CLKD, drives Q to X.",
+             "// An input that moves at the instant of its edge violates the check. Times are kept in integer ps",
+             "// because Yosys reads no real variable.",
+             "`timescale 1ns / 1ps", "`celldefine",
+             f"module {name} ({', '.join(RAZOR_OUTPUTS)}, {', '.join(pin for pin in pins if pin in RAZOR_INPUTS)}",
+             "`ifdef USE_POWER_PINS", "    , " + ", ".join(SUPPLIES), "`endif", ");",
+             *(f"    output {pin};" for pin in RAZOR_OUTPUTS),
+             *(f"    input {pin};" for pin in pins if pin in RAZOR_INPUTS),
+             "`ifdef USE_POWER_PINS", *(f"    inout {supply};" for supply in SUPPLIES), "`endif",
+             *(f"    parameter real {limit} = {value:.4f};" for limit, value in limits.items())]
+    lines += RAZOR_BODY.format(main=main, shadow=shadow).splitlines()
+    lines += ["    specify", *specify, "    endspecify", "endmodule", "`endcelldefine", ""]
+    return name, "\n".join(lines)
+
+
+RAZOR_BODY = """\
+    localparam signed [63:0] LONG_AGO = -64'sd1000000000000;
+    reg {main}, {shadow}, notifier;
+    reg main_before, shadow_held, restoring, restore_violated, clkd_level;
+    reg signed [63:0] now;
+    reg signed [63:0] clk_rose = LONG_AGO, clkd_rose = LONG_AGO, clkd_fell = LONG_AGO;
+    reg signed [63:0] d_moved = LONG_AGO, restore_moved = LONG_AGO;
+
+    // Main edge
+    always @(posedge CLK) begin
+        now = $realtime * 1000.0;
+        main_before = {main};
+        restoring = RESTORE;
+        restore_violated = (RESTORE !== 1'b0 && RESTORE !== 1'b1) || now - restore_moved < SETUP_RESTORE * 1000.0
+                           || now == restore_moved;
+        if (restore_violated)
+            {main} = 1'bx;
+        else if (RESTORE && clkd_level === 1'b1)
+            {main} = {shadow};
+        else if (RESTORE)
+            {main} = now - clkd_fell > LEAD_CLKD * 1000.0 ? 1'bx : shadow_held;
+        else if (!(now - d_moved < SETUP_D_CLK * 1000.0 || now == d_moved))
+            {main} = D;
+        clk_rose = now;
+    end
+
+    // Delayed clock and shadow latch
+    always @(CLKD) begin
+        now = $realtime * 1000.0;
+        if (CLKD === 1'b1) begin
+            if ((clkd_level === 1'b0 && now - clkd_fell < WIDTH_CLKD_LOW * 1000.0)
+                || now - d_moved < SETUP_D_CLKD * 1000.0 || now == d_moved)
+                {shadow} = 1'bx;
+            clkd_rose = now;
+        end else if (CLKD === 1'b0) begin
+            if (clkd_level === 1'b1) begin
+                clkd_fell = now;
+                shadow_held = {shadow};
+                if (restoring === 1'b1 && now - clk_rose < -LEAD_CLKD * 1000.0)
+                    {main} = 1'bx;
+            end
+            {shadow} = D;
+        end else if ({shadow} !== D)
+            {shadow} = 1'bx;
+        clkd_level = CLKD;
+    end
+
+    // Data
+    always @(D) begin
+        now = $realtime * 1000.0;
+        if (restoring === 1'b0 && restore_violated === 1'b0
+            && (now - clk_rose < HOLD_D_CLK * 1000.0 || now == clk_rose))
+            {main} = main_before;
+        if (clkd_level === 1'b0)
+            {shadow} = D;
+        else if (clkd_level === 1'b1 && (now - clkd_rose < HOLD_D_CLKD * 1000.0 || now == clkd_rose))
+            {shadow} = 1'bx;
+        else if (clkd_level !== 1'b1 && {shadow} !== D)
+            {shadow} = 1'bx;
+        d_moved = now;
+    end
+
+    // Restore
+    always @(RESTORE) begin
+        now = $realtime * 1000.0;
+        if (now - clk_rose < HOLD_RESTORE * 1000.0 || now == clk_rose) begin
+            {main} = 1'bx;
+            restore_violated = 1'b1;
+        end
+        restore_moved = now;
+    end
+
+    buf (Q, {main});
+    xor (ERR, {main}, {shadow});"""
+
+
 def module(cell, library_name, entry):
     name = unquoted(cell.args[0])
     storage = cell.get_groups("ff") + cell.get_groups("latch")
     if len(storage) > 1:
         raise VerilogError(f"{name} has {len(storage)} ff and latch groups; one is written")
+    tables = cell.get_groups("statetable")
+    if tables:
+        if storage or len(tables) > 1:
+            raise VerilogError(f"{name} has {len(tables)} statetable and {len(storage)} ff and latch groups; "
+                               "a Razor register has one statetable alone")
+        return razor(cell, library_name, entry, tables[0])
     if storage:
         return sequential(cell, library_name, entry, storage[0])
     pins = {unquoted(pin.args[0]): pin for pin in cell.get_groups("pin")}

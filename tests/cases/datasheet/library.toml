@@ -27,3 +27,20 @@ kit = "sky130_fd_sc_hd__dfxtp_1"
 [tap_1]
 role = "tap"
 kit = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+
+[inv_1]
+drive = 1
+footprint = "inv"
+functions = { Y = "!A" }
+kit = "sky130_fd_sc_hd__inv_1"
+
+[mux2_1]
+drive = 1
+footprint = "mux2"
+functions = { X = "(A0 & !S) | (A1 & S)" }
+kit = "sky130_fd_sc_hd__mux2_1"
+
+[razor_dfxtp_1]
+role = "razor"
+drive = 1
+footprint = "razor_dfxtp"

@@ -1,4 +1,4 @@
-/* Library of the datasheet tests at ff_n40C_1v95: a hand-written xor2 cell of two timing groups and a tap, and a latch and a flip-flop that the Liberty writer wrote from set figures */
+/* Library of the datasheet tests at ff_n40C_1v95: a hand-written xor2 cell of two timing groups and a tap, and a latch and a flip-flop that the Liberty writer wrote from set figures; a Razor register from the Verilog writer's case library follows, its delay tables cut to 3 x 3 and its times scaled by 1.5 at ss and 0.7 at ff */
 library (sc12t__ff_n40C_1v95) {
     delay_model : table_lookup;
     time_unit : "1ns";
@@ -401,6 +401,266 @@ library (sc12t__ff_n40C_1v95) {
                     values ("0.014, 0.021, 0.028", \
                         "0.049, 0.056, 0.063", \
                         "0.084, 0.091, 0.098");
+                }
+            }
+        }
+    }
+    cell (razor_dfxtp_1) {
+        area : 103.224;
+        cell_footprint : "razor_dfxtp";
+        cell_leakage_power : 1.205;
+        leakage_power () {
+            when : "!CLK & !CLKD";
+            value : 1.09;
+        }
+        leakage_power () {
+            when : "CLK & CLKD";
+            value : 1.32;
+        }
+        statetable ("CLK CLKD D RESTORE", "IQ IQS") {
+            table : "R L L L : - - : L L, \
+                    R L H L : - - : H H, \
+                    R H L L : - - : L N, \
+                    R H H L : - - : H N, \
+                    R L L H : - L : L L, \
+                    R L L H : - H : H L, \
+                    R L H H : - L : L H, \
+                    R L H H : - H : H H, \
+                    R H - H : - L : L N, \
+                    R H - H : - H : H N, \
+                    ~R L L - : - - : N L, \
+                    ~R L H - : - - : N H, \
+                    ~R H - - : - - : N N";
+        }
+        pin (CLK) {
+            direction : input;
+            clock : true;
+            capacitance : 0.00291;
+            rise_capacitance : 0.0029;
+            fall_capacitance : 0.00292;
+        }
+        pin (CLKD) {
+            direction : input;
+            clock : true;
+            capacitance : 0.00314;
+            rise_capacitance : 0.00313;
+            fall_capacitance : 0.00315;
+            timing () {
+                related_pin : "CLKD";
+                timing_type : min_pulse_width;
+                fall_constraint (pulse_template) {
+                    index_1 ("0.01, 1.5");
+                    values ("0.1421, 0.3136");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : non_seq_hold_rising;
+                when : "RESTORE";
+                fall_constraint (constraint_template) {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.01, 1.5");
+                    values ("-0.1834, -0.2226", \
+                        "-0.1687, -0.2079");
+                }
+            }
+        }
+        pin (D) {
+            direction : input;
+            clock : false;
+            capacitance : 0.00382;
+            rise_capacitance : 0.00381;
+            fall_capacitance : 0.00383;
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                when : "!RESTORE";
+                rise_constraint (constraint_template) {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.01, 1.5");
+                    values ("0.1064, 0.2835", \
+                        "0.0427, 0.2079");
+                }
+                fall_constraint (constraint_template) {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.01, 1.5");
+                    values ("0.0917, 0.3402", \
+                        "-0.0301, 0.2114");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_rising;
+                when : "!RESTORE";
+                rise_constraint (constraint_template) {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.01, 1.5");
+                    values ("-0.0203, -0.1449", \
+                        "0.0266, -0.0952");
+                }
+                fall_constraint (constraint_template) {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.01, 1.5");
+                    values ("0.0084, -0.1316", \
+                        "0.1169, -0.0567");
+                }
+            }
+            timing () {
+                related_pin : "CLKD";
+                timing_type : setup_rising;
+                rise_constraint (constraint_template) {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.01, 1.5");
+                    values ("0.0567, 0.2366", \
+                        "-0.0084, 0.1687");
+                }
+                fall_constraint (constraint_template) {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.01, 1.5");
+                    values ("0.1449, 0.3864", \
+                        "0.0826, 0.3143");
+                }
+            }
+            timing () {
+                related_pin : "CLKD";
+                timing_type : hold_rising;
+                rise_constraint (constraint_template) {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.01, 1.5");
+                    values ("0.0077, -0.1232", \
+                        "0.0581, -0.0658");
+                }
+                fall_constraint (constraint_template) {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.01, 1.5");
+                    values ("-0.0686, -0.2737", \
+                        "-0.0217, -0.2114");
+                }
+            }
+        }
+        pin (RESTORE) {
+            direction : input;
+            clock : false;
+            capacitance : 0.00243;
+            rise_capacitance : 0.00242;
+            fall_capacitance : 0.00244;
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                rise_constraint (constraint_template) {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.01, 1.5");
+                    values ("0.1211, 0.3017", \
+                        "0.0574, 0.2254");
+                }
+                fall_constraint (constraint_template) {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.01, 1.5");
+                    values ("0.1106, 0.3269", \
+                        "0.0462, 0.2457");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_rising;
+                rise_constraint (constraint_template) {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.01, 1.5");
+                    values ("-0.0147, -0.1498", \
+                        "0.0329, -0.0973");
+                }
+                fall_constraint (constraint_template) {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.01, 1.5");
+                    values ("0.0028, -0.1351", \
+                        "0.0497, -0.0826");
+                }
+            }
+        }
+        pin (Q) {
+            direction : output;
+            state_function : "IQ";
+            internal_node : "IQ";
+            max_capacitance : 0.008;
+            timing () {
+                related_pin : "CLK";
+                timing_sense : non_unate;
+                timing_type : rising_edge;
+                cell_rise (delay_template) {
+                    index_1 ("0.01, 0.0387, 0.1225");
+                    index_2 ("0.0005, 0.002, 0.008");
+                    values ("0.16919, 0.17668, 0.19901", \
+                        "0.17633, 0.18382, 0.20615", \
+                        "0.19635, 0.20384, 0.22617");
+                }
+                cell_fall (delay_template) {
+                    index_1 ("0.01, 0.0387, 0.1225");
+                    index_2 ("0.0005, 0.002, 0.008");
+                    values ("0.19145, 0.19887, 0.21952", \
+                        "0.19866, 0.20601, 0.22673", \
+                        "0.2191, 0.22652, 0.24717");
+                }
+            }
+        }
+        pin (ERR) {
+            direction : output;
+            state_function : "IQ ^ IQS";
+            max_capacitance : 0.008;
+            timing () {
+                related_pin : "CLK";
+                timing_sense : non_unate;
+                timing_type : rising_edge;
+                cell_rise (delay_template) {
+                    index_1 ("0.01, 0.0387, 0.1225");
+                    index_2 ("0.0005, 0.002, 0.008");
+                    values ("0.27538, 0.28574, 0.3262", \
+                        "0.28252, 0.29288, 0.33334", \
+                        "0.30254, 0.3129, 0.35336");
+                }
+                cell_fall (delay_template) {
+                    index_1 ("0.01, 0.0387, 0.1225");
+                    index_2 ("0.0005, 0.002, 0.008");
+                    values ("0.29134, 0.29792, 0.31745", \
+                        "0.29855, 0.30513, 0.32459", \
+                        "0.31899, 0.32557, 0.34503");
+                }
+            }
+            timing () {
+                related_pin : "CLKD";
+                timing_sense : non_unate;
+                timing_type : falling_edge;
+                cell_rise (delay_template) {
+                    index_1 ("0.01, 0.0387, 0.1225");
+                    index_2 ("0.0005, 0.002, 0.008");
+                    values ("0.27538, 0.28574, 0.3262", \
+                        "0.28231, 0.29267, 0.33313", \
+                        "0.301, 0.31136, 0.35182");
+                }
+                cell_fall (delay_template) {
+                    index_1 ("0.01, 0.0387, 0.1225");
+                    index_2 ("0.0005, 0.002, 0.008");
+                    values ("0.29134, 0.29792, 0.31745", \
+                        "0.29848, 0.30506, 0.32452", \
+                        "0.31591, 0.32249, 0.34195");
+                }
+            }
+            timing () {
+                related_pin : "D";
+                timing_sense : non_unate;
+                timing_type : combinational;
+                cell_rise (delay_template) {
+                    index_1 ("0.01, 0.0387, 0.1225");
+                    index_2 ("0.0005, 0.002, 0.008");
+                    values ("0.27538, 0.28574, 0.3262", \
+                        "0.28154, 0.2919, 0.33236", \
+                        "0.29785, 0.30821, 0.34867");
+                }
+                cell_fall (delay_template) {
+                    index_1 ("0.01, 0.0387, 0.1225");
+                    index_2 ("0.0005, 0.002, 0.008");
+                    values ("0.29134, 0.29792, 0.31745", \
+                        "0.29869, 0.30527, 0.32473", \
+                        "0.31682, 0.3234, 0.34293");
                 }
             }
         }

@@ -1,4 +1,4 @@
-/* Library of the datasheet tests at ss_125C_1v60: a hand-written xor2 cell of two timing groups and a tap, and a latch and a flip-flop that the Liberty writer wrote from set figures, in ps and fF */
+/* Library of the datasheet tests at ss_125C_1v60: a hand-written xor2 cell of two timing groups and a tap, and a latch and a flip-flop that the Liberty writer wrote from set figures, in ps and fF; a Razor register from the Verilog writer's case library follows, its delay tables cut to 3 x 3 and its times scaled by 1.5 at ss and 0.7 at ff */
 library (sc12t__ss_125C_1v60) {
     delay_model : table_lookup;
     time_unit : "1ps";
@@ -401,6 +401,266 @@ library (sc12t__ss_125C_1v60) {
                     values ("30, 45, 60", \
                         "105, 120, 135", \
                         "180, 195, 210");
+                }
+            }
+        }
+    }
+    cell (razor_dfxtp_1) {
+        area : 103.224;
+        cell_footprint : "razor_dfxtp";
+        cell_leakage_power : 7.23;
+        leakage_power () {
+            when : "!CLK & !CLKD";
+            value : 6.54;
+        }
+        leakage_power () {
+            when : "CLK & CLKD";
+            value : 7.92;
+        }
+        statetable ("CLK CLKD D RESTORE", "IQ IQS") {
+            table : "R L L L : - - : L L, \
+                    R L H L : - - : H H, \
+                    R H L L : - - : L N, \
+                    R H H L : - - : H N, \
+                    R L L H : - L : L L, \
+                    R L L H : - H : H L, \
+                    R L H H : - L : L H, \
+                    R L H H : - H : H H, \
+                    R H - H : - L : L N, \
+                    R H - H : - H : H N, \
+                    ~R L L - : - - : N L, \
+                    ~R L H - : - - : N H, \
+                    ~R H - - : - - : N N";
+        }
+        pin (CLK) {
+            direction : input;
+            clock : true;
+            capacitance : 2.91;
+            rise_capacitance : 2.9;
+            fall_capacitance : 2.92;
+        }
+        pin (CLKD) {
+            direction : input;
+            clock : true;
+            capacitance : 3.14;
+            rise_capacitance : 3.13;
+            fall_capacitance : 3.15;
+            timing () {
+                related_pin : "CLKD";
+                timing_type : min_pulse_width;
+                fall_constraint (pulse_template) {
+                    index_1 ("10, 1500");
+                    values ("304.5, 672");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : non_seq_hold_rising;
+                when : "RESTORE";
+                fall_constraint (constraint_template) {
+                    index_1 ("10, 1500");
+                    index_2 ("10, 1500");
+                    values ("-393, -477", \
+                        "-361.5, -445.5");
+                }
+            }
+        }
+        pin (D) {
+            direction : input;
+            clock : false;
+            capacitance : 3.82;
+            rise_capacitance : 3.81;
+            fall_capacitance : 3.83;
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                when : "!RESTORE";
+                rise_constraint (constraint_template) {
+                    index_1 ("10, 1500");
+                    index_2 ("10, 1500");
+                    values ("228, 607.5", \
+                        "91.5, 445.5");
+                }
+                fall_constraint (constraint_template) {
+                    index_1 ("10, 1500");
+                    index_2 ("10, 1500");
+                    values ("196.5, 729", \
+                        "-64.5, 453");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_rising;
+                when : "!RESTORE";
+                rise_constraint (constraint_template) {
+                    index_1 ("10, 1500");
+                    index_2 ("10, 1500");
+                    values ("-43.5, -310.5", \
+                        "57, -204");
+                }
+                fall_constraint (constraint_template) {
+                    index_1 ("10, 1500");
+                    index_2 ("10, 1500");
+                    values ("18, -282", \
+                        "250.5, -121.5");
+                }
+            }
+            timing () {
+                related_pin : "CLKD";
+                timing_type : setup_rising;
+                rise_constraint (constraint_template) {
+                    index_1 ("10, 1500");
+                    index_2 ("10, 1500");
+                    values ("121.5, 507", \
+                        "-18, 361.5");
+                }
+                fall_constraint (constraint_template) {
+                    index_1 ("10, 1500");
+                    index_2 ("10, 1500");
+                    values ("310.5, 828", \
+                        "177, 673.5");
+                }
+            }
+            timing () {
+                related_pin : "CLKD";
+                timing_type : hold_rising;
+                rise_constraint (constraint_template) {
+                    index_1 ("10, 1500");
+                    index_2 ("10, 1500");
+                    values ("16.5, -264", \
+                        "124.5, -141");
+                }
+                fall_constraint (constraint_template) {
+                    index_1 ("10, 1500");
+                    index_2 ("10, 1500");
+                    values ("-147, -586.5", \
+                        "-46.5, -453");
+                }
+            }
+        }
+        pin (RESTORE) {
+            direction : input;
+            clock : false;
+            capacitance : 2.43;
+            rise_capacitance : 2.42;
+            fall_capacitance : 2.44;
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                rise_constraint (constraint_template) {
+                    index_1 ("10, 1500");
+                    index_2 ("10, 1500");
+                    values ("259.5, 646.5", \
+                        "123, 483");
+                }
+                fall_constraint (constraint_template) {
+                    index_1 ("10, 1500");
+                    index_2 ("10, 1500");
+                    values ("237, 700.5", \
+                        "99, 526.5");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_rising;
+                rise_constraint (constraint_template) {
+                    index_1 ("10, 1500");
+                    index_2 ("10, 1500");
+                    values ("-31.5, -321", \
+                        "70.5, -208.5");
+                }
+                fall_constraint (constraint_template) {
+                    index_1 ("10, 1500");
+                    index_2 ("10, 1500");
+                    values ("6, -289.5", \
+                        "106.5, -177");
+                }
+            }
+        }
+        pin (Q) {
+            direction : output;
+            state_function : "IQ";
+            internal_node : "IQ";
+            max_capacitance : 8;
+            timing () {
+                related_pin : "CLK";
+                timing_sense : non_unate;
+                timing_type : rising_edge;
+                cell_rise (delay_template) {
+                    index_1 ("10, 38.7, 122.5");
+                    index_2 ("0.5, 2, 8");
+                    values ("362.55, 378.6, 426.45", \
+                        "377.85, 393.9, 441.75", \
+                        "420.75, 436.8, 484.65");
+                }
+                cell_fall (delay_template) {
+                    index_1 ("10, 38.7, 122.5");
+                    index_2 ("0.5, 2, 8");
+                    values ("410.25, 426.15, 470.4", \
+                        "425.7, 441.45, 485.85", \
+                        "469.5, 485.4, 529.65");
+                }
+            }
+        }
+        pin (ERR) {
+            direction : output;
+            state_function : "IQ ^ IQS";
+            max_capacitance : 8;
+            timing () {
+                related_pin : "CLK";
+                timing_sense : non_unate;
+                timing_type : rising_edge;
+                cell_rise (delay_template) {
+                    index_1 ("10, 38.7, 122.5");
+                    index_2 ("0.5, 2, 8");
+                    values ("590.1, 612.3, 699", \
+                        "605.4, 627.6, 714.3", \
+                        "648.3, 670.5, 757.2");
+                }
+                cell_fall (delay_template) {
+                    index_1 ("10, 38.7, 122.5");
+                    index_2 ("0.5, 2, 8");
+                    values ("624.3, 638.4, 680.25", \
+                        "639.75, 653.85, 695.55", \
+                        "683.55, 697.65, 739.35");
+                }
+            }
+            timing () {
+                related_pin : "CLKD";
+                timing_sense : non_unate;
+                timing_type : falling_edge;
+                cell_rise (delay_template) {
+                    index_1 ("10, 38.7, 122.5");
+                    index_2 ("0.5, 2, 8");
+                    values ("590.1, 612.3, 699", \
+                        "604.95, 627.15, 713.85", \
+                        "645, 667.2, 753.9");
+                }
+                cell_fall (delay_template) {
+                    index_1 ("10, 38.7, 122.5");
+                    index_2 ("0.5, 2, 8");
+                    values ("624.3, 638.4, 680.25", \
+                        "639.6, 653.7, 695.4", \
+                        "676.95, 691.05, 732.75");
+                }
+            }
+            timing () {
+                related_pin : "D";
+                timing_sense : non_unate;
+                timing_type : combinational;
+                cell_rise (delay_template) {
+                    index_1 ("10, 38.7, 122.5");
+                    index_2 ("0.5, 2, 8");
+                    values ("590.1, 612.3, 699", \
+                        "603.3, 625.5, 712.2", \
+                        "638.25, 660.45, 747.15");
+                }
+                cell_fall (delay_template) {
+                    index_1 ("10, 38.7, 122.5");
+                    index_2 ("0.5, 2, 8");
+                    values ("624.3, 638.4, 680.25", \
+                        "640.05, 654.15, 695.85", \
+                        "678.9, 693, 734.85");
                 }
             }
         }
