@@ -10,7 +10,7 @@ Capacitances are those of the typical corner, tt_027C_1v80.
 | Pin | Direction | Capacitance (fF) | Function | Max capacitance (fF) |
 |---|---|---|---|---|
 | CLK | input, clock | 2.90 |  |  |
-| D | input | 2.10 |  |  |
+| D | input | 2.11 |  |  |
 | Q | output |  | `IQ` | 128.00 |
 
 ## Physical view
@@ -38,7 +38,7 @@ Delays are the cell_rise and cell_fall tables at an input slew of 0.1225 ns and 
 
 | Output | Related pin | Kind | tt_027C_1v80 rise (ps) | tt_027C_1v80 fall (ps) | ss_125C_1v60 rise (ps) | ss_125C_1v60 fall (ps) | ff_n40C_1v95 rise (ps) | ff_n40C_1v95 fall (ps) |
 |---|---|---|---|---|---|---|---|---|
-| Q | CLK | rising edge | 323.1 | 353.1 | 471.2 | 520.4 | 234.9 | 250.3 |
+| Q | CLK | rising edge | 323.2 | 353.4 | 471.5 | 520.8 | 235.0 | 250.5 |
 
 ## Setup, hold and pulse width
 
@@ -46,29 +46,29 @@ Setup and hold are measured between the D edge and the rising edge of CLK. The t
 
 | Check | D edge | CLK slew (ns) | D slew (ns) | tt_027C_1v80 (ps) | ss_125C_1v60 (ps) | ff_n40C_1v95 (ps) |
 |---|---|---|---|---|---|---|
-| setup | rise | 0.01 | 0.01 | 97.8 | 162.9 | 65.2 |
-| setup | rise | 0.01 | 1.5 | 317.9 | 576.4 | 156.2 |
+| setup | rise | 0.01 | 0.01 | 94.8 | 162.9 | 65.2 |
+| setup | rise | 0.01 | 1.5 | 317.9 | 571.1 | 156.2 |
 | setup | rise | 1.5 | 0.01 | 5.4 | -53.9 | 86.2 |
 | setup | rise | 1.5 | 1.5 | 203.1 | 328.1 | 164.1 |
 | setup | fall | 0.01 | 0.01 | 74.1 | 121.5 | 47.4 |
-| setup | fall | 0.01 | 1.5 | 398.7 | 447.2 | 339.4 |
+| setup | fall | 0.01 | 1.5 | 398.7 | 441.8 | 339.4 |
 | setup | fall | 1.5 | 0.01 | -102.4 | -210.1 | 0.0 |
 | setup | fall | 1.5 | 1.5 | 210.9 | 93.8 | 289.1 |
 | hold | rise | 0.01 | 0.01 | -38.5 | -68.1 | -23.7 |
-| hold | rise | 0.01 | 1.5 | -220.9 | -431.0 | -75.4 |
+| hold | rise | 0.01 | 1.5 | -215.5 | -431.0 | -75.4 |
 | hold | rise | 1.5 | 0.01 | 26.9 | 123.9 | -53.9 |
-| hold | rise | 1.5 | 1.5 | -148.4 | -242.2 | -117.2 |
+| hold | rise | 1.5 | 1.5 | -148.4 | -242.2 | -125.0 |
 | hold | fall | 0.01 | 0.01 | 0.0 | 8.9 | -3.0 |
 | hold | fall | 0.01 | 1.5 | -199.3 | -161.6 | -199.3 |
 | hold | fall | 1.5 | 0.01 | 156.2 | 307.1 | 37.7 |
-| hold | fall | 1.5 | 1.5 | -93.8 | 78.1 | -195.3 |
+| hold | fall | 1.5 | 1.5 | -93.8 | 78.1 | -203.1 |
 
 The minimum pulse widths are the narrowest high and low pulses of CLK that still let the flip-flop store D.
 
 | Pulse | CLK slew (ns) | tt_027C_1v80 (ps) | ss_125C_1v60 (ps) | ff_n40C_1v95 (ps) |
 |---|---|---|---|---|
 | high | 0.01 | 137.7 | 210.3 | 93.3 |
-| high | 1.5 | 394.5 | 695.3 | 160.2 |
+| high | 1.5 | 390.6 | 695.3 | 160.2 |
 | low | 0.01 | 152.6 | 242.9 | 111.1 |
 | low | 1.5 | 464.8 | 449.2 | 460.9 |
 
@@ -97,7 +97,7 @@ The leakage of each state that the cell can hold comes from its leakage_power gr
 
 ## Comparison with the kit
 
-The figures come from the bench run "python -m sc12t.compare on 2026-12-20, sources at bcdcae9" at corner tt_027C_1v80. The CLK and D pins of each cell are ramps of 0.1 ns (20% to 80%), and Q drives the D pins of 4 copies of the same cell. The setup comes from the library's search at those slews, with Q loaded by 0.5 fF for each unit of drive. The energy per clock edge is the mean over two rising and two falling clock edges, less leakage.
+The figures come from the bench run "python -m sc12t.compare on 2026-12-21, sources at c1d6c12" at corner tt_027C_1v80. The CLK and D pins of each cell are ramps of 0.1 ns (20% to 80%), and Q drives the D pins of 4 copies of the same cell. The setup comes from the library's search at those slews, with Q loaded by 0.5 fF for each unit of drive. The energy per clock edge is the mean over two rising and two falling clock edges, less leakage.
 
 | Figure | sc12t | kit | sc12t/kit |
 |---|---|---|---|

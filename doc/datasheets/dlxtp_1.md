@@ -10,7 +10,7 @@ Capacitances are those of the typical corner, tt_027C_1v80.
 | Pin | Direction | Capacitance (fF) | Function | Max capacitance (fF) |
 |---|---|---|---|---|
 | D | input | 1.81 |  |  |
-| GATE | input, clock | 2.92 |  |  |
+| GATE | input, clock | 2.93 |  |  |
 | Q | output |  | `IQ` | 128.00 |
 
 ## Physical view
@@ -38,8 +38,8 @@ Delays are the cell_rise and cell_fall tables at an input slew of 0.1225 ns and 
 
 | Output | Related pin | Kind | tt_027C_1v80 rise (ps) | tt_027C_1v80 fall (ps) | ss_125C_1v60 rise (ps) | ss_125C_1v60 fall (ps) | ff_n40C_1v95 rise (ps) | ff_n40C_1v95 fall (ps) |
 |---|---|---|---|---|---|---|---|---|
-| Q | GATE | rising edge | 302.3 | 307.0 | 464.2 | 440.3 | 215.1 | 215.0 |
-| Q | D | positive unate | 209.9 | 305.0 | 333.9 | 418.4 | 152.7 | 226.3 |
+| Q | GATE | rising edge | 302.6 | 307.0 | 464.4 | 440.3 | 215.2 | 215.0 |
+| Q | D | positive unate | 210.0 | 305.0 | 334.1 | 418.4 | 152.8 | 226.3 |
 
 ## Setup, hold and pulse width
 
@@ -58,7 +58,7 @@ Setup and hold are measured between the D edge and the falling edge of GATE, whi
 | hold | rise | 0.01 | 0.01 | -5.9 | -32.6 | 3.0 |
 | hold | rise | 0.01 | 1.5 | -204.7 | -409.4 | -59.3 |
 | hold | rise | 1.5 | 0.01 | 183.2 | 145.5 | 188.6 |
-| hold | rise | 1.5 | 1.5 | 15.6 | -203.1 | 148.4 |
+| hold | rise | 1.5 | 1.5 | 15.6 | -210.9 | 148.4 |
 | hold | fall | 0.01 | 0.01 | -127.4 | -183.7 | -85.9 |
 | hold | fall | 0.01 | 1.5 | -425.6 | -457.9 | -366.3 |
 | hold | fall | 1.5 | 0.01 | -59.3 | -167.0 | 0.0 |
@@ -94,7 +94,7 @@ The leakage of each state that the cell can hold comes from its leakage_power gr
 
 ## Comparison with the kit
 
-The figures come from the bench run "python -m sc12t.compare on 2026-12-20, sources at bcdcae9" at corner tt_027C_1v80. The GATE and D pins of each cell are ramps of 0.1 ns (20% to 80%), and Q drives the D pins of 4 copies of the same cell. The setup comes from the library's search at those slews, with Q loaded by 0.5 fF for each unit of drive. The energy per clock edge is the mean over two rising and two falling clock edges, less leakage.
+The figures come from the bench run "python -m sc12t.compare on 2026-12-21, sources at c1d6c12" at corner tt_027C_1v80. The GATE and D pins of each cell are ramps of 0.1 ns (20% to 80%), and Q drives the D pins of 4 copies of the same cell. The setup comes from the library's search at those slews, with Q loaded by 0.5 fF for each unit of drive. The energy per clock edge is the mean over two rising and two falling clock edges, less leakage.
 
 | Figure | sc12t | kit | sc12t/kit |
 |---|---|---|---|

@@ -35,7 +35,7 @@ Delays are the cell_rise and cell_fall tables at an input slew of 0.1225 ns and 
 
 | Output | Related pin | When | Sense | tt_027C_1v80 rise (ps) | tt_027C_1v80 fall (ps) | ss_125C_1v60 rise (ps) | ss_125C_1v60 fall (ps) | ff_n40C_1v95 rise (ps) | ff_n40C_1v95 fall (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| Y | A |  | negative unate | 96.1 | 78.5 | 108.6 | 106.5 | 86.2 | 55.8 |
+| Y | A |  | negative unate | 96.0 | 78.5 | 108.6 | 106.5 | 86.2 | 55.8 |
 
 ## Leakage
 
@@ -49,7 +49,7 @@ Leakage is the cell_leakage_power of each corner's library.
 
 ## Comparison with the kit
 
-The figures come from the bench run "python -m sc12t.compare on 2026-12-20, sources at bcdcae9" at corner tt_027C_1v80, with a fan-out of 4 and a source slew of 0.1 ns. Each side is measured on the arc given in the table.
+The figures come from the bench run "python -m sc12t.compare on 2026-12-21, sources at c1d6c12" at corner tt_027C_1v80, with a fan-out of 4 and a source slew of 0.1 ns. Each side is measured on the arc given in the table.
 
 | Figure | sc12t | kit | sc12t/kit |
 |---|---|---|---|

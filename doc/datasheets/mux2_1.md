@@ -37,12 +37,12 @@ Delays are the cell_rise and cell_fall tables at an input slew of 0.1225 ns and 
 
 | Output | Related pin | When | Sense | tt_027C_1v80 rise (ps) | tt_027C_1v80 fall (ps) | ss_125C_1v60 rise (ps) | ss_125C_1v60 fall (ps) | ff_n40C_1v95 rise (ps) | ff_n40C_1v95 fall (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| X | A0 | `!A1 & !S` | positive unate | 180.3 | 197.7 | 275.1 | 272.6 | 135.2 | 151.1 |
-| X | A0 | `A1 & !S` | positive unate | 170.5 | 199.8 | 252.5 | 267.1 | 128.2 | 155.3 |
-| X | A1 | `!A0 & S` | positive unate | 180.8 | 198.3 | 275.9 | 273.6 | 135.6 | 151.5 |
-| X | A1 | `A0 & S` | positive unate | 171.0 | 200.4 | 253.3 | 268.0 | 128.6 | 155.8 |
-| X | S | `!A0 & A1` | positive unate | 177.9 | 200.7 | 279.7 | 273.1 | 131.0 | 153.8 |
-| X | S | `A0 & !A1` | negative unate | 223.7 | 249.6 | 335.3 | 359.9 | 171.0 | 178.4 |
+| X | A0 | `!A1 & !S` | positive unate | 180.4 | 197.7 | 275.2 | 272.6 | 135.3 | 151.1 |
+| X | A0 | `A1 & !S` | positive unate | 170.6 | 199.8 | 252.6 | 267.1 | 128.3 | 155.3 |
+| X | A1 | `!A0 & S` | positive unate | 180.8 | 198.3 | 276.0 | 273.6 | 135.6 | 151.5 |
+| X | A1 | `A0 & S` | positive unate | 171.0 | 200.4 | 253.4 | 268.0 | 128.6 | 155.8 |
+| X | S | `!A0 & A1` | positive unate | 178.0 | 200.8 | 279.8 | 273.1 | 131.0 | 153.8 |
+| X | S | `A0 & !A1` | negative unate | 223.8 | 249.6 | 335.4 | 360.0 | 171.1 | 178.4 |
 
 ## Leakage
 
@@ -56,7 +56,7 @@ Leakage is the cell_leakage_power of each corner's library.
 
 ## Comparison with the kit
 
-The figures come from the bench run "python -m sc12t.compare on 2026-12-20, sources at bcdcae9" at corner tt_027C_1v80, with a fan-out of 4 and a source slew of 0.1 ns. Each side is measured on the arc given in the table.
+The figures come from the bench run "python -m sc12t.compare on 2026-12-21, sources at c1d6c12" at corner tt_027C_1v80, with a fan-out of 4 and a source slew of 0.1 ns. Each side is measured on the arc given in the table.
 
 | Figure | sc12t | kit | sc12t/kit |
 |---|---|---|---|

@@ -36,10 +36,10 @@ Delays are the cell_rise and cell_fall tables at an input slew of 0.1225 ns and 
 
 | Output | Related pin | When | Sense | tt_027C_1v80 rise (ps) | tt_027C_1v80 fall (ps) | ss_125C_1v60 rise (ps) | ss_125C_1v60 fall (ps) | ff_n40C_1v95 rise (ps) | ff_n40C_1v95 fall (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| X | A | `!B` | positive unate | 186.0 | 173.5 | 248.0 | 232.3 | 143.0 | 137.7 |
-| X | A | `B` | negative unate | 161.9 | 118.1 | 197.5 | 178.7 | 139.3 | 85.5 |
-| X | B | `!A` | positive unate | 166.6 | 162.4 | 222.1 | 215.8 | 128.2 | 129.5 |
-| X | B | `A` | negative unate | 173.6 | 116.5 | 211.8 | 181.4 | 149.2 | 83.1 |
+| X | A | `!B` | positive unate | 186.1 | 173.5 | 248.0 | 232.4 | 143.1 | 137.7 |
+| X | A | `B` | negative unate | 161.9 | 118.1 | 197.5 | 178.7 | 139.3 | 85.4 |
+| X | B | `!A` | positive unate | 166.7 | 162.4 | 222.2 | 215.8 | 128.3 | 129.5 |
+| X | B | `A` | negative unate | 173.6 | 116.5 | 211.8 | 181.4 | 149.3 | 83.1 |
 
 ## Leakage
 
@@ -53,7 +53,7 @@ Leakage is the cell_leakage_power of each corner's library.
 
 ## Comparison with the kit
 
-The figures come from the bench run "python -m sc12t.compare on 2026-12-20, sources at bcdcae9" at corner tt_027C_1v80, with a fan-out of 4 and a source slew of 0.1 ns. Each side is measured on the arc given in the table.
+The figures come from the bench run "python -m sc12t.compare on 2026-12-21, sources at c1d6c12" at corner tt_027C_1v80, with a fan-out of 4 and a source slew of 0.1 ns. Each side is measured on the arc given in the table.
 
 | Figure | sc12t | kit | sc12t/kit |
 |---|---|---|---|
