@@ -132,7 +132,7 @@ signoff: cells charz
 	@$(MAKE) --no-print-directory edges pending
 
 # The Razor window's edges at each corner, from the sign-off's razor_edges bench
-EDGE_ROWS := window main_latest shadow_latest main_bracketed shadow_bracketed t_d period
+EDGE_ROWS := window main_latest shadow_latest main_past_setup shadow_past_setup main_bracketed shadow_bracketed t_d period
 
 edges:
 	@echo "razor_edges at each corner (row, corner, value, unit):"

@@ -68,8 +68,8 @@ Row P1 comes from a routed block reported with the task that set the two-crossin
      - The cell bench uses t_d unequal to half a period and moves D again between the delayed edge
        and the next main edge, in both polarities.
      - razor_window's rows ``late`` and ``early`` at every corner (t_d is 0.4 of the period, and D
-       moves again after the delayed edge and after CLK's fall). The fault shadow_clock_undelayed
-       is not planted yet (``plan:fault:shadow_clock_undelayed``).
+       moves again after the delayed edge and after CLK's fall), and the fault
+       shadow_clock_undelayed, which fails ``late``.
    * - R4
      - A restore mux with its select and data inputs swapped is right whenever D equals the shadow
        at the restore edge.
@@ -349,9 +349,9 @@ Row P1 comes from a routed block reported with the task that set the two-crossin
      - The largest lead for which Q still takes the shadow is characterised at every corner
        (group ``lead_clkd``, for both stored values, the smaller kept) and carried as a
        ``non_seq_hold_rising`` of CLKD to CLK when RESTORE. razor_window restores with CLKD leading
-       by that limit, and prints a restore past it.
-     - razor_window's row ``restore_lead`` at every corner (binding), and ``restore_past_lead``
-       (printed, not binding).
+       by that limit, where Q must take the shadow, and 30% past the limit at its own slew, where Q
+       must take D.
+     - razor_window's rows ``restore_lead`` and ``restore_past_lead`` at every corner.
    * - C3
      - If the model drives Q to X on a D-to-CLK setup violation, ERR and the flag go X, and the
        sweep counts a flag failure where the shadow has simply caught a late datum.
@@ -369,9 +369,10 @@ Row P1 comes from a routed block reported with the task that set the two-crossin
        deviation of the whole swing rather than voiding the run, and the searches of razor_edges
        print their bound and a 0 in ``main_bracketed`` or ``shadow_bracketed`` when they find no
        bracket. Q and ERR alone are judged, the shadow as ERR xor Q.
-     - signoff's faults check of ``signoff/cells.toml``: restore_mux_swapped fails ``restore`` and
-       comparator_inverted fails ``early``. ``tests/test_window.py`` for the searches without a
-       bracket and for failed measurements.
+     - signoff's faults check of ``signoff/cells.toml``: shadow_clock_undelayed fails ``late``,
+       restore_mux_swapped fails ``restore`` and comparator_inverted fails ``early``, each at all three
+       corners. ``tests/test_window.py`` for the searches without a bracket and for failed
+       measurements.
    * - C5
      - The plan sent a cell whose finished lclayout layout is not clean to gdstk. That would take
        xor2_1 off lclayout over a rail-clearance defect that the project can cure (an mcon's met1

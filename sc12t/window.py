@@ -6,7 +6,7 @@ import os
 import re
 import sys
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -45,6 +45,9 @@ TOLERANCE = 1e-6
 Q_SAMPLES = (0.25, 0.5, 0.75, 0.97)
 ERR_SAMPLES = (0.1, 0.3, 0.55, 0.8, 0.97)
 
+# The shadow search judges ERR xor Q from this share of the time from the delayed edge to the next main edge
+SEARCH_FROM = 0.3
+
 # The restore past the lead limit goes this share of the limit further, or at least this far in ns
 PAST_SHARE = 0.3
 PAST_LEAST = 0.02
@@ -77,6 +80,8 @@ class Limits:
     hold_restore: float
     clkd_low: float
     lead: float
+    # The lead at the bench's own slew, which the restore past the limit goes beyond; None takes the lead above
+    lead_here: float = None
 
 
 BOTH = ("rise_constraint", "fall_constraint")
@@ -148,6 +153,67 @@ def read_limits(path, cell=CELL):
     # Turn the non-sequential hold into the lead it allows
     values["lead"] = -values["lead"]
     return Limits(**values)
+
+
+def table_at(group, kind, slew, what):
+    """A 2 x 2 or larger constraint table at one slew of both pins, linear between its index points."""
+    tables = group.get_groups(kind)
+    if len(tables) != 1:
+        raise WindowError(f"{what} has {len(tables)} {kind} tables, not one")
+    try:
+        values = tables[0].get_array("values")
+        first, second = (list(tables[0].get_array(index)[0]) for index in ("index_1", "index_2"))
+    except Exception as error:
+        raise WindowError(f"{what}: the {kind} table can't be read ({error})") from None
+    if values.shape != (len(first), len(second)) or len(first) < 2 or len(second) < 2:
+        raise WindowError(f"{what}: the {kind} table is not a table of its two indexes")
+
+    def weights(index):
+        if not index[0] <= slew <= index[-1]:
+            raise WindowError(f"{what}: the slew {slew:g} ns lies outside the {kind} table's index")
+        upper = next(number for number in range(1, len(index)) if slew <= index[number])
+        share = (slew - index[upper - 1]) / (index[upper] - index[upper - 1])
+        return upper - 1, upper, share
+
+    low, high, share = weights(first)
+    left, right, part = weights(second)
+    return float((1 - share) * ((1 - part) * values[low, left] + part * values[low, right])
+                 + share * ((1 - part) * values[high, left] + part * values[high, right]))
+
+
+def lead_at(path, slew, cell=CELL):
+    """The largest lead of CLKD's fall over CLK's rise at a restore edge at one slew of both pins, in ns."""
+    library = parse_liberty(Path(path).read_text()) if Path(path).is_file() else None
+    if library is None:
+        raise WindowError(f"there is no Liberty {path}")
+    cells = [group for group in library.get_groups("cell") if unquoted(group.args[0]) == cell]
+    pins = [pin for pin in (cells[0].get_groups("pin") if len(cells) == 1 else []) if unquoted(pin.args[0]) == "CLKD"]
+    groups = [group for pin in pins for group in pin.get_groups("timing") if group["related_pin"] is not None
+              and unquoted(group["related_pin"]) == "CLK" and unquoted(group["timing_type"]) == "non_seq_hold_rising"]
+    if len(groups) != 1:
+        raise WindowError(f"{path}: {cell} has {len(groups)} non_seq_hold_rising groups of CLKD to CLK, not one")
+    return -table_at(groups[0], "fall_constraint", slew, f"{cell} lead of CLKD to CLK")
+
+
+def setups_at(path, slew, cell=CELL):
+    """The larger setup of D's two edges to CLK (RESTORE low) and to CLKD at one slew of both pins, in ns: the
+    Liberty's side of the comparison with the searches."""
+    library = parse_liberty(Path(path).read_text()) if Path(path).is_file() else None
+    if library is None:
+        raise WindowError(f"there is no Liberty {path}")
+    cells = [group for group in library.get_groups("cell") if unquoted(group.args[0]) == cell]
+    pins = [pin for pin in (cells[0].get_groups("pin") if len(cells) == 1 else []) if unquoted(pin.args[0]) == "D"]
+    if len(pins) != 1:
+        raise WindowError(f"{path} has no one cell {cell} with one pin D")
+    found = {}
+    for name, related in (("main", "CLK"), ("shadow", "CLKD")):
+        groups = [group for group in pins[0].get_groups("timing") if group["related_pin"] is not None
+                  and unquoted(group["related_pin"]) == related and unquoted(group["timing_type"]) == "setup_rising"]
+        if len(groups) != 1:
+            raise WindowError(f"{path}: {cell} pin D has {len(groups)} setup_rising groups related to {related}, not one")
+        found[name] = max(table_at(groups[0], kind, slew, f"{cell} setup of D to {related}")
+                          for kind in ("rise_constraint", "fall_constraint"))
+    return found
 
 
 # Clocking
@@ -317,7 +383,10 @@ def expected(copy, clocking, limits):
 
 def fixed_copies(clocking, limits):
     """Both polarities of early and late data at main edge 1, and of restores at main edge 2 after late data at 1."""
-    past = limits.lead + max(PAST_SHARE * abs(limits.lead), PAST_LEAST)
+    # The lead above is the smallest over the table's slews, so the restore past it starts from the lead at the
+    # bench's slew, which is larger
+    here = limits.lead if limits.lead_here is None else max(limits.lead, limits.lead_here)
+    past = here + max(PAST_SHARE * abs(here), PAST_LEAST)
     restore = [clocking.fall(1), clocking.fall(2)]
     copies = []
     for polarity in (0, 1):
@@ -508,8 +577,10 @@ def search_copy(search, clocking, limits):
     span = clocking.period - clocking.delay
     back = clocking.delayed(1) + search.bracket[1] + max(limits.hold_clkd + MARGIN, 2 * clocking.ramp)
     toggles = [clocking.delayed(1) + search.offset(), back]
+    # A datum at the shadow's limit reaches ERR a D-to-ERR delay after it (about 0.7 ns at ss_125C_1v60), which
+    # is no part of the capture, so the search judges the shadow from SEARCH_FROM of the span on
     return Copy(tag, old, toggles), [Sample("shadow", tag, "SHADOW", clocking.delayed(1) + share * span, new)
-                                     for share in ERR_SAMPLES]
+                                     for share in ERR_SAMPLES if share >= SEARCH_FROM]
 
 
 def run_searches(limits, vdd, header, netlist, folder, corner):
@@ -539,13 +610,16 @@ def run_searches(limits, vdd, header, netlist, folder, corner):
     return clocking, searches
 
 
-def edge_figures(clocking, searches):
-    """The earlier latest arrival of the two polarities of each search, and the window between them."""
+def edge_figures(clocking, searches, setups):
+    """The earlier latest arrival of the two polarities of each search, the window between them, and how far
+    each arrival lies past the Liberty's setup at the bench's slew (the setup's push-out criterion sits a
+    little before the last arrival that is still caught)."""
     figures = {}
     for name in ("main", "shadow"):
         chosen = [search for search in searches if search.name == name]
         figures[f"{name}_latest_ps"] = min(search.latest for search in chosen) * PS_PER_NS
         figures[f"{name}_bracketed"] = int(all(search.bracketed for search in chosen))
+        figures[f"{name}_past_setup_ps"] = figures[f"{name}_latest_ps"] + setups[name] * PS_PER_NS
     figures["t_d_ps"], figures["period_ps"] = clocking.delay * PS_PER_NS, clocking.period * PS_PER_NS
     figures["window_ps"] = figures["t_d_ps"] + figures["shadow_latest_ps"] - figures["main_latest_ps"]
     return figures
@@ -593,7 +667,8 @@ def main(argv=None):
     try:
         # Read the corner's limits
         corner, vdd, header, netlist, folder = environment()
-        limits = read_limits(Path("lib") / f"sc12t__{corner}.lib")
+        library = Path("lib") / f"sc12t__{corner}.lib"
+        limits = replace(read_limits(library), lead_here=lead_at(library, SLEW))
         print(f"{bench}: {corner} limits in ns: " + ", ".join(f"{name} {value:.4f}" for name, value in vars(limits).items()),
               flush=True)
 
@@ -601,7 +676,8 @@ def main(argv=None):
         if args.mode == "fixed":
             figures = run_fixed(limits, vdd, header, netlist, folder, corner)
         else:
-            figures = edge_figures(*run_searches(limits, vdd, header, netlist, folder, corner))
+            setups = setups_at(library, SLEW)
+            figures = edge_figures(*run_searches(limits, vdd, header, netlist, folder, corner), setups)
     except (WindowError, SimulationError) as error:
         print(f"{bench} failed: {error}", file=sys.stderr, flush=True)
         return 1

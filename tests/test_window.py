@@ -319,12 +319,71 @@ def test_edge_figures_take_the_earlier_polarity(first, second):
     searches += [searched(lambda offset: offset <= -0.05), searched(lambda offset: False)]
     for search, (name, polarity) in zip(searches, [("main", 0), ("main", 1), ("shadow", 0), ("shadow", 1)]):
         search.name, search.polarity = name, polarity
-    figures = window.edge_figures(clocking, searches)
+    figures = window.edge_figures(clocking, searches, {"main": 0.2, "shadow": 0.19})
     print(figures)
+    assert figures["main_past_setup_ps"] == pytest.approx(figures["main_latest_ps"] + 200)
+    assert figures["shadow_past_setup_ps"] == pytest.approx(-800 + 190)
     assert figures["main_latest_ps"] == pytest.approx(min(search.latest for search in searches[:2]) * 1000)
     assert figures["main_latest_ps"] <= -150
     assert figures["shadow_latest_ps"] == -800 and figures["shadow_bracketed"] == 0 and figures["main_bracketed"] == 1
     assert figures["window_ps"] == pytest.approx(3200 + figures["shadow_latest_ps"] - figures["main_latest_ps"])
+
+
+# The Liberty's side of the comparison with the searches
+def test_setups_at_interpolate_between_the_index_points(tmp_path):
+    setups = window.setups_at(LIBERTY, window.SLEW)
+    library = window.parse_liberty(LIBERTY.read_text())
+    pin = next(pin for cell in library.get_groups("cell") for pin in cell.get_groups("pin") if window.unquoted(pin.args[0]) == "D")
+    for name, related in (("main", "CLK"), ("shadow", "CLKD")):
+        group = next(group for group in pin.get_groups("timing") if window.unquoted(group["related_pin"]) == related
+                     and window.unquoted(group["timing_type"]) == "setup_rising")
+        corners = []
+        for kind in ("rise_constraint", "fall_constraint"):
+            table = group.get_groups(kind)[0]
+            index = list(table.get_array("index_1")[0])
+            corners.append(table.get_array("values"))
+            # At an index point the value is the table's own, and halfway between two it is the mean of the four
+            assert window.table_at(group, kind, index[0], "case") == pytest.approx(table.get_array("values")[0][0])
+            assert window.table_at(group, kind, (index[0] + index[1]) / 2, "case") == pytest.approx(
+                float(table.get_array("values")[:2, :2].mean()))
+        low = min(float(values.min()) for values in corners)
+        high = max(float(values.max()) for values in corners)
+        assert low <= setups[name] <= high
+        print(f"{name}: setup {setups[name] * 1000:.1f} ps at {window.SLEW} ns, tables from {low * 1000:.1f} to {high * 1000:.1f} ps")
+
+
+@pytest.mark.parametrize("here, expected", [(None, "lead"), (0.9, "here"), (0.1, "lead")])
+def test_restore_past_the_lead_starts_from_the_larger_lead(here, expected):
+    limits = window.replace(read_limits(LIBERTY), lead_here=here)
+    clocking = Clocking(window.PERIOD, window.DELAY, window.SLEW, 3)
+    past = next(copy for copy in window.fixed_copies(clocking, limits) if copy.tag == "past0").leads[2]
+    base = limits.lead if expected == "lead" else here
+    assert past == pytest.approx(base + max(window.PAST_SHARE * abs(base), window.PAST_LEAST))
+    print(f"lead {limits.lead:.3f} ns, at the bench's slew {here}: the restore past it leads by {past:.3f} ns")
+
+
+def test_lead_at_reads_the_turned_non_sequential_hold(tmp_path):
+    lead = window.lead_at(LIBERTY, window.SLEW)
+    # Between index points the lead lies among the table's leads, so never below the smallest of them
+    assert lead >= read_limits(LIBERTY).lead - 1e-12
+    broken = tmp_path / "broken.lib"
+    broken.write_text(LIBERTY.read_text().replace("non_seq_hold_rising", "non_seq_setup_rising"))
+    with pytest.raises(WindowError, match="non_seq_hold_rising groups"):
+        window.lead_at(broken, window.SLEW)
+    print(f"lead at {window.SLEW} ns: {lead:.3f} ns")
+
+
+def test_setups_at_fail_outside_the_index_and_without_a_table(tmp_path):
+    with pytest.raises(WindowError, match="outside"):
+        window.setups_at(LIBERTY, 3.0)
+    with pytest.raises(WindowError, match="no Liberty"):
+        window.setups_at(tmp_path / "none.lib", window.SLEW)
+    text = LIBERTY.read_text()
+    broken = tmp_path / "broken.lib"
+    broken.write_text(text.replace("setup_rising", "setup_falling"))
+    with pytest.raises(WindowError, match="setup_rising groups"):
+        window.setups_at(broken, window.SLEW)
+    print("a slew past the index, a missing library and a missing setup group fail")
 
 
 # Entry
