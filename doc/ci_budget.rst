@@ -9,9 +9,9 @@ step and all its child processes, and a last line for the whole run.
 Measured cost
 -------------
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit 3ec4f7f, on this
-8-core machine, with an empty home folder and ``CI=true``. The run took 1012 s of wall time and
-4319 s of CPU time (72.0 core-minutes) from start to end. Where a step runs several commands, the
+The figures below come from one run of ``.ci/run`` on a clean clone of commit 776c62e, on this
+8-core machine, with an empty home folder and ``CI=true``. The run took 2048 s of wall time and
+11233 s of CPU time (187.2 core-minutes) from start to end. Where a step runs several commands, the
 wall time is the sum of theirs.
 
 .. list-table::
@@ -29,73 +29,75 @@ wall time is the sum of theirs.
      - not measured
      - part of set-up
    * - Python set-up (venv from ``/usr/bin/python3`` and pinned packages)
-     - 43.4
-     - 42.2
-     - 0.70
+     - 41.5
+     - 40.5
+     - 0.67
      - 5, with the unit tests
-   * - unit tests (681 tests)
-     - 173.7
-     - 190.3
-     - 3.17
+   * - unit tests (971 tests)
+     - 302.0
+     - 318.9
+     - 5.31
      - 5, with the set-up
-   * - cell layouts (8 cells, inv_1, xor2_1, mux2_1, dlxtp_1 and dfxtp_1 by lclayout)
-     - 225.4
-     - 237.3
-     - 3.96
+   * - cell layouts (9 cells, inv_1, xor2_1, mux2_1, dlxtp_1 and dfxtp_1 by lclayout, razor_dfxtp_1 tiled)
+     - 256.3
+     - 269.3
+     - 4.49
      - 10
    * - LEF views and the route page
-     - 3.7
-     - 4.5
-     - 0.08
+     - 4.4
+     - 5.3
+     - 0.09
      - 10, with the layouts
-   * - extraction (``signoff extract``, 8 cells and 5 kit cells)
-     - 22.1
-     - 33.7
-     - 0.56
+   * - extraction (``signoff extract``, 9 cells and 5 kit cells)
+     - 24.8
+     - 37.3
+     - 0.62
      - 60, with the characterisation
-   * - characterisation (8 cells at 3 corners, 18 of them constraint sessions)
-     - 479.9
-     - 3575.3
-     - 59.59
+   * - characterisation (9 cells at 3 corners, 39 decks and 48 constraint sessions)
+     - 1226.0
+     - 9663.4
+     - 161.06
      - 60
-   * - cell_compare bench (5 cells beside their kit cells)
-     - 42.7
-     - 144.9
-     - 2.41
+   * - cell_compare bench (6 cells beside their kit cells)
+     - 54.9
+     - 213.5
+     - 3.56
      - 60, with the characterisation
-   * - ``signoff run signoff/cells.toml`` (no faults yet)
-     - 17.1
-     - 85.9
-     - 1.43
+   * - ``signoff run signoff/cells.toml`` (the razor benches at 3 corners and 3 faults)
+     - 133.7
+     - 680.6
+     - 11.34
      - 60
 
-The characterisation, the extraction and the cell_compare bench, which share the 60 core-minutes of
-the characterisation's line, came to 62.6 core-minutes in this run, so that line is over its budget
-by 2.6 core-minutes with eight cells. A second run, on a clean clone of 0539331 with the same
-decks and sessions, took 51.6 core-minutes for the characterisation and 54.9 for the line, so the
-same work lands on either side of the budget from one run to the next. The projection below breaks
-it by far more either way.
-``plan:budget:charz_projection`` in ``signoff/pending`` holds it open, and the finding goes back to
-review (R13).
+The characterisation line, with the extraction and the cell_compare bench, came to 165.2
+core-minutes, almost three times its 60, and the whole run to 187.2 of the 240 before the stage's
+flows, benches and faults. razor_dfxtp_1 alone took 128.9 core-minutes of the characterisation.
+The unit tests and the set-up together took 5.98 core-minutes, over their 5, mostly for the
+register's second-method test (about 170 s of ngspice) and its model tests in Icarus. The wall time,
+34 minutes on 8 cores, holds CI's 60 minutes here, but on 2 cores the run would take about 94
+minutes of CPU-bound work before the stage, within the 120 minutes only while nothing else is added.
+``plan:budget:charz_projection`` in ``signoff/pending`` holds the overrun, and the finding goes back
+to review (R13).
 
 The architecture gives the cell_compare bench no line of its own, so it is counted here with the
 characterisation, which simulates the same cells.
 
 The apt step installed nothing on this machine, because its packages were already there, so its
-7 s are not a measure of a fresh machine. ``.ci/run`` prints its wall time from the shell's own
+4 s are not a measure of a fresh machine. ``.ci/run`` prints its wall time from the shell's own
 clock. The unit tests run after the layouts, because some of them read the finished cells.
 
 Where the time goes
 -------------------
 
-dlxtp_1 and dfxtp_1 take 70 and 130 of the layouts' 237 CPU seconds. CI routes each with lclayout
+dlxtp_1 and dfxtp_1 take 86.6 and 139.6 of the layouts' 269.3 CPU seconds, and the tiler draws
+razor_dfxtp_1 in 1.5 s. CI routes each with lclayout
 from its stored placement under Debian's Python 3.13.5, with a limit of its recorded count plus
 10, and stops where the count differs from the record: 88 iterations for dlxtp_1, at about 0.8 s
 an iteration, and 71 for dfxtp_1, at about 1.8 s. xor2_1 (15 iterations) and mux2_1 (16) take 11
 and 17 s, inv_1 5 s, and the three cells without transistors about 1.5 s each, mostly in starting
 Python. ``make routes``, which is never run in CI, prints the CPU of every recorded lclayout route
 against the 10 core-minute layout budget. The record gives 3.56 core-minutes for the five lclayout
-cells, and this run spent 3.87 on them. The run at c91ddd0, with the same record, spent 5.55, so
+cells, and the run at 3ec4f7f spent 3.87 on them. The run at c91ddd0, with the same record, spent 5.55, so
 the layouts' CPU varies by half between CI runs on this machine, and the record's CPU times are a
 lower bound of CI's, not a forecast.
 
@@ -128,9 +130,11 @@ it is expected to grow several times. That estimate scales the measured time and
 Characterisation
 ----------------
 
-The characteriser runs one ngspice deck for each cell at each corner, and for dlxtp_1 and dfxtp_1
-also one constraint session for each group (setup, hold, pulse width) at each corner, all on a pool
-of eight workers in CI. In the run above they took, in CPU seconds at tt, ss and ff:
+The characteriser runs one deck for each cell with logic at each corner, one deck of clocked edges
+and three constraint sessions for each of dlxtp_1 and dfxtp_1, and eight deck families and ten
+sessions for razor_dfxtp_1, all on a pool of eight workers in CI. Every deck and session ran with
+trtol 2, and the sessions with a largest step of 0.1 ns (see Characterisation). In the run above
+they took, in CPU seconds at tt, ss and ff:
 
 .. list-table::
    :header-rows: 1
@@ -143,55 +147,64 @@ of eight workers in CI. In the run above they took, in CPU seconds at tt, ss and
    * - inv_1
      - 2
      - 27
-     - 6.6, 6.3, 6.8
+     - 7.4, 8.8, 8.5
    * - xor2_1
      - 10
      - 104
-     - 70.0, 72.0, 71.0
+     - 67.2, 59.5, 61.2
    * - mux2_1
      - 12
      - 188
-     - 230.1, 220.0, 231.9
+     - 148.9, 141.8, 146.5
    * - dlxtp_1, clocked edges and leakage
      - 16
      - 66
-     - 174.9, 173.8, 173.2
+     - 121.6, 113.0, 122.0
    * - dfxtp_1, clocked edges and leakage
      - 24
      - 48
-     - 174.6, 181.0, 158.6
-   * - dlxtp_1 setup session
+     - 116.5, 106.6, 119.1
+   * - dlxtp_1 setup, hold and pulse-width sessions
      - 16
-     - 8
-     - 85.9, 81.9, 81.2
-   * - dlxtp_1 hold session
-     - 16
-     - 8
-     - 94.0, 86.6, 90.5
-   * - dlxtp_1 pulse-width session
-     - 16
-     - 4
-     - 29.9, 26.9, 23.2
-   * - dfxtp_1 setup session
+     - 8, 8, 4
+     - 27.6 + 32.2 + 15.0, 24.3 + 27.9 + 13.1, 24.9 + 33.5 + 14.7
+   * - dfxtp_1 setup, hold and pulse-width sessions
      - 24
-     - 8
-     - 109.8, 102.2, 110.2
-   * - dfxtp_1 hold session
-     - 24
-     - 8
-     - 122.3, 113.9, 119.0
-   * - dfxtp_1 pulse-width session
-     - 24
-     - 8
-     - 111.1, 118.0, 114.0
+     - 8 each
+     - 34.0 + 40.1 + 35.3, 39.7 + 42.0 + 42.9, 39.0 + 45.0 + 45.1
+   * - razor_dfxtp_1, the seven arc families
+     - 64
+     - 25 each
+     - 792.5, 737.6, 798.4
+   * - razor_dfxtp_1, the quiet family and leakage
+     - 64
+     - 32
+     - 157.5, 161.7, 163.6
+   * - razor_dfxtp_1, setup and hold of D to CLK
+     - 64
+     - 8 each
+     - 149.7 + 174.4, 116.2 + 125.0, 133.7 + 147.0
+   * - razor_dfxtp_1, setup and hold of D to CLKD
+     - 64
+     - 8 each
+     - 197.8 + 219.2, 148.1 + 176.9, 192.9 + 219.6
+   * - razor_dfxtp_1, setup and hold of RESTORE to CLK, two sessions each
+     - 64
+     - 8 each
+     - 739.9, 657.5, 762.4
+   * - razor_dfxtp_1, lead of CLKD and its low width
+     - 64
+     - 8, 4
+     - 197.9 + 50.1, 184.7 + 45.3, 234.4 + 47.3
 
-The 18 constraint sessions took 27.0 of the step's 59.6 core-minutes, and the two decks of clocked
-edges 17.3. A deck's cost is the model loading plus the transient, and the transient grows with
-the number of copies times the transistors in each. The decks of cells with logic cost about 6 s
-plus 0.09 to 0.12 s for each copy-transistor, and the decks of clocked edges, whose copies make up
-to seven edges each, about 0.15 s. All figures rise by some 20% when eight runs share the eight
-cores: the same characterisation on six workers outside CI took 49.7 core-minutes (runs of
-2026-12-20).
+The register took 128.9 of the step's 161.1 core-minutes: 46.9 in its decks and 82.0 in its 30
+sessions. The eight other cells took 32.1, against 59.6 at 3ec4f7f with trtol 0.15. One of the
+register's sessions of 8 copies costs 120 to 230 s, about 1.6 s for each copy and transient at tt,
+or 2.4 s for each 100 transistors of a copy, against 1.5 s for dfxtp_1's setup session, because each
+copy is also conditioned through the shadow and carries the wiring of five leaf cells. A deck family of 25 copies
+costs about 100 to 135 s. The register's RESTORE groups run in two sessions each, one for each stored
+value, because one session of 16 copies took about 500 s at each corner in a run outside CI (on
+2026-12-20, at the step of 0.02 ns), against about 2 x 180 s.
 
 One bisection session
 ~~~~~~~~~~~~~~~~~~~~~
@@ -199,42 +212,31 @@ One bisection session
 One session is one ngspice process that loads the models once (about 7 s) and runs 12 short
 transients, one for each end of the brackets and one for each of the 10 halvings, each over every
 copy of the group. A setup session of dfxtp_1 at tt, with 8 copies (2 x 2 table points and two D
-edges), took 109.8 s of CPU in CI, or 1.83 core-minutes: about 1.07 s for each copy and transient
-after the loading, or 0.045 s for each transistor, copy and transient. dlxtp_1's come to 0.051 s.
+edges), took 109.8 s of CPU in CI at 3ec4f7f (trtol 0.15, a step of 0.02 ns), or 1.83 core-minutes:
+about 1.07 s for each copy and transient after the loading, or 0.045 s for each transistor, copy and
+transient. dlxtp_1's came to 0.051 s. In the run above, at trtol 2 and a step of 0.1 ns, the same
+session took 34.0 s.
 The cost of one transient grows faster than its copies, because each copy's data edge lands at its
 own time and adds its own time steps to every copy: a 3 x 3 session of dfxtp_1 at tt (18 copies,
 14 transients) took 282 s against 82 s for the 2 x 2 one (8 copies, 12 transients), in runs of
 2026-12-20 outside CI with six workers. The tables are therefore 2 x 2, and the Liberty header says
 so.
 
-Projection
-~~~~~~~~~~
+Against the budget
+~~~~~~~~~~~~~~~~~~
 
 The six cells with logic that are not built yet (inv_4, buf_2, nand2_1, nor2_1, or4_1 and conb_1)
-are projected at about 17 core-minutes at three corners, by the cost model of the decks above.
-
-The Razor register has six constraint groups: setup and hold of D to CLK, of D to CLKD, and of
-RESTORE to CLK. Its transistors are those of dfxtp_1, dlxtp_1, mux2_1 and xor2_1 and one
-inverter, about 64. At 0.048 s for each transistor, copy and transient, one 2 x 2 session of 8
-copies and 12 transients costs about 7 + 96 x 64 x 0.048, or 302 s, and the six groups at three
-corners about 5440 s, or 91 core-minutes. That is a lower bound, because each of the register's
-copies is also conditioned through a delayed edge, which lengthens its window. The minimum low width
-of CLKD and the largest lead of CLKD over CLK are two more searches of the same kind, about 30
-core-minutes more at three corners. Its deck of clocked edges, with four arcs (CLK to Q, CLK to
-ERR, CLKD to ERR, D to ERR) of 25 copies each, would cost about 64 core-minutes at three corners
-by the 0.15 s for each copy-transistor of dfxtp_1's deck.
-
-The characterisation therefore projects to about 59.6 (measured) + 17 + 91 + 30 + 64, or 262
-core-minutes, against its budget of 60, and the register's six constraint groups alone break it.
-With the rest of this run's 12.4 core-minutes, the cell_compare bench among them, CI would need about 275
-core-minutes before the stage's flows, its benches and its faults, against 240 in all. Neither
-budget holds. The row ``plan:budget:charz_projection`` in ``signoff/pending`` keeps this open, and
-the budget goes back to review (R13). Settings that would move the cost, none of them taken yet:
-``trtol`` of 1 in place of 0.15 cut the analysis of one 18-copy setup transient of dfxtp_1 from
-22.5 s to 15.7 s and moved its crossings of Q by under 0.2 ps (runs outside CI, on 2026-12-20), and
-a register characterised
-only at the slews and loads that the stage presents needs one table point in place of four.
+were projected at about 17 core-minutes at three corners, by the cost model of the decks at trtol
+0.15, so less at trtol 2. The characterisation then comes to about 180 core-minutes against its
+60, and the register's sessions alone break it. With the rest of this run's 26 core-minutes, CI
+needs about 205 core-minutes before the stage's flows, its benches and its faults, against 240 in
+all, and the stage's own lines (15 for the ORFS block, 50 for its benches and faults, 40 for the
+supply sweep) take it past 240. The row ``plan:budget:charz_projection`` in ``signoff/pending``
+keeps this open, and the budget goes back to review (R13). A register characterised only at the
+slews and loads that the stage presents needs one table point in place of four, which the supply
+sweep does anyway (R12).
 
 The cell_compare bench runs one deck for each cell with logic at the typical corner, with both the
 sc12t cell and the kit cell in it, and one deck and two one-point setup sessions for each storage
-cell. In the run above it took 2.41 core-minutes for five cells.
+cell and for the Razor register beside its kit composite. In the run above it took 3.56
+core-minutes for six cells.

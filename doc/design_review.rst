@@ -148,9 +148,10 @@ Row P1 comes from a routed block reported with the task that set the two-crossin
        review.
      - Every CI run prints each step's CPU and wall time, and the CI budget gives the measured
        core-minutes of each step, of each characterisation deck and constraint session, and of the
-       whole characterisation. The characterisation measured 59.6 core-minutes in CI at 3ec4f7f
-       (62.6 with extraction and the cell_compare bench), over its 60, and projects to about 262
-       with the Razor register, so the step is back for review (``plan:budget:charz_projection``).
+       whole characterisation. With the Razor register the characterisation measured 161.1
+       core-minutes in CI at 776c62e (165.2 with extraction and the cell_compare bench), against its
+       60, and the whole run 187.2 of the 240, so the step is back for review
+       (``plan:budget:charz_projection``).
    * - R14
      - repair_timing caps hold buffers at a share of the instance count, so a stage of about 300
        instances gets about 100 pads where it needs hundreds.
