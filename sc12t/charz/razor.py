@@ -4,13 +4,10 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from sc12t.charz import search
 from sc12t.charz.deck import NS, PF, model_library, supply_measures
-from sc12t.charz.ngspice import SimulationError
 from sc12t.charz.results import window_energy
 from sc12t.charz.seqdeck import inner_nets
-from sc12t.charz.sequential import EDGES, ConstraintCopy, SequentialError, pwl, pwl_text, ramp
-from sc12t.charz.session import Session, read_step
+from sc12t.charz.sequential import EDGES, ConstraintCopy, ConstraintSession, SequentialError, pwl, pwl_text, ramp
 
 INPUTS = ("CLK", "CLKD", "D", "RESTORE")
 OUTPUTS = ("Q", "ERR")
@@ -454,7 +451,7 @@ class Scenario:
     glitch: bool = False
 
 
-class RazorSession:
+class RazorSession(ConstraintSession):
     """One constraint group of the register at one corner: a copy for each table point and edge or value,
     searched together in one ngspice session. Only the edges under test take the table's slews; the edges that
     condition the copy are as quick as the quickest slew, which keeps each transient short."""
@@ -498,10 +495,6 @@ class RazorSession:
         times = self.times()
         last = times["c3"] if self.kind in ("setup_clkd", "hold_clkd") else times["c2"]
         self.end = last + 2 * self.longest + guard + self.settle
-
-    @property
-    def vdd(self):
-        return self.corner.vdd
 
     def times(self):
         """Quick conditioning edges at c0, c1 and c1 + idle; the edge under test at c2, and for the shadow's setup and
@@ -675,36 +668,6 @@ class RazorSession:
         value = f", storing {copy.value}" if self.kind in ("pulse_clkd", "lead_clkd", "setup_restore", "hold_restore") else ""
         return (f"{self.cell.name} {self.group} {copy.edge} at {self.corner.name}, clock slew {copy.clock_slew}, "
                 f"data slew {copy.data_slew}{value}")
-
-    def run(self, folder, stem=None):
-        """Search every copy in one ngspice session; return (the limit of each copy, wall s, CPU s)."""
-        stem = stem or f"{self.cell.name}__{self.group}__{self.corner.name}"
-        bisection = search.Bisection([copy.bracket for copy in self.copies], self.steps, [self.label(copy) for copy in self.copies])
-        expected, may_fail = self.names()
-        session = Session(self.text(), folder, stem)
-        for copy in self.copies:
-            copy.reference = None
-        try:
-            while not bisection.finished:
-                offsets = bisection.offsets()
-                values = read_step(session.send(self.step_commands(offsets)), expected, may_fail)
-                passes, delays = self.judge(values, offsets, [copy.reference for copy in self.copies])
-                if bisection.phase == 0:
-                    for copy, passed in zip(self.copies, passes):
-                        if not passed:
-                            raise SequentialError(f"{self.cell.name} at {self.corner.name}: the reference of {self.group} copy "
-                                                  f"{copy.number} ({copy.edge}) does not store its value; see {session.log.name}")
-                    for copy, delay in zip(self.copies, delays):
-                        copy.reference = delay
-                bisection.update(passes)
-        except search.SearchError as error:
-            session.close()
-            raise SequentialError(f"{error}; see {session.log.name}") from None
-        finally:
-            wall, cpu = session.close()
-        if session.process.returncode != 0:
-            raise SimulationError(f"ngspice exited with {session.process.returncode} on {session.deck}")
-        return bisection.result(), wall, cpu
 
     def tables(self, limits):
         """{edge or level: table}: clock slew by data slew, or by clock slew alone for the pulse width. A pulse or a lead

@@ -305,13 +305,14 @@ class ConstraintSession:
                 passes.append(delay is not None and ends_right and delay <= (1 + self.pushout) * reference)
         return passes, delays
 
+    def label(self, copy):
+        return (f"{self.cell.name} {self.group} {copy.edge} at {self.corner.name}, clock slew {copy.clock_slew}, "
+                f"data slew {copy.data_slew}" + f", storing {copy.value}" * (self.group == "pulse"))
+
     def run(self, folder, stem=None):
         """Search every copy in one ngspice session; return (the limit of each copy, wall s, CPU s)."""
         stem = stem or f"{self.cell.name}__{self.group}__{self.corner.name}"
-        bisection = search.Bisection([copy.bracket for copy in self.copies], self.steps,
-                                     [f"{self.cell.name} {self.group} {copy.edge} at {self.corner.name}, clock slew "
-                                      f"{copy.clock_slew}, data slew {copy.data_slew}"
-                                      + f", storing {copy.value}" * (self.group == "pulse") for copy in self.copies])
+        bisection = search.Bisection([copy.bracket for copy in self.copies], self.steps, [self.label(copy) for copy in self.copies])
         expected, may_fail = self.names()
         session = Session(self.text(), folder, stem)
         for copy in self.copies:

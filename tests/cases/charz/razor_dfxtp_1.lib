@@ -1,4 +1,4 @@
-/* A case library of the Verilog writer's tests, written by hand: the tt library's header and templates
+/* A case library of the Verilog writer's tests, written for them rather than by the characteriser: the tt library's header and templates
    and one Razor register. Its figures are plausible but not characterised. The delay tables follow
    those of dfxtp_1, dlxtp_1 and xor2_1 in the tt library, and each constraint table is chosen so that
    its greatest value differs from those of the other tables. */

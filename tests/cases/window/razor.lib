@@ -1,4 +1,4 @@
-/* A case library of the razor_window bench's tests, written by hand: razor_dfxtp_1's constraint groups in the
+/* A case library of the razor_window bench's tests, written for them rather than by the characteriser: razor_dfxtp_1's constraint groups in the
    shape that the characteriser writes, with plausible values that were not characterised. */
 library (sc12t_window_case) {
     delay_model : table_lookup;
