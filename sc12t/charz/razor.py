@@ -618,51 +618,10 @@ class RazorSession(ConstraintSession):
         commands.append("destroy all")
         return commands
 
-    def measures(self, copy, offset):
+    def judged(self, copy, offset):
         _, scenario = self.waves(copy, offset)
-        number, net = copy.number, f"{scenario.output.lower()}{copy.number}"
-        lines = [f"meas tran e{number} find v({net}) at={self.end:.6g}"]
-        if scenario.glitch:
-            kind = "min" if scenario.level else "max"
-            lines.append(f"meas tran g{number} {kind} v({net}) from={scenario.watch_from:.6g} to={self.end:.6g}")
-        else:
-            lines.append(f"meas tran t{number} when v({net})={self.vdd / 2:.6g} {'rise' if scenario.level else 'fall'}=1 "
-                         f"td={scenario.watch_from:.6g}")
-        return lines
-
-    def names(self):
-        expected, may_fail = [], []
-        for copy in self.copies:
-            _, scenario = self.waves(copy, copy.bracket[0])
-            expected.append(f"e{copy.number}")
-            if scenario.glitch:
-                expected.append(f"g{copy.number}")
-            else:
-                expected.append(f"t{copy.number}")
-                may_fail.append(f"t{copy.number}")
-        return expected, may_fail
-
-    def judge(self, values, offsets, references):
-        """(pass of each copy, delay of each copy or None) at these offsets, by the push-out criterion or, where the
-        output must hold, by its largest excursion."""
-        passes, delays = [], []
-        for copy, offset, reference in zip(self.copies, offsets, references):
-            _, scenario = self.waves(copy, offset)
-            end = values[f"e{copy.number}"]
-            ends_right = end is not None and abs(end - scenario.level * self.vdd) <= self.settled * self.vdd
-            if scenario.glitch:
-                extreme = values[f"g{copy.number}"]
-                passes.append(ends_right and abs(extreme - scenario.level * self.vdd) < self.glitch * self.vdd)
-                delays.append(None)
-                continue
-            crossing = values[f"t{copy.number}"]
-            delay = None if crossing is None else crossing - scenario.trigger
-            delays.append(delay)
-            if reference is None:
-                passes.append(delay is not None and ends_right)
-            else:
-                passes.append(delay is not None and ends_right and delay <= (1 + self.pushout) * reference)
-        return passes, delays
+        return (f"{scenario.output.lower()}{copy.number}", scenario.level, scenario.glitch, scenario.watch_from,
+                scenario.trigger)
 
     def label(self, copy):
         value = f", storing {copy.value}" if self.kind in ("pulse_clkd", "lead_clkd", "setup_restore", "hold_restore") else ""

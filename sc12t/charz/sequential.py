@@ -146,6 +146,7 @@ class ConstraintSession:
         self.slews = [settings["tables"]["slews"][index] * NS for index in constraints["slews"]]
         self.load = settings["tables"]["loads_per_drive"][0] * PF * cell.drive
         self.time = Timeline(cell, settings)
+        self.end = self.time.end
         self.pushout = constraints["pushout_pct"] / 100
         self.glitch = constraints["glitch_pct"] / 100
         self.settled = settings["transient"]["settled_pct"] / 100
@@ -258,27 +259,33 @@ class ConstraintSession:
         step = min(ramp(min(self.slews), self.settings) / 4, largest)
         commands.append(f"tran {step:.4g} {time.end:.6g} 0 {largest:.4g}")
         for copy, offset in zip(self.copies, offsets):
-            commands += self.measures(copy)
+            commands += self.measures(copy, offset)
         commands.append("destroy all")
         return commands
 
-    def measures(self, copy):
-        number, vdd, time = copy.number, self.vdd, self.time
-        value = self.stored(copy)
-        lines = [f"meas tran e{number} find v(q{number}) at={time.end:.6g}"]
-        if self.group == "hold" and self.cell.latch:
-            kind = "min" if value else "max"
-            lines.append(f"meas tran g{number} {kind} v(q{number}) from={self.watch_from(copy):.6g} to={time.end:.6g}")
+    def judged(self, copy, offset):
+        """(output net, the level it must end at, whether only its excursion is judged, the time from which it is
+        watched, the time from which its delay runs) of a copy at an offset."""
+        glitch = self.group == "hold" and self.cell.latch
+        return f"q{copy.number}", self.stored(copy), glitch, self.watch_from(copy), self.trigger(copy, offset)
+
+    def measures(self, copy, offset):
+        number, end = copy.number, self.end
+        net, level, glitch, watch_from, _ = self.judged(copy, offset)
+        lines = [f"meas tran e{number} find v({net}) at={end:.6g}"]
+        if glitch:
+            kind = "min" if level else "max"
+            lines.append(f"meas tran g{number} {kind} v({net}) from={watch_from:.6g} to={end:.6g}")
         else:
-            lines.append(f"meas tran t{number} when v(q{number})={vdd / 2:.6g} {'rise' if value else 'fall'}=1 "
-                         f"td={self.watch_from(copy):.6g}")
+            lines.append(f"meas tran t{number} when v({net})={self.vdd / 2:.6g} {'rise' if level else 'fall'}=1 "
+                         f"td={watch_from:.6g}")
         return lines
 
     def names(self):
         expected, may_fail = [], []
         for copy in self.copies:
             expected.append(f"e{copy.number}")
-            if self.group == "hold" and self.cell.latch:
+            if self.judged(copy, copy.bracket[0])[2]:
                 expected.append(f"g{copy.number}")
             else:
                 expected.append(f"t{copy.number}")
@@ -286,18 +293,20 @@ class ConstraintSession:
         return expected, may_fail
 
     def judge(self, values, offsets, references):
-        """(pass of each copy, delay of each copy or None) at these offsets, by the push-out criterion."""
+        """(pass of each copy, delay of each copy or None) at these offsets, by the push-out criterion or, where the
+        output must hold, by its largest excursion."""
         passes, delays = [], []
         for copy, offset, reference in zip(self.copies, offsets, references):
-            value, end = self.stored(copy), values[f"e{copy.number}"]
-            ends_right = abs(end - value * self.vdd) <= self.settled * self.vdd
-            if self.group == "hold" and self.cell.latch:
+            _, level, glitch, _, trigger = self.judged(copy, offset)
+            end = values[f"e{copy.number}"]
+            ends_right = end is not None and abs(end - level * self.vdd) <= self.settled * self.vdd
+            if glitch:
                 extreme = values[f"g{copy.number}"]
-                passes.append(ends_right and abs(extreme - value * self.vdd) < self.glitch * self.vdd)
+                passes.append(ends_right and abs(extreme - level * self.vdd) < self.glitch * self.vdd)
                 delays.append(None)
                 continue
             crossing = values[f"t{copy.number}"]
-            delay = None if crossing is None else crossing - self.trigger(copy, offset)
+            delay = None if crossing is None else crossing - trigger
             delays.append(delay)
             if reference is None:
                 passes.append(delay is not None and ends_right)
