@@ -46,6 +46,10 @@ The corners are read from the locked limits file of the sign-off, so the two nev
      - 1.95
      - -40
 
+Each library holds at its own corner only. At 1.60 V the devices are slower at -40 C than at
+125 C, so ss_125C_1v60 does not bound the setups of razor_dfxtp_1 below 125 C, and at some other
+crossings of these supplies and temperatures its holds exceed those of all three libraries.
+
 Every run loads the kit's combined models (``libs.tech/combined/sky130.lib.spice``) at the corner's
 section and the kit's ngspice start-up settings from ``libs.tech/combined/spinit``, with
 ``num_threads`` set to 1.
@@ -184,7 +188,9 @@ Pipeline Based on Circuit-Level Timing Speculation*, section 2.1). A copy passes
 a step when Q makes its edge to the stored value no later than 1.1 times the delay of the copy's
 own reference, and ends the window within 2% of the supply from that value. A latch's hold has no
 edge on Q to push out, because Q already holds the value when the latch closes, so it passes when Q
-stays within 10% of the swing of its value after D moves.
+stays within 10% of the swing of its value after D moves. Each copy loads its output with the first
+load of the delay tables (0.5 fF per unit of drive). With a heavier load, a datum at the setup limit
+is still stored, but its delay to the output is pushed out by more than 10%, most in dlxtp_1.
 
 .. list-table::
    :header-rows: 1

@@ -632,3 +632,10 @@ Row P1 comes from a routed block reported with the task that set the two-crossin
        value but never moves Q, and never passes), the bracket cases of ``tests/test_search.py``,
        and the setup, hold and pulse-width items of the arcs check in ``signoff run
        signoff/cells.toml`` for dlxtp_1 and dfxtp_1.
+   * - D1
+     - Texts said ERR is valid from CLKD's rise, omitted the constraint tables' output load, and
+       let ss_125C_1v60 pass for the slowest corner.
+     - medium
+     - The three texts are corrected.
+     - ``tests/test_datasheet.py`` checks the datasheet sentences. The Characterisation text has no
+       test.

@@ -519,7 +519,8 @@ def constraint_section(libraries, name, entry, role):
         edge = f"the rising edge of {clock}"
         pulse = f"The minimum pulse widths are the narrowest high and low pulses of {clock} that still let the flip-flop store D."
     return ["## Setup, hold and pulse width", "",
-            f"Setup and hold are measured between the {data} edge and {edge}. The tables give them for each {data} edge at "
+            f"Setup and hold are measured between the {data} edge and {edge}, with the output at the first load of the delay "
+            f"tables. The tables give them for each {data} edge at "
             f"each {clock} slew and {data} slew of the library's constraint tables.", "",
             *table(["Check", f"{data} edge", f"{clock} slew (ns)", f"{data} slew (ns)", *corners], checks), "",
             pulse, "", *table(["Pulse", f"{clock} slew (ns)", *corners], pulses), ""]
@@ -556,8 +557,11 @@ def function_section(library, name):
     return ["## Function", "",
             f"The main flip-flop, node {main}, drives Q. At each rising edge of CLK it stores D, or the value of the shadow "
             f"latch where RESTORE is high. The shadow latch, node {shadow}, is transparent while CLKD is low and holds from "
-            f"the rising edge of CLKD. ERR is Q xor the shadow latch, and is valid from the rising edge of CLKD until the "
-            "next rising edge of CLK.", "",
+            f"the rising edge of CLKD. ERR is Q xor the shadow latch. It is valid from the latest of three times: one "
+            "CLK-to-ERR delay after CLK rises, one CLKD-to-ERR delay after CLKD falls, and one D-to-ERR delay, plus the 10% "
+            "push-out that the setup allows, after the latest datum that the shadow latch accepts (the setup of D to CLKD "
+            "before CLKD rises). It stays valid until the next rising edge of CLK or falling edge of CLKD, whichever comes "
+            "first.", "",
             f"The table is the statetable of the Liberty view at {library.corner.name}. R is a rising edge and ~R any "
             "other moment, L and H are levels, - stands for either level and N keeps the node's value.", "",
             *table([*inputs, *nodes, *(f"next {node}" for node in nodes)], rows), ""]
@@ -597,6 +601,7 @@ def register_constraints(libraries, name):
     return ["## Setup, hold, lead and pulse width", "",
             "Setup and hold of D are measured to the rising edge of CLK, where the main flip-flop stores, and to the rising "
             "edge of CLKD, where the shadow latch closes. Setup and hold of RESTORE are measured to the rising edge of CLK. "
+            "Every check is measured with the output at the first load of the delay tables. "
             "The When column gives the state in which a check applies. The tables give each check for each edge of the "
             "constrained pin at each slew of the related pin and of the constrained pin.", "",
             *table(["Check", "Pin edge", "Related edge", "When", "Related slew (ns)", "Pin slew (ns)", *corners], checks), "",

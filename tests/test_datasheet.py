@@ -98,7 +98,7 @@ def test_flip_flop_page(tmp_path):
     print(page)
     assert "Flip-flop with drive strength 1. Q takes the value of D at each rising edge of CLK." in page
     assert "| Q | CLK | rising edge | 320.0 | 370.0 |" in page and "| Q | D |" not in page
-    assert "measured between the D edge and the rising edge of CLK." in page
+    assert "measured between the D edge and the rising edge of CLK, with the output at the first load of the delay tables." in page
     assert "| setup | rise | 0.01 | 0.01 | 90.0 | 115.0 | 75.0 |" in page
     assert "| high | 0.01 | 140.0 | 210.0 | 98.0 |" in page and "| low | 1.5 | 460.0 | 690.0 | 322.0 |" in page
     assert "The comparison with sky130_fd_sc_hd__dfxtp_1 has not been run for this cell." in page
@@ -123,6 +123,8 @@ def test_register_page(tmp_path):
     assert "The main flip-flop, node IQ, drives Q." in page and "The shadow latch, node IQS, is transparent while CLKD is low" in page
     assert "| CLK | CLKD | D | RESTORE | IQ | IQS | next IQ | next IQS |" in page
     assert "| R | L | L | H | - | H | H | L |" in page and "| ~R | H | - | - | - | - | N | N |" in page
+    assert "one D-to-ERR delay, plus the 10% push-out that the setup allows, after the latest datum" in page
+    assert "until the next rising edge of CLK or falling edge of CLKD, whichever comes first." in page
 
     # Check the tiled layout, the leaf cells' transistors and the kit cells of the same schematic
     assert "| Width in sites | 55 of sc12t_site (0.46 um) |" in page
@@ -144,6 +146,7 @@ def test_register_page(tmp_path):
     assert "| setup | RESTORE rise | CLK rise |  | 1.5 | 1.5 | 322.0 | 483.0 | 225.4 |" in page
     assert "| hold | RESTORE fall | CLK rise |  | 0.01 | 0.01 | 4.0 | 6.0 | 2.8 |" in page
     assert sum(line.startswith(("| setup |", "| hold |")) for line in page.splitlines()) == 6 * 2 * 4
+    assert "Every check is measured with the output at the first load of the delay tables." in page
 
     # Check the lead with its sign turned and the low pulse of CLKD
     assert "non_seq_hold_rising check of CLKD to CLK when `RESTORE`" in page

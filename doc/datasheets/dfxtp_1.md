@@ -42,7 +42,7 @@ Delays are the cell_rise and cell_fall tables at an input slew of 0.1225 ns and 
 
 ## Setup, hold and pulse width
 
-Setup and hold are measured between the D edge and the rising edge of CLK. The tables give them for each D edge at each CLK slew and D slew of the library's constraint tables.
+Setup and hold are measured between the D edge and the rising edge of CLK, with the output at the first load of the delay tables. The tables give them for each D edge at each CLK slew and D slew of the library's constraint tables.
 
 | Check | D edge | CLK slew (ns) | D slew (ns) | tt_027C_1v80 (ps) | ss_125C_1v60 (ps) | ff_n40C_1v95 (ps) |
 |---|---|---|---|---|---|---|

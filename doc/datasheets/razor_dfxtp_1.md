@@ -18,7 +18,7 @@ Capacitances are those of the typical corner, tt_027C_1v80.
 
 ## Function
 
-The main flip-flop, node IQ, drives Q. At each rising edge of CLK it stores D, or the value of the shadow latch where RESTORE is high. The shadow latch, node IQS, is transparent while CLKD is low and holds from the rising edge of CLKD. ERR is Q xor the shadow latch, and is valid from the rising edge of CLKD until the next rising edge of CLK.
+The main flip-flop, node IQ, drives Q. At each rising edge of CLK it stores D, or the value of the shadow latch where RESTORE is high. The shadow latch, node IQS, is transparent while CLKD is low and holds from the rising edge of CLKD. ERR is Q xor the shadow latch. It is valid from the latest of three times: one CLK-to-ERR delay after CLK rises, one CLKD-to-ERR delay after CLKD falls, and one D-to-ERR delay, plus the 10% push-out that the setup allows, after the latest datum that the shadow latch accepts (the setup of D to CLKD before CLKD rises). It stays valid until the next rising edge of CLK or falling edge of CLKD, whichever comes first.
 
 The table is the statetable of the Liberty view at tt_027C_1v80. R is a rising edge and ~R any other moment, L and H are levels, - stands for either level and N keeps the node's value.
 
@@ -87,7 +87,7 @@ Delays are the cell_rise and cell_fall tables at an input slew of 0.1225 ns and 
 
 ## Setup, hold, lead and pulse width
 
-Setup and hold of D are measured to the rising edge of CLK, where the main flip-flop stores, and to the rising edge of CLKD, where the shadow latch closes. Setup and hold of RESTORE are measured to the rising edge of CLK. The When column gives the state in which a check applies. The tables give each check for each edge of the constrained pin at each slew of the related pin and of the constrained pin.
+Setup and hold of D are measured to the rising edge of CLK, where the main flip-flop stores, and to the rising edge of CLKD, where the shadow latch closes. Setup and hold of RESTORE are measured to the rising edge of CLK. Every check is measured with the output at the first load of the delay tables. The When column gives the state in which a check applies. The tables give each check for each edge of the constrained pin at each slew of the related pin and of the constrained pin.
 
 | Check | Pin edge | Related edge | When | Related slew (ns) | Pin slew (ns) | tt_027C_1v80 (ps) | ss_125C_1v60 (ps) | ff_n40C_1v95 (ps) |
 |---|---|---|---|---|---|---|---|---|
