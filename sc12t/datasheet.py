@@ -57,6 +57,9 @@ REGISTER_LEAD = ("CLKD", "CLK", "non_seq_hold_rising", "fall_constraint")
 REGISTER_PULSE = ("CLKD", "CLKD", "min_pulse_width", "fall_constraint")
 EDGES = ("rise", "fall")
 
+# Load of every constraint search
+CONSTRAINT_LOAD = "with the output at the first load of the delay tables"
+
 # Symbols of a statetable row
 STATES = ("L", "H", "R", "F", "~R", "~F", "-", "N", "X", "L/H", "H/L", "R/F", "F/R")
 
@@ -519,9 +522,8 @@ def constraint_section(libraries, name, entry, role):
         edge = f"the rising edge of {clock}"
         pulse = f"The minimum pulse widths are the narrowest high and low pulses of {clock} that still let the flip-flop store D."
     return ["## Setup, hold and pulse width", "",
-            f"Setup and hold are measured between the {data} edge and {edge}, with the output at the first load of the delay "
-            f"tables. The tables give them for each {data} edge at "
-            f"each {clock} slew and {data} slew of the library's constraint tables.", "",
+            f"Setup and hold are measured between the {data} edge and {edge}, {CONSTRAINT_LOAD}. The tables give them for "
+            f"each {data} edge at each {clock} slew and {data} slew of the library's constraint tables.", "",
             *table(["Check", f"{data} edge", f"{clock} slew (ns)", f"{data} slew (ns)", *corners], checks), "",
             pulse, "", *table(["Pulse", f"{clock} slew (ns)", *corners], pulses), ""]
 
@@ -547,7 +549,7 @@ def statetable(library, name):
     return inputs, nodes, rows
 
 
-def function_section(library, name):
+def function_section(library, name, pushout):
     """The Razor register's behaviour in words and its statetable."""
     inputs, nodes, rows = statetable(library, name)
     if sorted(inputs) != ["CLK", "CLKD", "D", "RESTORE"] or len(nodes) != 2:
@@ -558,10 +560,10 @@ def function_section(library, name):
             f"The main flip-flop, node {main}, drives Q. At each rising edge of CLK it stores D, or the value of the shadow "
             f"latch where RESTORE is high. The shadow latch, node {shadow}, is transparent while CLKD is low and holds from "
             f"the rising edge of CLKD. ERR is Q xor the shadow latch. It is valid from the latest of three times: one "
-            "CLK-to-ERR delay after CLK rises, one CLKD-to-ERR delay after CLKD falls, and one D-to-ERR delay, plus the 10% "
-            "push-out that the setup allows, after the latest datum that the shadow latch accepts (the setup of D to CLKD "
-            "before CLKD rises). It stays valid until the next rising edge of CLK or falling edge of CLKD, whichever comes "
-            "first.", "",
+            "CLK-to-ERR delay after CLK rises, one CLKD-to-ERR delay after CLKD falls, and one D-to-ERR delay, plus the "
+            f"{pushout:g}% push-out that the setup allows, after the latest datum that the shadow latch accepts (the setup "
+            "of D to CLKD before CLKD rises). It stays valid until the next rising edge of CLK or falling edge of CLKD, "
+            "whichever comes first.", "",
             f"The table is the statetable of the Liberty view at {library.corner.name}. R is a rising edge and ~R any "
             "other moment, L and H are levels, - stands for either level and N keeps the node's value.", "",
             *table([*inputs, *nodes, *(f"next {node}" for node in nodes)], rows), ""]
@@ -601,7 +603,7 @@ def register_constraints(libraries, name):
     return ["## Setup, hold, lead and pulse width", "",
             "Setup and hold of D are measured to the rising edge of CLK, where the main flip-flop stores, and to the rising "
             "edge of CLKD, where the shadow latch closes. Setup and hold of RESTORE are measured to the rising edge of CLK. "
-            "Every check is measured with the output at the first load of the delay tables. "
+            f"Every check is measured {CONSTRAINT_LOAD}. "
             "The When column gives the state in which a check applies. The tables give each check for each edge of the "
             "constrained pin at each slew of the related pin and of the constrained pin.", "",
             *table(["Check", "Pin edge", "Related edge", "When", "Related slew (ns)", "Pin slew (ns)", *corners], checks), "",
@@ -708,7 +710,7 @@ def compare_section(name, entry, compare):
     return ["## Comparison with the kit", "", text, "", *table(["Figure", "sc12t", "kit", "sc12t/kit"], rows), ""]
 
 
-def register_page(name, entry, views, libraries, compare, entry_index, kits):
+def register_page(name, entry, views, libraries, compare, entry_index, pushout, kits):
     physical, schematic, _ = views
     typical = libraries[0]
     lines = [HEADER, f"# {name}", "",
@@ -717,7 +719,7 @@ def register_page(name, entry, views, libraries, compare, entry_index, kits):
              "them. RESTORE loads the shadow's value into the main flip-flop at the next rising edge of CLK.", "",
              "## Pins", "", f"Capacitances are those of the typical corner, {typical.corner.name}.", "",
              *table(["Pin", "Direction", "Capacitance (fF)", "Function", "Max capacitance (fF)"], pin_rows(typical, name)), ""]
-    lines += function_section(typical, name)
+    lines += function_section(typical, name, pushout)
     lines += physical_section(name, entry, physical, schematic, None, kits)
     lines += circuit_section(schematic)
     lines += ["## Timing", "",
@@ -777,7 +779,8 @@ def pages(names, lib, lef, library_path, cells, routes_path, compare_path):
     entries = config.read_toml(library_path)
     routes = config.read_toml(routes_path)
     compare = read_compare(compare_path)
-    entry_index = config.settings()["tables"]["specify_entry"]
+    settings = config.settings()
+    entry_index, pushout = settings["tables"]["specify_entry"], settings["constraints"]["pushout_pct"]
 
     # Put the typical corner first
     corners = config.corners()
@@ -812,7 +815,7 @@ def pages(names, lib, lef, library_path, cells, routes_path, compare_path):
             if not kits:
                 raise DatasheetError(f"the schematic of {name} instances no leaf cells")
             found[name] = register_page(name, entries[name], (read_lef(lef, name), schematic, None), libraries, compare,
-                                        entry_index, kits)
+                                        entry_index, pushout, kits)
             continue
         views = (read_lef(lef, name), read_cdl(cells, name), route_of(routes, name, routes_path))
         found[name] = page(name, entries[name], views, libraries, compare, entry_index)

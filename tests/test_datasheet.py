@@ -104,6 +104,13 @@ def test_flip_flop_page(tmp_path):
     assert "The comparison with sky130_fd_sc_hd__dfxtp_1 has not been run for this cell." in page
 
 
+def test_register_page_takes_the_push_out_from_the_settings(tmp_path, monkeypatch):
+    settings = datasheet.config.settings()
+    settings["constraints"]["pushout_pct"] = 25
+    monkeypatch.setattr(datasheet.config, "settings", lambda: settings)
+    page = written(CASES, tmp_path, "razor_dfxtp_1")["razor_dfxtp_1"]
+    assert "one D-to-ERR delay, plus the 25% push-out that the setup allows" in page and "10% push-out" not in page
+
 def test_tap_page(tmp_path):
     page = written(CASES, tmp_path, "tap_1")["tap_1"]
     print(page)
